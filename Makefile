@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# Makefile  seam library build, tests and sign-off
+# ----------------------------------------------------------------------------
+CELLS    := seam_inv_1 seam_nand2_1
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG   := signoff/seam.toml
+STAGES   := build/stages.txt
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TECH      := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/*.py)
+
+# Time one stage into $(STAGES) and keep its exit status.
+stage = start=$$(date +%s.%N); $(2); status=$$?; \
+	mkdir -p build; \
+	awk -v name="$(1)" -v start=$$start -v end=$$(date +%s.%N) \
+		'BEGIN { printf "%-14s %8.1f s\n", name, end - start }' >> $(STAGES); \
+	exit $$status
+
+.PHONY: all layout lef extract views venv test unit built signoff pending times clean
+
+all: layout lef extract
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+build/gds/%.gds: cells/%/layout.py $(TECH) | venv
+	$(PYTHON) cells/$*/layout.py --out build/gds
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%/%.cdl cells/%/%.func.v seam/lef.tcl
+	@mkdir -p build/lef
+	$(MAGIC) seam/lef.tcl $* $< $@ > build/lef/$*.log 2>&1 || (tail -20 build/lef/$*.log; exit 1)
+	@test -s $@ || (echo "$@ was not written"; exit 1)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(LEF) $(CELLS:%=cells/%/%.cdl)
+	signoff extract $(CONFIG)
+
+views: $(LEF)
+	mkdir -p views/lef
+	cp $(LEF) views/lef/
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit: venv
+	$(PYTHON) -m pytest -q -m "not built"
+
+built: venv
+	$(PYTHON) -m pytest -q -m built
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending | sed 's/^/  /'
+
+times:
+	@echo "stage times:"
+	@sed 's/^/  /' $(STAGES)
+
+test: venv
+	@rm -f $(STAGES)
+	@$(call stage,unit tests,$(MAKE) --no-print-directory unit)
+	@$(call stage,clean,$(MAKE) --no-print-directory clean)
+	@$(call stage,layout,$(MAKE) --no-print-directory layout)
+	@$(call stage,lef,$(MAKE) --no-print-directory lef)
+	@$(call stage,extract,$(MAKE) --no-print-directory extract)
+	@$(call stage,built tests,$(MAKE) --no-print-directory built)
+	@($(call stage,signoff run,$(MAKE) --no-print-directory signoff)); status=$$?; \
+		$(MAKE) --no-print-directory pending times; exit $$status
+
+clean:
+	rm -rf build/gds build/lef build/extracted build/signoff

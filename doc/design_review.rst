@@ -1,0 +1,260 @@
+======================
+Design review findings
+======================
+
+
+1. Purpose
+==========
+
+The design review of seam-slice tries to break the plan (seam-slice architecture) before design
+work, by working concrete cases through it and keeping only the faults that a failing case shows.
+Each finding leads to a fix in the plan or in the part it concerns, and this page records the
+finding with its severity, its fix and the test or run that covers it.
+
+A covering part that does not exist yet is marked not built yet. It is named by the issue that
+builds it or, where no issue is filed, by its step in the order of work (the plan, section 11).
+Step 5 is mux2_1, sdff_1 and sedff_1, step 6 the rest of the core, and step 7 the two datapaths
+with the comparison and the kit comparison.
+
+
+2. Findings of the first review
+===============================
+
+The ten findings of the first review (seam-slice design review, section 2) are given in the table
+below. A section named in the fix column is a section of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - One circuit holding every fixture pays for the idle ones in each transient. A flop
+       transient at ss grows from 1.2 s alone to 20.1 s beside eleven idle flops, so the
+       3,250 or so transients of a corner take hours.
+     - Blocks the mission
+     - Every cell has its own circuit. A corner's session sources one cell deck at a time after
+       ``remcirc``, with a reduced model deck that a reference bench holds equal to the full
+       library. Budgets count transients (section 6).
+     - Issue 4, reduced model deck and one session per corner. Not built yet.
+   * - R2
+     - The stage budgets reach 56 min before install, device study, layout, extraction, views
+       and both comparisons are counted. The comparison alone needs about 35 CPU-minutes.
+     - Breaks the 60-minute limit
+     - Every stage has a budget and CI logs its time. Comparison bisections are bracketed from
+       Liberty and several figures share one transient. The kit comparison is a target outside
+       the CI gate (sections 9 and 10).
+     - ``.ci/run`` prints the time of each stage (issue 2). The comparison and the kit
+       comparison belong to step 7 and are not built yet.
+   * - R3
+     - A contacted gate needs L + 0.28 um of pitch, so one 0.46 um column serves only
+       L up to 0.18 um and longer gates overlap. Balancing an nfet of L = 0.5 um at ss would
+       take about 20 um of pfet.
+     - Blocks the mission
+     - A finger takes two columns above L = 0.18 um. Sizing states a rise-to-fall ratio at ss
+       instead of full balance. A slice wider than 28 um gets a tap inside (sections 2 and 5).
+     - ``tests/test_templates.py`` covers the templates (issue 2). Issue 3 sets the device
+       lengths. The slice tap belongs to step 7 and is not built yet.
+   * - R4
+     - The latch decides whether the sedff_1 fault can fail. A latch written through series
+       pfets fails its write of a 1 at ss at nominal sizes, and a latch with clocked feedback
+       turns its keeper off during the write, so no upsizing fails capture_sedff_1.
+     - Breaks a requirement
+     - The flop study adds a latch written only by nfet stacks against weak pfet keepers and
+       picks by its figures. With clocked feedback the fault stays a listed miss with its
+       evidence, and the design is not weakened (section 5).
+     - Flop study, flop cells and the sedff_1 fault entry belong to step 5. Not built yet.
+   * - R5
+     - signoff needs the cell to pass at the stored constraint and to fail at 70% of it. A
+       margin puts 70% of the stored value above the true edge. A settling criterion with no
+       time bound lands in metastability.
+     - Breaks a requirement
+     - No margin is added. The edge is where clock-to-Q rises 10% above its long-setup value.
+       Bisection stops at a relative resolution with a floor per corner, and a value within the
+       floor of zero goes under ``models.differs`` with its reason (section 6).
+     - Issue 4, constraint bisection. Not built yet.
+   * - R6
+     - Yosys maps only plain and enable flops, so a behavioural scan register becomes 8 edff_1
+       and 8 mux2_1. slice8_syn then loses its SI pin and the scan shift figure, and the two
+       versions no longer share cells.
+     - Breaks a requirement
+     - The RTL instantiates ``seam_sdff_1`` and ``seam_buf_2`` per bit and keeps the load mux
+       behavioural, and ORFS keeps the instances. A test checks the cell mix of both versions
+       and every probed pin in both extracted netlists (section 7).
+     - Datapaths, step 7. Not built yet.
+   * - R7
+     - Extraction ran before either datapath existed, slice8_syn was not a configured cell and
+       the array's views came before the array. signoff steps a block without Liberty at 6 ns,
+       far too fast for ss.
+     - Blocks use case 3
+     - Stages run as layout, array, routed blocks, extract, lib, views and compare. Both
+       datapaths are row = false cells extracted by ``signoff extract``, each with ``step_ns``
+       from the ss Liberty and short ``vectors`` (sections 3 and 7).
+     - Issue 5 covers the routed libcheck block. The datapaths belong to step 7 and are not
+       built yet.
+   * - R8
+     - A setup step that is too late leaves Q unswitched, so its crossing measure fails and
+       stops ``make lib``, and a crash under the sedff_1 patch is no catch. The kit's inv_1
+       settles its high output at 0.253 V at ss, so every kit measure fails, and a minvdd
+       search capped at 0.45 V cannot fail.
+     - Blocks the mission
+     - Benches sample Q by value at fixed times and count errors, so a missed capture is a
+       result. Expected failures are listed in ``may_fail``. The minvdd search starts at
+       0.55 V. Kit failures are reported as results (sections 6 and 8).
+     - Issue 4, measurements. The minvdd benches belong to step 5 and the kit comparison to
+       step 7. Not built yet.
+   * - R9
+     - Every ``reset`` draws new mismatch, and ``set rndseed`` does not restore the draw. An
+       nfet at ss_mm moves from 200.4 pA to 111.0 pA over two resets, so a bisection over
+       redrawn circuits is not monotonic.
+     - Costs quality
+     - ``setseed`` with the sample's seed comes before every reset. A unit test checks that two
+       resets under one seed give equal currents (section 6).
+     - Issue 4, characteriser sessions. Not built yet.
+   * - R10
+     - On a clean checkout ``make test`` began with tests that need built files or about
+       100 s of simulation.
+     - Breaks CI
+     - Unit tests on ``tests/cases`` run first, and tests marked ``built`` run after ``make``
+       with their own budget (section 9).
+     - In issue 2, ``make test`` runs the unit tests first and the ``built`` tests only
+       after ``make``.
+
+The template test of R3 checks every transistor template at every length for a gate pitch of
+L + 0.28 um and a licon-to-gate spacing of 0.055 um. It also checks that a length of 0.19 um takes
+two 0.46 um columns and that a missing or garbled ``tech/devices.toml`` fails.
+
+
+3. Cases of the second review
+=============================
+
+The second review (issue 7, Cases from a second review of the plan) found three cases by reading
+the plan and the specification, with no simulation. They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The plan takes the slowest side state for delays only. For sdff_1 at ss, a rising scan
+       enable that must write a 1 through pfets at least 3.6 times weaker per width needs far
+       more setup than one that writes a 0. A characteriser fixed to one data pair can store
+       the shorter time, and OpenSTA then accepts an edge that fails for the other pair. The
+       enable pins of edff_1 and sedff_1 share the case.
+     - Breaks a requirement
+     - Each setup and hold value is the largest over every side state its ``when`` allows,
+       including both data pairs for scan enable and both stored values for enable.
+     - Issue 4, constraint bisection. Not built yet.
+   * - C2
+     - Flipped rows share the VGND edge. With the kit's nfet placement and lvtn enclosing
+       the gate by 0.18 um, lvtn of two rows ends 0.11 um apart where 0.38 um is required.
+       Drawn to the edge, lvtn forms necks of 0.08 um at some site offsets, and no side margin
+       avoids them, so DRC depends on a user's placement.
+     - Breaks a requirement
+     - Every nfet_01v8_lvt template keeps its lvtn at least 0.19 um from the VGND edge and from
+       both side edges, so nfet gates sit at least 0.37 um from those edges.
+     - Issue 2. signoff's abutment check (every pair of row cells in every flip, with kit
+       cells) and drc judge it.
+   * - C3
+     - The 13 constrained pins of the five flops need 156 searches per corner with tables of
+       three points, about 18.7 min at six runs of 1.2 s each at ss. With the delay tables the ss
+       session needs about 21 min before any other figure, and CI grows to at least 64 min.
+       The overrun shows only once every flop exists.
+     - Breaks the 60-minute limit
+     - Flop characterisation is budgeted by run count. Each transient tests several
+       constraints, each search starts from its neighbour's result, and the projected total
+       is shown on sdff_1 before the other flops are drawn.
+     - Steps 5 and 6. Not built yet. ``.ci/run`` prints the time of each stage (issue 2).
+
+
+4. Smaller points
+=================
+
+The smaller points taken into the plan (seam-slice design review, section 3) are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 38 26
+
+   * - Point
+     - Fix or reason for none
+     - Covered by
+   * - Kit tap and fill cells carry hvtp over their upper half, and Magic checks lvtn.9, lvtn.3b
+       and hvtp.4 across a junction.
+     - lvtn keeps its distance from the side edges of every cell.
+     - Issue 2. signoff's abutment check with kit cells and drc judge it.
+   * - Leakage at ss sits near the gmin floor of ngspice.
+     - The characteriser and every bench use the ``[spice]`` options of ``signoff/seam.toml``.
+     - Issue 4. Not built yet.
+   * - The device study needs the document's model set and tt and ss of ``combined``.
+     - The study runs three ngspice sessions.
+     - Issue 3. Not built yet.
+   * - Specify delays taken from the typical tables can fall outside the range of the slow
+       tables.
+     - The project resolves the range or records a ``tool:`` row if the command cannot serve it.
+     - Issue 4, Verilog with specify. Not built yet.
+   * - Rebuilding the whole library for each planted fault costs a full characterisation.
+     - A fault rebuilds only what its patch touches, up to extraction.
+     - Fault entries of steps 5 and 7. Not built yet.
+   * - The half-pitch fault needs a move that DRC catches.
+     - The patch moves one slice by 0.23 um across, which breaks mcon.2 on the shared rail.
+     - Step 7. Not built yet.
+   * - A library of 15 cells gives about 864 abutment junctions, above the 500 that a normal
+       signoff run checks.
+     - No fix is set. With two row cells the count is far below 500, and it passes 500 only
+       as the core grows during step 6.
+     - Step 6. Not built yet, and the fix is open.
+
+
+5. Covering work
+================
+
+The work that covers the rows above is listed in the table below with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 14 16
+
+   * - Work
+     - Content
+     - Rows
+     - State
+   * - Issue 2, first central cells
+     - seam_inv_1 and seam_nand2_1 through laygo2 layout, Magic LEF and ``signoff run`` in CI,
+       the template test, stage times and the order of ``make test``
+     - R2, R3, R10, C2
+     - This issue
+   * - Issue 3, device study
+     - Three ngspice sessions and the device lengths
+     - R3
+     - Not built yet
+   * - Issue 4, characteriser
+     - Reduced model deck, one session per corner, measurements and constraint bisection
+     - R1, R5, R8, R9, C1
+     - Not built yet
+   * - Issue 5, routed libcheck block
+     - Platform and the routed block that holds every row cell
+     - R7
+     - Not built yet
+   * - Step 5
+     - mux2_1, flop study, sdff_1, sedff_1, their benches and faults
+     - R4, R8, C3
+     - Not built yet
+   * - Step 6
+     - Rest of the core, with every flop characterised
+     - C3
+     - Not built yet
+   * - Step 7
+     - Both datapaths, the comparison and the kit comparison
+     - R2, R3, R6, R7, R8
+     - Not built yet

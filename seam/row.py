@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# row.py  unithd row frame shared by every row cell
+# ----------------------------------------------------------------------------
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect, Text
+
+from tech import devices, grids, rules, templates
+
+
+class RowCell:
+    """A laygo2 design of a row cell with its rails, wells and implants."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.width = sites * rules.SITE_WIDTH
+        self.design = Design(name=name, libname="seam")
+        self.lengths = devices.load_lengths()
+        self.placement = grids.placement_grid()
+        self.li1 = grids.li1_grid()
+        self._count = 0
+        self._npc = []
+        self._frame()
+
+    # ------------------------------------------------------------------------
+    # Drawing helpers
+    # ------------------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        self._count += 1
+        shape = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], name=f"R{self._count}")
+        self.design.append(shape)
+        return shape
+
+    def label(self, layer, purpose, text, x, y):
+        self._count += 1
+        self.design.append(Text(xy=[[x, y], [x, y]], layer=[layer, purpose], text=text, name=f"T{self._count}"))
+
+    def transistor(self, device, column, fingers, width, contacts=None, name=None):
+        """Place a transistor template with its left edge on a column."""
+        template = templates.mos_template(device, self.lengths[device])
+        if device.startswith("nfet"):
+            height, transform = grids.NFET_DIFF_BOTTOM, "R0"
+        else:
+            height, transform = grids.PFET_DIFF_TOP, "MX"
+            if height - width < grids.PFET_DIFF_BOTTOM:
+                raise ValueError(f"{self.name}: a {device} of {width} nm leaves the n-well")
+        row = grids.PLACEMENT_HEIGHTS.index(height)
+        instance = template.generate(name=name, transform=transform,
+                                     params={"fingers": fingers, "width": width, "contacts": contacts})
+        self.design.place(inst=instance, grid=self.placement, mn=[column, row])
+        return instance
+
+    def inner_contacts(self, device, width):
+        """Most contacts of a terminal whose li1 strap must clear the far rail."""
+        rail_clear = rules.LI_RAIL_WIDTH // 2 + rules.LI_SPACE
+        reach = rules.LICON_SIZE // 2 + rules.LI_ENCLOSE_LICON_END
+        count = len(templates.contact_rows(width))
+        while count > 0:
+            far = templates.contact_rows(width, count)[0] - reach
+            if device.startswith("nfet"):
+                clear = grids.NFET_DIFF_BOTTOM + far >= rail_clear
+            else:
+                clear = grids.PFET_DIFF_TOP - far <= rules.ROW_HEIGHT - rail_clear
+            if clear:
+                return count
+            count -= 1
+        raise ValueError(f"{self.name}: a {device} of {width} nm has no room for an inner contact")
+
+    def terminal(self, instance, pin):
+        """Placed box of a template pin, as [[x0, y0], [x1, y1]]."""
+        xy = np.asarray(instance.pins[pin].xy)
+        return xy.min(axis=0).tolist(), xy.max(axis=0).tolist()
+
+    def pin(self, net, x0, y0, x1, y1):
+        """A signal pin on li1, whose centre must sit on a li1 track point."""
+        centre = ((x0 + x1) // 2, (y0 + y1) // 2)
+        m, n = self.li1.mn.bottom_left(np.array([centre, centre]))
+        if (x0 + x1) % 2 or (y0 + y1) % 2 or tuple(np.asarray(self.li1[m, n])) != centre:
+            raise ValueError(f"{self.name}: pin {net} centred at {centre} is off the li1 track grid")
+        self.rect("li1", x0, y0, x1, y1)
+        self._count += 1
+        self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=["li1", "pin"], netname=net, name=f"P{self._count}"))
+        self.label("li1", "pin", net, *centre)
+        self.label("li1", "label", net, *centre)
+
+    def lowest_gate_contact(self, nfet_width):
+        """Centre height of the lowest poly contact above an nfet (licon.14)."""
+        return grids.NFET_DIFF_BOTTOM + nfet_width + rules.POLY_LICON_SPACE_DIFF + rules.LICON_SIZE // 2
+
+    def gate_contact(self, x, y, gate, net, pin_x, pin_y):
+        """Poly contact at (x, y) joined to a gate, with its pin at a track point.
+
+        The li1 pad runs across (li.5 taken sideways) to stay short, because
+        the diffusion straps pass just above and below it. The poly pad runs
+        up (licon.8a taken upwards) to keep clear of the neighbour's poly.
+        """
+        half = rules.LICON_SIZE // 2
+        self.rect("licon1", x - half, y - half, x + half, y + half)
+        pad_x0 = x - half - rules.POLY_ENCLOSE_LICON
+        pad_x1 = x + half + rules.POLY_ENCLOSE_LICON
+        pad_y0 = y - half - rules.POLY_ENCLOSE_LICON_END
+        pad_y1 = y + half + rules.POLY_ENCLOSE_LICON_END
+        (gate_x0, _), (gate_x1, _) = gate
+        self.rect("poly", min(pad_x0, gate_x0), pad_y0, max(pad_x1, gate_x1), pad_y1)
+        self._npc.append((y - half - rules.NPC_ENCLOSE_LICON, y + half + rules.NPC_ENCLOSE_LICON))
+
+        li_x0, li_x1 = x - half - rules.LI_ENCLOSE_LICON_END, x + half + rules.LI_ENCLOSE_LICON_END
+        pin_half_width = min(pin_x - li_x0, li_x1 - pin_x)
+        if pin_half_width < rules.LI_WIDTH // 2:
+            raise ValueError(f"{self.name}: pin {net} at x {pin_x} falls off its contact pad")
+        pin_y0, pin_y1 = pin_y - half, pin_y + half
+        self.rect("li1", li_x0, min(y - half, pin_y0), li_x1, max(y + half, pin_y1))
+        self.pin(net, pin_x - pin_half_width, pin_y0, pin_x + pin_half_width, pin_y1)
+
+    # ------------------------------------------------------------------------
+    # Frame
+    # ------------------------------------------------------------------------
+    def _frame(self):
+        width, height = self.width, rules.ROW_HEIGHT
+        self.rect("prBoundary", 0, 0, width, height, purpose="boundary")
+        self.rect("areaid.sc", 0, 0, width, height, purpose="identifier")
+
+        # well
+        self.rect("nwell", -rules.NWELL_OVERHANG, rules.NWELL_BOTTOM, width + rules.NWELL_OVERHANG,
+                  height + rules.NWELL_OVERHANG)
+
+        # rails
+        for net, y in (("VGND", 0), ("VPWR", height)):
+            self.rect("met1", 0, y - rules.RAIL_WIDTH // 2, width, y + rules.RAIL_WIDTH // 2)
+            self.rect("li1", 0, y - rules.LI_RAIL_WIDTH // 2, width, y + rules.LI_RAIL_WIDTH // 2)
+            for site in range(self.sites):
+                x = rules.TRACK_X_OFFSET + site * rules.TRACK_X_PITCH
+                self.rect("mcon", x - rules.MCON_SIZE // 2, y - rules.MCON_SIZE // 2,
+                          x + rules.MCON_SIZE // 2, y + rules.MCON_SIZE // 2)
+            self._count += 1
+            self.design.append(Pin(xy=[[0, y - rules.RAIL_WIDTH // 2], [width, y + rules.RAIL_WIDTH // 2]],
+                                   layer=["met1", "pin"], netname=net, name=f"P{self._count}"))
+            self.label("met1", "pin", net, rules.TRACK_X_OFFSET, y)
+            self.label("met1", "label", net, rules.TRACK_X_OFFSET, y)
+
+        # body labels
+        x = rules.TRACK_X_OFFSET
+        half = rules.MCON_SIZE // 2
+        self.rect("pwell", x - half, -half, x + half, half, purpose="pin")
+        self.label("pwell", "label", "VNB", x, 0)
+        self.rect("nwell", -rules.NWELL_OVERHANG, rules.NWELL_BOTTOM, width + rules.NWELL_OVERHANG,
+                  height + rules.NWELL_OVERHANG, purpose="pin")
+        self.label("nwell", "label", "VPB", x, height)
+
+    def finish(self):
+        """Draw the implant and npc bands across the whole row.
+
+        The implant bands stop where the kit's do, because a kit tap's nsdm
+        starts 380 nm above them (nsdm.1). The npc band covers at least the
+        kit's band, so that a kit neighbour's band meets a wider one and leaves
+        no narrow step (npc.1).
+        """
+        from seam.gds import shapes_of
+        from tech.layers import gds_number
+
+        for layer, datatype, ((_, y0), (_, y1)) in shapes_of(self.design):
+            if (layer, datatype) == gds_number(["nsdm", "drawing"]) and y1 > rules.NSDM_TOP:
+                raise ValueError(f"{self.name}: nsdm reaches {y1} nm, above the row's band at {rules.NSDM_TOP} nm")
+            if (layer, datatype) == gds_number(["psdm", "drawing"]) and y0 < rules.PSDM_BOTTOM:
+                raise ValueError(f"{self.name}: psdm reaches {y0} nm, below the row's band at {rules.PSDM_BOTTOM} nm")
+        self.rect("nsdm", 0, -rules.IMPLANT_OVERHANG, self.width, rules.NSDM_TOP)
+        self.rect("psdm", 0, rules.PSDM_BOTTOM, self.width, rules.ROW_HEIGHT + rules.IMPLANT_OVERHANG)
+
+        if self._npc:
+            bottom = min([rules.NPC_BOTTOM] + [low for low, _ in self._npc])
+            top = max([rules.NPC_TOP] + [high for _, high in self._npc])
+            self.rect("npc", 0, bottom, self.width, top)
+
+    # ------------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------------
+    def check_lvtn(self):
+        """lvtn keeps half its spacing from the bottom and side edges of the row."""
+        from seam.gds import shapes_of
+        from tech.layers import gds_number
+        lvtn = gds_number(["lvtn", "drawing"])
+        margin = rules.LVTN_EDGE_MARGIN
+        for layer, datatype, ((x0, y0), (x1, y1)) in shapes_of(self.design):
+            if (layer, datatype) != lvtn:
+                continue
+            if x0 < margin or y0 < margin or x1 > self.width - margin:
+                raise ValueError(f"{self.name}: lvtn ({x0}, {y0}) to ({x1}, {y1}) is within {margin} nm of an edge")

@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# conftest.py  import path and shared fixtures
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))

@@ -1,0 +1,70 @@
+# seam
+
+seam is a standard-cell library for SKY130 that works at 0.5 V. Its cells abut the kit's
+sky130_fd_sc_hd rows and are drawn with laygo2 from Python generators. An 8-bit scan-and-enable
+register datapath will be built from it twice, once as tiled bit slices and once synthesised and
+routed, and the two will be compared after extraction.
+
+## 1. Cells
+
+The cells built so far are listed in the table below with their width beside that of the kit's cell
+of the same function. Rows are 2.72 um high on the 0.46 um `unithd` site.
+
+| Cell | Function | Sites | Kit cell | Kit sites |
+|---|---|---|---|---|
+| seam_inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 | 3 |
+| seam_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
+
+Devices are nfet_01v8_lvt and pfet_01v8. The corners are `tt_027C_0v50` (typical) and
+`ss_n40C_0v45` (slow). Everything the specification asks for and the repository does not hold yet
+is listed, with its reason, in `signoff/pending`.
+
+## 2. Getting started
+
+On a machine with the tools of section 3, the library is built and tested with two commands.
+
+```
+make         # layout, LEF and extracted netlists of every cell into build/
+make test    # unit tests, a clean build, built tests, signoff run, pending list and stage times
+```
+
+Both create the project venv `.venv` with the packages of `requirements.txt` from PyPI on first use.
+CI runs `.ci/run`, which installs what is missing and then calls `make test`.
+
+## 3. Tools
+
+The build needs the tools in the table below, found on PATH, and `PDK_ROOT` pointing at the folder
+that holds `sky130A`.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off (`signoff run signoff/seam.toml`) and `signoff extract` |
+| Magic 8.3 | LEF abstracts (`seam/lef.tcl`), and the DRC and extraction that signoff runs |
+| netgen, KLayout 0.30 | LVS and the kit's DRC deck, run by signoff |
+| ngspice 45 | sizing benches and the simulations that signoff runs |
+| Python 3.11 | generators and tests, with laygo2, gdstk, NumPy, SciPy, Matplotlib and pytest |
+
+signoff is the sign-off of this project. Its last line is the verdict, and only a last line of
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list, which CI accepts while the library is being built, and `SIGNOFF FAIL` fails CI.
+
+laygo2 is the layout engine, but its own GDS export goes through gdspy, which is no longer
+maintained. The project therefore writes GDS from laygo2's objects with gdstk (`seam/gds.py`).
+laygo2 0.6.9 imports PyYAML without declaring it, so `requirements.txt` names it too.
+
+## 4. Repository
+
+The folders are listed in the table below.
+
+| Folder | Content |
+|---|---|
+| `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
+| `seam/` | row frame, laygo2 to gdstk export, LEF script |
+| `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
+| `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
+| `signoff/` | `seam.toml`, the locked `seam.limits.toml` and `pending` |
+| `doc/` | design documents, among them the design-review table |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
+
+Generated files that are committed, the LEF views, are rebuilt by `make` and copied with
+`make views`. GDS, extraction output and logs stay in `build/`.
