@@ -45,14 +45,15 @@ build/gds/%.gds: cells/%/layout.py $(TECH) | venv
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.cdl cells/%/%.func.v seam/lef.tcl
-	@mkdir -p build/lef
-	$(MAGIC) seam/lef.tcl $* $< $@ > build/lef/$*.log 2>&1 || (tail -20 build/lef/$*.log; exit 1)
+.SECONDEXPANSION:
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.func.v seam/lef.tcl
+	@mkdir -p build/lef build/logs
+	$(MAGIC) seam/lef.tcl $* $< $@ > build/logs/lef_$*.log 2>&1 || (tail -20 build/logs/lef_$*.log; exit 1)
 	@test -s $@ || (echo "$@ was not written"; exit 1)
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(LEF) $(CELLS:%=cells/%/%.cdl)
+$(EXTRACTED) &: $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG)
 
 views: $(LEF)
@@ -91,4 +92,4 @@ test: venv
 		$(MAKE) --no-print-directory pending times; exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff
+	rm -rf build/gds build/lef build/logs build/extracted build/signoff
