@@ -21,7 +21,7 @@ stage = start=$$(date +%s.%N); $(2); status=$$?; \
 		'BEGIN { printf "%-14s %8.1f s\n", name, end - start }' >> $(STAGES); \
 	exit $$status
 
-.PHONY: all layout lef extract views venv test unit built signoff pending times clean
+.PHONY: all layout lef extract views pairs venv test unit built signoff pending times clean
 
 all: layout lef extract
 
@@ -56,6 +56,11 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG)
 
+# Flipped row pairs of every cell at every site offset, for drc alone.
+pairs: $(GDS)
+	$(PYTHON) seam/row_pairs.py
+	signoff run signoff/row_pairs.toml --only drc
+
 views: $(LEF)
 	mkdir -p views/lef
 	cp $(LEF) views/lef/
@@ -85,6 +90,7 @@ test: venv
 	@$(call stage,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call stage,clean,$(MAKE) --no-print-directory clean)
 	@$(call stage,layout,$(MAKE) --no-print-directory layout)
+	@$(call stage,row pairs,$(MAKE) --no-print-directory pairs)
 	@$(call stage,lef,$(MAKE) --no-print-directory lef)
 	@$(call stage,extract,$(MAKE) --no-print-directory extract)
 	@$(call stage,built tests,$(MAKE) --no-print-directory built)

@@ -161,9 +161,12 @@ the plan and the specification, with no simulation. They are given in the table 
        avoids them, so DRC depends on a user's placement.
      - Breaks a requirement
      - Every nfet_01v8_lvt template keeps its lvtn at least 0.19 um from the VGND edge and from
-       both side edges, so nfet gates sit at least 0.37 um from those edges.
-     - Issue 2. signoff's abutment check (every pair of row cells in every flip, with kit
-       cells) and drc judge it.
+       both side edges, so nfet gates sit at least 0.37 um from those edges and two cells keep
+       0.38 um of lvtn spacing at every site offset.
+     - Issue 2. The generator refuses lvtn within 0.19 um of an edge (``tests/test_row.py``
+       fails a case 5 nm past each edge). signoff's abutment check (row cells in every flip,
+       with kit cells) and drc judge the cells. Whether that check places flipped rows at
+       every site offset was not looked into.
    * - C3
      - The 13 constrained pins of the five flops need 156 searches per corner with tables of
        three points, about 18.7 min at six runs of 1.2 s each at ss. With the delay tables the ss

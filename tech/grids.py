@@ -60,7 +60,7 @@ def met1_grid():
 
 def met2_grid():
     return _routing_grid("met2", "met2", rules.MET2_PITCH // 2, rules.MET2_PITCH,
-                         rules.MET2_PITCH // 2, rules.MET2_PITCH, 140)
+                         rules.MET2_PITCH // 2, rules.MET2_PITCH, rules.MET2_WIDTH)
 
 
 def track(grid, m, n):

@@ -60,6 +60,7 @@ MET1_WIDTH        = 140     # met1.1
 MET1_SPACE        = 140     # met1.2
 MET1_ENCLOSE_MCON = 30      # met1.4
 MET1_ENCLOSE_MCON_END = 60  # met1.5
+MET2_WIDTH        = 140     # met2.1
 
 # ----------------------------------------------------------------------------
 # Row frame

@@ -10,9 +10,9 @@ from laygo2.object.template import UserDefinedTemplate
 from tech import rules
 
 DEVICES = {
-    # name            diffusion implant  threshold implant  pin prefix
-    "nfet_01v8_lvt": {"implant": "nsdm", "threshold": "lvtn"},
-    "pfet_01v8":     {"implant": "psdm", "threshold": None},
+    # device           source and drain implant  threshold implant
+    "nfet_01v8_lvt": {"implant": "nsdm",          "threshold": "lvtn"},
+    "pfet_01v8":     {"implant": "psdm",          "threshold": None},
 }
 
 

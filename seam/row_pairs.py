@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# row_pairs.py  flipped row pairs of every cell at every offset
+# ----------------------------------------------------------------------------
+import itertools
+import os
+import pathlib
+import sys
+import tomllib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tech import rules
+from tech.layers import LAYERS
+
+SITE   = rules.SITE_WIDTH / 1000
+HEIGHT = rules.ROW_HEIGHT / 1000
+KIT    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+AREA_ID = LAYERS["areaid.sc"]["identifier"]
+
+
+def read_cell(path, name):
+    for cell in gdstk.read_gds(str(path)).cells:
+        if cell.name == name:
+            return cell
+    raise ValueError(f"{path} holds no cell {name}")
+
+
+def main():
+    library = tomllib.loads((ROOT / "signoff" / "seam.toml").read_text())["library"]
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("row_pairs: PDK_ROOT is not set")
+
+    # cells
+    layout = gdstk.Library(unit=1e-6, precision=1e-9)
+    cells = {name: read_cell(ROOT / library["layout"].format(cell=name), name) for name in library["cells"]}
+    kit = gdstk.read_gds(os.path.join(pdk_root, KIT))
+    tap = next(cell for cell in kit.cells if cell.name == "sky130_fd_sc_hd__tapvpwrvgnd_1")
+    fill = next(cell for cell in kit.cells if cell.name == "sky130_fd_sc_hd__fill_1")
+    for cell in [*cells.values(), tap, *tap.dependencies(True), fill, *fill.dependencies(True)]:
+        if cell.name not in {known.name for known in layout.cells}:
+            layout.add(cell)
+    top = layout.new_cell("row_pairs")
+
+    # Rows 0 and 1 share VPWR and rows 1 and 2 share VGND. Row 1 is mirrored
+    # and its cell moves one site further right in each arrangement, so every
+    # cell faces every other across both rails at every site offset.
+    widest = max(sites(cell) for cell in cells.values())
+    span = 3 * widest
+    x = 0.0
+    for lower, upper in itertools.product(cells.values(), repeat=2):
+        for offset in range(sites(upper)):
+            place_row(top, x, 0.0, False, [tap] + [fill] * (widest - 1) + [lower], span, fill)
+            place_row(top, x, HEIGHT, True, [tap] + [fill] * (widest - 1 + offset) + [upper], span, fill)
+            place_row(top, x, 2 * HEIGHT, False, [tap] + [fill] * (widest - 1) + [lower], span, fill)
+            x += span * SITE
+
+    out = ROOT / "build" / "gds" / "row_pairs.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write_gds(str(out))
+    print(f"wrote {out}")
+
+
+def sites(cell):
+    """Width in sites, from the cell's areaid.sc marker."""
+    boxes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == AREA_ID]
+    if len(boxes) != 1:
+        raise ValueError(f"{cell.name} has {len(boxes)} areaid.sc shapes, not one")
+    (x0, _), (x1, _) = boxes[0]
+    return round((x1 - x0) / SITE)
+
+
+def place_row(top, x, y, mirrored, sequence, span, fill):
+    """Cells left to right from x, padded with fill to span sites."""
+    used = 0
+    for cell in sequence + [fill] * (span - sum(sites(cell) for cell in sequence)):
+        top.add(gdstk.Reference(cell, (x + used * SITE, y + (HEIGHT if mirrored else 0.0)), x_reflection=mirrored))
+        used += sites(cell)
+
+
+if __name__ == "__main__":
+    main()
