@@ -25,7 +25,7 @@ On a machine with the tools of section 3, the library is built and tested with t
 
 ```
 make         # layout, LEF and extracted netlists of every cell into build/
-make test    # unit tests, a clean build, built tests, signoff run, pending list and stage times
+make test    # unit tests, a clean build, row pairs, built tests, signoff run, pending list, stage times
 ```
 
 Both create the project venv `.venv` with the packages of `requirements.txt` from PyPI on first use.
@@ -62,9 +62,18 @@ The folders are listed in the table below.
 | `seam/` | row frame, laygo2 to gdstk export, LEF script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
-| `signoff/` | `seam.toml`, the locked `seam.limits.toml` and `pending` |
+| `signoff/` | `seam.toml`, the locked `seam.limits.toml`, `pending`, and `row_pairs.toml` for `make pairs` |
 | `doc/` | design documents, among them the design-review table |
-| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 Generated files that are committed, the LEF views, are rebuilt by `make` and copied with
 `make views`. GDS, extraction output and logs stay in `build/`.
+
+## 5. Checks beyond the library's sign-off
+
+`make pairs` places every cell against every other in three rows that share VPWR and VGND, the
+middle row mirrored and shifted by each site offset, between kit taps and fills. signoff's drc
+then judges the arrangement through `signoff/row_pairs.toml`. The planted fault
+`tests/faults/lvtn_at_vgnd_edge.patch` puts the nfets where the kit's rows have them and must fail
+that run with lvtn.2, which `signoff run` confirms on a copy of the project. The row itself is
+described in `doc/row.rst`.
