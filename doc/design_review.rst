@@ -164,9 +164,10 @@ the plan and the specification, with no simulation. They are given in the table 
        both side edges, so nfet gates sit at least 0.37 um from those edges and two cells keep
        0.38 um of lvtn spacing at every site offset.
      - Issue 2. The generator refuses lvtn within 0.19 um of an edge (``tests/test_row.py``
-       fails a case 5 nm past each edge). signoff's abutment check (row cells in every flip,
-       with kit cells) and drc judge the cells. Whether that check places flipped rows at
-       every site offset was not looked into.
+       fails a case 5 nm past each edge). ``make pairs`` puts every cell against every other
+       across both rails at every site offset, and signoff's drc judges it. The planted fault
+       ``lvtn_at_vgnd_edge`` (nfets at the kit's 0.235 um, margin check removed) must fail that
+       run with lvtn.2, and ``signoff run`` confirms it does.
    * - C3
      - The 13 constrained pins of the five flops need 156 searches per corner with tables of
        three points, about 18.7 min at six runs of 1.2 s each at ss. With the delay tables the ss

@@ -35,9 +35,11 @@ def load_lengths(path=DEVICES_FILE):
         value = entry["l_um"]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise DeviceFileError(f"{path}: l_um of {name} is not a number")
+        # Gates are centred on their pitch, so L takes steps of two grid units.
         length_nm = round(value * 1000)
-        if abs(length_nm - value * 1000) > 1e-6 or length_nm % rules.GRID:
-            raise DeviceFileError(f"{path}: l_um of {name} is off the {rules.GRID} nm grid")
+        step = 2 * rules.GRID
+        if abs(length_nm - value * 1000) > 1e-6 or length_nm % step:
+            raise DeviceFileError(f"{path}: l_um of {name} is not a multiple of {step} nm")
         if value < MINIMUM_LENGTH_UM[name]:
             raise DeviceFileError(f"{path}: l_um of {name} is below {MINIMUM_LENGTH_UM[name]} um")
         lengths[name] = length_nm

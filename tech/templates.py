@@ -77,8 +77,9 @@ def mos_shapes(device, fingers, width, length, contacts=None):
         raise TemplateError(f"unknown device {device}")
     if fingers < 1:
         raise TemplateError("a transistor needs at least one finger")
-    if width % rules.GRID or length % rules.GRID:
-        raise TemplateError(f"W = {width} nm or L = {length} nm is off the {rules.GRID} nm grid")
+    if width % rules.GRID or length % (2 * rules.GRID):
+        raise TemplateError(f"W = {width} nm or L = {length} nm is off the grid (W in {rules.GRID} nm, "
+                            f"L in {2 * rules.GRID} nm steps so that the gate centres on the grid)")
     if contacts is None:
         contacts = [None] * (fingers + 1)
     if len(contacts) != fingers + 1:
@@ -86,7 +87,7 @@ def mos_shapes(device, fingers, width, length, contacts=None):
 
     pitch = gate_pitch(length)
     x0 = first_contact_x()
-    contact_rows(width)
+    contact_rows(width)   # a width with no room for a contact fails here
     shapes = []
 
     # diffusion
@@ -97,8 +98,6 @@ def mos_shapes(device, fingers, width, length, contacts=None):
     # gates
     for i in range(fingers):
         centre = x0 + pitch // 2 + i * pitch
-        if pitch % 2:
-            raise TemplateError(f"gate pitch {pitch} nm is odd")
         shapes.append((f"G{i}", "poly", "drawing",
                        [[centre - length // 2, -rules.POLY_EXTEND_GATE],
                         [centre + length // 2, width + rules.POLY_EXTEND_GATE]]))

@@ -130,9 +130,10 @@ def test_cut_column_starts_at_the_top():
     assert len(templates.contact_rows(1000)) == 3
 
 
-def test_off_grid_length_fails():
-    with pytest.raises(templates.TemplateError, match="grid"):
-        templates.mos_shapes("pfet_01v8", 1, 420, 152)
+@pytest.mark.parametrize("length", [152, 155])
+def test_off_grid_length_fails(length):
+    with pytest.raises(templates.TemplateError, match="off the grid"):
+        templates.mos_shapes("pfet_01v8", 1, 420, length)
 
 
 # ----------------------------------------------------------------------------
@@ -159,7 +160,8 @@ def test_garbled_lengths_file_names_it(case, message):
         devices.load_lengths(path)
 
 
-@pytest.mark.parametrize("value, accepted", [(0.15, True), (0.145, False), (0.1525, False)])
+@pytest.mark.parametrize("value, accepted", [(0.15, True), (0.16, True), (0.145, False), (0.155, False),
+                                              (0.1525, False)])
 def test_length_limits(tmp_path, value, accepted):
     path = tmp_path / "devices.toml"
     path.write_text(f"[nfet_01v8_lvt]\nl_um = {value}\n[pfet_01v8]\nl_um = 0.15\n")
