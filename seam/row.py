@@ -5,7 +5,9 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text
 
+from seam.gds import shapes_of
 from tech import devices, grids, rules, templates
+from tech.layers import gds_number
 
 
 class RowCell:
@@ -156,9 +158,6 @@ class RowCell:
         kit's band, so that a kit neighbour's band meets a wider one and leaves
         no narrow step (npc.1).
         """
-        from seam.gds import shapes_of
-        from tech.layers import gds_number
-
         for layer, datatype, ((_, y0), (_, y1)) in shapes_of(self.design):
             if (layer, datatype) == gds_number(["nsdm", "drawing"]) and y1 > rules.NSDM_TOP:
                 raise ValueError(f"{self.name}: nsdm reaches {y1} nm, above the row's band at {rules.NSDM_TOP} nm")
@@ -177,8 +176,6 @@ class RowCell:
     # ------------------------------------------------------------------------
     def check_lvtn(self):
         """lvtn keeps half its spacing from the bottom and side edges of the row."""
-        from seam.gds import shapes_of
-        from tech.layers import gds_number
         lvtn = gds_number(["lvtn", "drawing"])
         margin = rules.LVTN_EDGE_MARGIN
         for layer, datatype, ((x0, y0), (x1, y1)) in shapes_of(self.design):

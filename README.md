@@ -61,6 +61,7 @@ The folders are listed in the table below.
 | `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
 | `seam/` | row frame, laygo2 to gdstk export, LEF script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
+| `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
 | `signoff/` | `seam.toml`, the locked `seam.limits.toml`, `pending`, and `row_pairs.toml` for `make pairs` |
 | `doc/` | design documents, among them the design-review table |
