@@ -4,6 +4,8 @@
 import pathlib
 import re
 
+from tech import rules
+
 # Statements that carry nothing the project reads.
 SKIPPED = {"VERSION", "NOWIREEXTENSIONATPIN", "DIVIDERCHAR", "BUSBITCHARS", "CLASS", "FOREIGN",
            "ORIGIN", "SYMMETRY", "SITE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA",
@@ -81,8 +83,13 @@ def read_macros(path):
     return macros
 
 
-def off_track_pins(macro, x_offset, x_pitch, y_offset, y_pitch, layer="li1"):
+LI1_TRACKS = (rules.TRACK_X_OFFSET / 1000, rules.TRACK_X_PITCH / 1000,
+              rules.TRACK_Y_OFFSET / 1000, rules.TRACK_Y_PITCH / 1000)
+
+
+def off_track_pins(macro, tracks=LI1_TRACKS, layer="li1"):
     """Signal pins on a layer whose rectangles are not centred on a track point."""
+    x_offset, x_pitch, y_offset, y_pitch = tracks
     misses = []
     for name, pin in macro["pins"].items():
         if pin["use"] in ("POWER", "GROUND"):

@@ -75,8 +75,11 @@ def sites(cell):
 
 def place_row(top, x, y, mirrored, sequence, span, fill):
     """Cells left to right from x, padded with fill to span sites."""
+    spare = span - sum(sites(cell) for cell in sequence)
+    if spare < 0:
+        raise ValueError(f"row of {[cell.name for cell in sequence]} overruns its {span} sites")
     used = 0
-    for cell in sequence + [fill] * (span - sum(sites(cell) for cell in sequence)):
+    for cell in sequence + [fill] * spare:
         top.add(gdstk.Reference(cell, (x + used * SITE, y + (HEIGHT if mirrored else 0.0)), x_reflection=mirrored))
         used += sites(cell)
 

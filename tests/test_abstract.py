@@ -6,11 +6,8 @@ import pathlib
 import pytest
 
 from seam import abstract
-from tech import rules
 
 CASES = pathlib.Path(__file__).parent / "cases"
-TRACKS = (rules.TRACK_X_OFFSET / 1000, rules.TRACK_X_PITCH / 1000,
-          rules.TRACK_Y_OFFSET / 1000, rules.TRACK_Y_PITCH / 1000)
 
 
 def test_macros_sizes_and_pins():
@@ -23,12 +20,12 @@ def test_macros_sizes_and_pins():
 
 def test_pin_on_a_track_point_passes():
     macros = abstract.read_macros(CASES / "abstract_cell.lef")
-    assert abstract.off_track_pins(macros["on_track"], *TRACKS) == []
+    assert abstract.off_track_pins(macros["on_track"]) == []
 
 
 def test_pin_five_nanometres_off_fails():
     macros = abstract.read_macros(CASES / "abstract_cell.lef")
-    assert abstract.off_track_pins(macros["off_track"], *TRACKS) == ["Y at (0.695, 1.190)"]
+    assert abstract.off_track_pins(macros["off_track"]) == ["Y at (0.695, 1.190)"]
 
 
 def test_garbled_rectangle_fails():

@@ -12,8 +12,6 @@ from tech import rules
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / "layout.py").is_file())
 KIT_LEF = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-TRACKS = (rules.TRACK_X_OFFSET / 1000, rules.TRACK_X_PITCH / 1000,
-          rules.TRACK_Y_OFFSET / 1000, rules.TRACK_Y_PITCH / 1000)
 
 
 def built_macro(cell):
@@ -30,7 +28,7 @@ def test_signal_pins_on_track_points(cell):
     macro = built_macro(cell)
     signals = [pin for pin in macro["pins"].values() if pin["use"] == "SIGNAL"]
     assert signals and all(rect[0] == "li1" for pin in signals for rect in pin["rects"])
-    assert abstract.off_track_pins(macro, *TRACKS) == []
+    assert abstract.off_track_pins(macro) == []
 
 
 @pytest.mark.built
