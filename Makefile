@@ -12,6 +12,7 @@ STAGES   := build/stages.txt
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+STUDY     := build/devices/devices.toml build/devices/devices.md build/devices/results.json
 TECH      := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/*.py)
 
 # Time one stage into $(STAGES) and keep its exit status.
@@ -21,9 +22,9 @@ stage = start=$$(date +%s.%N); $(2); status=$$?; \
 		'BEGIN { printf "%-14s %8.1f s\n", name, end - start }' >> $(STAGES); \
 	exit $$status
 
-.PHONY: all layout lef extract views pairs venv test unit built signoff pending times clean
+.PHONY: all devices layout lef extract views pairs venv test unit built signoff pending times clean
 
-all: layout lef extract
+all: devices layout lef extract
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -34,6 +35,15 @@ $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Device study
+# ----------------------------------------------------------------------------
+devices: $(STUDY)
+
+$(STUDY) &: devices/study.py devices/sweeps.sp devices/document.toml signoff/seam.limits.toml \
+		tech/templates.py tech/rules.py | venv
+	$(PYTHON) devices/study.py --out build/devices
 
 # ----------------------------------------------------------------------------
 # Library
@@ -61,9 +71,12 @@ pairs: $(GDS)
 	$(PYTHON) seam/row_pairs.py
 	signoff run signoff/row_pairs.toml --only drc
 
-views: $(LEF)
-	mkdir -p views/lef
+# Committed generated files, each held equal to its rebuilt copy by signoff.
+views: $(LEF) $(STUDY)
+	mkdir -p views/lef reports
 	cp $(LEF) views/lef/
+	cp build/devices/devices.toml tech/devices.toml
+	cp build/devices/devices.md reports/devices.md
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -89,6 +102,7 @@ test: venv
 	@rm -f $(STAGES)
 	@$(call stage,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call stage,clean,$(MAKE) --no-print-directory clean)
+	@$(call stage,device study,$(MAKE) --no-print-directory devices)
 	@$(call stage,layout,$(MAKE) --no-print-directory layout)
 	@$(call stage,row pairs,$(MAKE) --no-print-directory pairs)
 	@$(call stage,lef,$(MAKE) --no-print-directory lef)
@@ -98,4 +112,4 @@ test: venv
 		$(MAKE) --no-print-directory pending times; exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/logs build/extracted build/signoff
+	rm -rf build/devices build/gds build/lef build/logs build/extracted build/signoff

@@ -57,8 +57,10 @@ below. A section named in the fix column is a section of the plan.
      - Blocks the mission
      - A finger takes two columns above L = 0.18 um. Sizing states a rise-to-fall ratio at ss
        instead of full balance. A slice wider than 28 um gets a tap inside (sections 2 and 5).
-     - ``tests/test_templates.py`` covers the templates (issue 2). Issue 3 sets the device
-       lengths. The slice tap belongs to step 7 and is not built yet.
+     - ``tests/test_templates.py`` covers the templates (issue 2). The device study of issue 3
+       (``make devices``) sets nfet_01v8_lvt to 0.18 um, the longest length that still takes
+       one column, and pfet_01v8 to 0.15 um. The slice tap belongs to step 7 and is not built
+       yet.
    * - R4
      - The latch decides whether the sedff_1 fault can fail. A latch written through series
        pfets fails its write of a 1 at ss at nominal sizes, and a latch with clocked feedback
@@ -201,8 +203,14 @@ table below.
      - The characteriser and every bench use the ``[spice]`` options of ``signoff/seam.toml``.
      - Issue 4. Not built yet.
    * - The device study needs the document's model set and tt and ss of ``combined``.
-     - The study runs three ngspice sessions.
-     - Issue 3. Not built yet.
+     - The study runs three ngspice sessions of one bench, each loading its model set once.
+     - Issue 3. ``devices/study.py`` runs the sessions, and ``tests/test_document.py`` holds the
+       session of the document's model set to the document's tables.
+   * - At ss the off-currents of both library devices lie below the floor of gmin times VDD
+       (about 0.46 pA at 0.45 V) that the source currents of ngspice carry.
+     - The study reads off-currents as the model's own drain current.
+     - Issue 3. ``tests/test_document.py`` runs one study point again from a second deck, with
+       the on-currents read at the drain sources.
    * - Specify delays taken from the typical tables can fall outside the range of the slow
        tables.
      - The project resolves the range or records a ``tool:`` row if the command cannot serve it.
@@ -237,11 +245,11 @@ The work that covers the rows above is listed in the table below with its state.
      - seam_inv_1 and seam_nand2_1 through laygo2 layout, Magic LEF and ``signoff run`` in CI,
        the template test, stage times and the order of ``make test``
      - R2, R3, R10, C2
-     - This issue
+     - Built
    * - Issue 3, device study
-     - Three ngspice sessions and the device lengths
+     - Three ngspice sessions, the body-effect fit, the slow temperature end and the device lengths
      - R3
-     - Not built yet
+     - Built
    * - Issue 4, characteriser
      - Reduced model deck, one session per corner, measurements and constraint bisection
      - R1, R5, R8, R9, C1

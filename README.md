@@ -15,16 +15,17 @@ of the same function. Rows are 2.72 um high on the 0.46 um `unithd` site.
 | seam_inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 | 3 |
 | seam_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
 
-Devices are nfet_01v8_lvt and pfet_01v8. The corners are `tt_027C_0v50` (typical) and
-`ss_n40C_0v45` (slow). Everything the specification asks for and the repository does not hold yet
-is listed, with its reason, in `signoff/pending`.
+Devices are nfet_01v8_lvt of L = 0.18 um and pfet_01v8 of L = 0.15 um, the lengths that the
+device study of section 6 chose. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
+(slow). Everything the specification asks for and the repository does not hold yet is listed, with
+its reason, in `signoff/pending`.
 
 ## 2. Getting started
 
 On a machine with the tools of section 3, the library is built and tested with two commands.
 
 ```
-make         # layout, LEF and extracted netlists of every cell into build/
+make         # device study, then layout, LEF and extracted netlists of every cell into build/
 make test    # unit tests, a clean build, row pairs, built tests, signoff run, pending list, stage times
 ```
 
@@ -58,6 +59,7 @@ The folders are listed in the table below.
 
 | Folder | Content |
 |---|---|
+| `devices/` | device study: the sweep bench `sweeps.sp`, `study.py`, and the figures of the reference document in `document.toml` |
 | `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
 | `seam/` | row frame, laygo2 to gdstk export, LEF script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
@@ -65,10 +67,12 @@ The folders are listed in the table below.
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
 | `signoff/` | `seam.toml`, the locked `seam.limits.toml`, `pending`, and `row_pairs.toml` for `make pairs` |
 | `doc/` | design documents, among them the design-review table |
+| `reports/` | short generated reports, each naming the command that made it |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
-Generated files that are committed, the LEF views, are rebuilt by `make` and copied with
-`make views`. GDS, extraction output and logs stay in `build/`.
+Generated files that are committed (the LEF views, `tech/devices.toml` and `reports/devices.md`)
+are rebuilt by `make` and copied with `make views`, and signoff's rebuilt check holds each equal to
+its rebuilt copy. GDS, extraction output and logs stay in `build/`.
 
 ## 5. Checks beyond the library's sign-off
 
@@ -78,3 +82,22 @@ then judges the arrangement through `signoff/row_pairs.toml`. The planted fault
 `tests/faults/lvtn_at_vgnd_edge.patch` puts the nfets where the kit's rows have them and must fail
 that run with lvtn.2, which `signoff run` confirms on a copy of the project. The row itself is
 described in `doc/row.rst`.
+
+## 6. Device study
+
+`make devices` reruns the threshold sweeps of the reference document "What moves the threshold"
+(its sections Body effect, Threshold and drawn length, and Threshold and temperature) in ngspice,
+fits gamma and 2phiF, and sweeps the drive and off-current of both library devices against their
+length at both corners. It runs the bench `devices/sweeps.sp` in three sessions, one with the
+document's model set (`libs.tech/ngspice`) and two with `libs.tech/combined` at tt and ss. The
+results, the chosen lengths and plots go to `build/devices/`, and the report is committed as
+`reports/devices.md`. The command prints its own run time, which is also listed among the stage
+times of `make test`.
+
+The study's own tests are listed in the table below.
+
+| Test | What it checks |
+|---|---|
+| `tests/test_study.py` | parser of the session output, body-effect fit, worst residual, length choice, document figures |
+| `tests/test_corner.py` | the slower temperature end at VGS = 0.5 V against the slow corner of `signoff/seam.limits.toml` |
+| `tests/test_document.py` | the document's tables to their printed digits, residuals by hand, one library point by a second deck |
