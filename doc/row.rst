@@ -47,8 +47,9 @@ The fixed heights of the row are given in the table below, in um from the VGND e
 
 nfet_01v8_lvt templates are placed with their diffusion bottom at 0.37 um, and pfet_01v8 templates
 are placed mirrored with their diffusion top at 2.485 um, so that both grow towards the middle of
-the row. Their channel length comes from ``tech/devices.toml``. The widths the row allows are given
-in the table below.
+the row. Their channel length comes from ``tech/devices.toml``, where the device study sets
+0.18 um for nfet_01v8_lvt and 0.15 um for pfet_01v8. The widths the row allows are given in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +69,39 @@ in the table below.
      - the n-well bottom plus 0.18 um of enclosure (difftap.8)
 
 A template draws its diffusion 0.135 um inside its left edge, so that two cells side by side keep
-the 0.27 um of difftap.3. Its lvtn encloses every gate by 0.18 um, and the generator refuses a cell
-whose lvtn comes closer than 0.19 um to the bottom or either side edge. Two cells then keep their
-lvtn 0.38 um apart at any site offset, flipped or not.
+the 0.27 um of difftap.3. Its first diffusion contact is centred 0.26 um from that edge, and each
+outer contact sits 0.055 um from its gate (licon.11). The gate pitch of a template depends on what
+lies between two gates, as the table below gives for the two lengths in use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 15 15 15
+
+   * - Gap between gates
+     - Least pitch
+     - L = 0.15
+     - L = 0.18
+     - Rule
+   * - diffusion contact
+     - L + 0.28 um
+     - 0.43
+     - 0.46
+     - licon.1, licon.11
+   * - bare, inside a series stack
+     - L + 0.21 um
+     - 0.36
+     - 0.39
+     - poly.2
+
+A generator can ask for a wider pitch than the least, so that the gates of one device line up with
+those of another. A template's lvtn encloses every gate by 0.18 um, and the generator refuses a
+cell whose lvtn comes closer than 0.19 um to the bottom or either side edge. Two cells then keep
+their lvtn 0.38 um apart at any site offset, flipped or not.
+
+An nfet gate is joined to the pfet gate above it by a poly column as wide as the nfet gate, which
+ends where the pfet's poly end begins, 0.13 um below the pfet diffusion. Where the nfet is the
+longer device the column steps down to the pfet's length there, clear of poly.4, and the two gates
+must overlap by at least 0.15 um (poly.1a).
 
 
 3. Pins
@@ -85,10 +116,61 @@ neighbour's poly comes within 0.105 um of the edge. The LEF is written by Magic 
 obstruction.
 
 
-4. Checks
+4. Cells
+========
+
+Three sites hold both cells, as they do the kit's sky130_fd_sc_hd__inv_1 and nand2_1. The centres
+of their gates, diffusion contacts and pins across the cell are given in the table below, in um from
+the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Feature
+     - seam_inv_1
+     - seam_nand2_1
+   * - nfet gates (L = 0.18)
+     - 0.49
+     - 0.49 (B), 0.89 (A), at a pitch of 0.40
+   * - pfet gates (L = 0.15)
+     - 0.475
+     - 0.475 (B), 0.905 (A), at a pitch of 0.43
+   * - nfet diffusion contacts
+     - 0.26 (VGND), 0.72 (Y)
+     - 0.26 (VGND), 1.12 (Y)
+   * - pfet diffusion contacts
+     - 0.26 (VPWR), 0.69 (Y)
+     - 0.26 (VPWR), 0.69 (Y), 1.12 (VPWR)
+   * - lvtn
+     - 0.22 to 0.76
+     - 0.22 to 1.16
+   * - Pins
+     - A 0.23, Y 0.69
+     - B 0.23, Y 0.69, A 1.15
+
+In a cell of three sites no nfet diffusion contact of L = 0.18 um can sit on an li1 track. A
+single finger spans 0.46 um between its contact centres, and each centre must stay at least
+0.26 um from the side edges, so the inverter's nfet drain lands at 0.72 um. Its output strap
+therefore spans 0.605 to 0.805 um and covers the pfet drain column, and pin Y is centred on that
+column's track at 0.69 um. The gate pad of A
+sits on the left, because a pad right of the strap would have to reach 1.305 um to keep li.3 from
+it, closer to the edge than the 0.085 um (half of li.3) that a neighbour needs. In seam_nand2_1 the
+stack pitch of 0.40 um puts the stack's contacts on the pfet's outer columns and lines the outer
+gate edges up with the pfet gates.
+
+The diffusion between the two stacked nfet gates of seam_nand2_1 is 0.22 um wide, narrower than
+the 0.25 um that poly.7 asks of diffusion beyond a gate. Neither Magic's deck nor the kit's KLayout
+deck applies poly.7 between two series gates, and the kit's own cells draw such gaps down to
+0.21 um. A KLayout scan of the sky130_fd_sc_hd GDS, run by hand during the device study and not
+kept in the repository, counted 242 bare gaps of 0.21 um between series gates, most of them in the
+scan flops.
+
+
+5. Checks
 =========
 
-The generator checks the lvtn margins, the implant bands and the pin positions when it runs. The
-tests under ``tests/`` check the templates against their rule values and the built LEF pins
-against the track grid. DRC, LVS, abutment with the kit's cells, the LEF and the comparison with
-the kit's cells are judged by ``signoff run signoff/seam.toml``.
+The generator checks the lvtn margins, the implant bands, the overlap of joined gates and the pin
+positions when it runs. The tests under ``tests/`` check the templates against their rule values
+and the built LEF pins against the track grid. DRC, LVS, abutment with the kit's cells, the LEF
+and the comparison with the kit's cells are judged by ``signoff run signoff/seam.toml``.

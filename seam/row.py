@@ -38,7 +38,7 @@ class RowCell:
         self._count += 1
         self.design.append(Text(xy=[[x, y], [x, y]], layer=[layer, purpose], text=text, name=f"T{self._count}"))
 
-    def transistor(self, device, column, fingers, width, contacts=None, name=None):
+    def transistor(self, device, column, fingers, width, contacts=None, pitch=None, name=None):
         """Place a transistor template with its left edge on a column."""
         template = templates.mos_template(device, self.lengths[device])
         if device.startswith("nfet"):
@@ -49,7 +49,8 @@ class RowCell:
                 raise ValueError(f"{self.name}: a {device} of {width} nm leaves the n-well")
         row = grids.PLACEMENT_HEIGHTS.index(height)
         instance = template.generate(name=name, transform=transform,
-                                     params={"fingers": fingers, "width": width, "contacts": contacts})
+                                     params={"fingers": fingers, "width": width, "contacts": contacts,
+                                             "pitch": pitch})
         self.design.place(inst=instance, grid=self.placement, mn=[column, row])
         return instance
 
@@ -85,6 +86,20 @@ class RowCell:
         self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=["li1", "pin"], netname=net, name=f"P{self._count}"))
         self.label("li1", "pin", net, *centre)
         self.label("li1", "label", net, *centre)
+
+    def join_gates(self, nfet, pfet, gate):
+        """Poly from an nfet gate up to the pfet gate above it.
+
+        The nfet's gate width runs up to the end of the pfet's poly, so where
+        the two lengths differ the step sits 0.13 um below the pfet diffusion
+        and no wider poly comes near it (poly.4).
+        """
+        (nfet_x0, _), (nfet_x1, nfet_end) = self.terminal(nfet, gate)
+        (pfet_x0, pfet_end), (pfet_x1, _) = self.terminal(pfet, gate)
+        if min(nfet_x1, pfet_x1) - max(nfet_x0, pfet_x0) < rules.POLY_WIDTH:
+            raise ValueError(f"{self.name}: gate {gate} of the nfet ({nfet_x0} to {nfet_x1}) and the pfet "
+                             f"({pfet_x0} to {pfet_x1}) overlap by less than poly.1a")
+        self.rect("poly", nfet_x0, nfet_end - rules.POLY_EXTEND_GATE, nfet_x1, pfet_end)
 
     def lowest_gate_contact(self, nfet_width):
         """Centre height of the lowest poly contact above an nfet (licon.14)."""

@@ -28,13 +28,43 @@ def gate_pitch(length):
     return length + rules.LICON_SIZE + 2 * rules.LICON_SPACE_GATE
 
 
+def stack_pitch(length):
+    """Gate pitch across a bare diffusion gap of a series stack (poly.2)."""
+    return length + rules.POLY_SPACE
+
+
+def least_pitch(length, contacts):
+    """Narrowest pitch that the inner diffusion gaps allow."""
+    if any(count != 0 for count in contacts[1:-1]):
+        return gate_pitch(length)
+    return stack_pitch(length)
+
+
 def finger_columns(length):
-    """Placement columns that one finger takes."""
+    """Placement columns that one contacted finger takes."""
     return math.ceil(gate_pitch(length) / rules.SITE_WIDTH)
 
 
 def first_contact_x():
     return rules.DIFF_EDGE_MARGIN + rules.DIFF_ENCLOSE_LICON + rules.LICON_SIZE // 2
+
+
+def gate_centres(fingers, length, pitch):
+    """Gate centres across the template, the first at licon.11 from the first contact."""
+    reach = gate_pitch(length) // 2
+    return [first_contact_x() + reach + i * pitch for i in range(fingers)]
+
+
+def contact_centres(fingers, length, pitch):
+    """Centres of diffusion gaps 0 .. fingers: the outer ones at licon.11, the inner ones midway."""
+    reach = gate_pitch(length) // 2
+    gates = gate_centres(fingers, length, pitch)
+    inner = [gates[k - 1] + pitch // 2 for k in range(1, fingers)]
+    return [gates[0] - reach] + inner + [gates[-1] + reach]
+
+
+def diffusion_right(fingers, length, pitch):
+    return contact_centres(fingers, length, pitch)[-1] + rules.LICON_SIZE // 2 + rules.DIFF_ENCLOSE_LICON
 
 
 def contact_rows(width, count=None):
@@ -64,13 +94,33 @@ def contact_rows(width, count=None):
 # ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
-def mos_shapes(device, fingers, width, length, contacts=None):
+def arrangement(fingers, length, contacts=None, pitch=None):
+    """Contact counts and gate pitch of a template, with their defaults filled in."""
+    if contacts is None:
+        contacts = [None] * (fingers + 1)
+    if len(contacts) != fingers + 1:
+        raise TemplateError(f"{fingers} fingers need {fingers + 1} contact counts")
+
+    # Inner contacts sit midway between gates, so the pitch moves in 10 nm steps.
+    least = least_pitch(length, contacts)
+    if pitch is None:
+        pitch = least
+    if pitch % (2 * rules.GRID):
+        raise TemplateError(f"gate pitch {pitch} nm is off the grid ({2 * rules.GRID} nm steps)")
+    if fingers > 1 and pitch < least:
+        raise TemplateError(f"gate pitch {pitch} nm is below the {least} nm that L = {length} nm "
+                            f"and contacts {contacts} need")
+    return contacts, pitch
+
+
+def mos_shapes(device, fingers, width, length, contacts=None, pitch=None):
     """Shapes of a transistor in template coordinates.
 
     The origin is the template's left edge at the bottom of the diffusion.
     Diffusion gap k (0 .. fingers) holds contacts[k] contacts: None fills the
     column, 0 leaves the gap bare (inside a series stack). Cut columns start
-    from the top.
+    from the top. The gate pitch defaults to the narrowest the inner gaps
+    allow, and a wider one lines the gates up with another device's.
     Returns a list of (name, layer, purpose, [[x0, y0], [x1, y1]]).
     """
     if device not in DEVICES:
@@ -80,34 +130,29 @@ def mos_shapes(device, fingers, width, length, contacts=None):
     if width % rules.GRID or length % (2 * rules.GRID):
         raise TemplateError(f"W = {width} nm or L = {length} nm is off the grid (W in {rules.GRID} nm, "
                             f"L in {2 * rules.GRID} nm steps so that the gate centres on the grid)")
-    if contacts is None:
-        contacts = [None] * (fingers + 1)
-    if len(contacts) != fingers + 1:
-        raise TemplateError(f"{fingers} fingers need {fingers + 1} contact counts")
+    contacts, pitch = arrangement(fingers, length, contacts, pitch)
 
-    pitch = gate_pitch(length)
-    x0 = first_contact_x()
+    gates = gate_centres(fingers, length, pitch)
+    columns = contact_centres(fingers, length, pitch)
     contact_rows(width)   # a width with no room for a contact fails here
     shapes = []
 
     # diffusion
     left = rules.DIFF_EDGE_MARGIN
-    right = x0 + fingers * pitch + rules.LICON_SIZE // 2 + rules.DIFF_ENCLOSE_LICON
+    right = diffusion_right(fingers, length, pitch)
     shapes.append(("diff", "diff", "drawing", [[left, 0], [right, width]]))
 
     # gates
-    for i in range(fingers):
-        centre = x0 + pitch // 2 + i * pitch
+    for i, centre in enumerate(gates):
         shapes.append((f"G{i}", "poly", "drawing",
                        [[centre - length // 2, -rules.POLY_EXTEND_GATE],
                         [centre + length // 2, width + rules.POLY_EXTEND_GATE]]))
 
     # diffusion contacts and their li1 straps
-    for k, count in enumerate(contacts):
+    for k, (count, centre) in enumerate(zip(contacts, columns)):
         if count == 0:
             continue
         rows = contact_rows(width, count)
-        centre = x0 + k * pitch
         for j, row in enumerate(rows):
             shapes.append((f"C{k}_{j}", "licon1", "drawing",
                            [[centre - rules.LICON_SIZE // 2, row - rules.LICON_SIZE // 2],
@@ -121,18 +166,22 @@ def mos_shapes(device, fingers, width, length, contacts=None):
     shapes.append(("implant", DEVICES[device]["implant"], "drawing",
                    [[left - enclose, -enclose], [right + enclose, width + enclose]]))
     if DEVICES[device]["threshold"]:
-        gate_left = x0 + pitch // 2 - length // 2
-        gate_right = x0 + pitch // 2 + (fingers - 1) * pitch + length // 2
+        gate_left = gates[0] - length // 2
+        gate_right = gates[-1] + length // 2
         enclose = rules.LVTN_ENCLOSE_GATE
         shapes.append(("threshold", DEVICES[device]["threshold"], "drawing",
                        [[gate_left - enclose, -enclose], [gate_right + enclose, width + enclose]]))
     return shapes
 
 
-def footprint_columns(fingers, length):
-    """Columns from the template's left edge to half a diffusion space past its right end."""
-    right = first_contact_x() + fingers * gate_pitch(length) + rules.LICON_SIZE // 2 \
-        + rules.DIFF_ENCLOSE_LICON + rules.DIFF_EDGE_MARGIN
+def footprint_columns(fingers, length, pitch=None):
+    """Columns from the template's left edge to half a diffusion space past its right end.
+
+    The pitch defaults to the contacted one, the widest a template takes by itself.
+    """
+    if pitch is None:
+        pitch = gate_pitch(length)
+    right = diffusion_right(fingers, length, pitch) + rules.DIFF_EDGE_MARGIN
     return math.ceil(right / rules.SITE_WIDTH)
 
 
@@ -140,24 +189,27 @@ def footprint_columns(fingers, length):
 # laygo2 template
 # ----------------------------------------------------------------------------
 def mos_template(device, length):
-    """A laygo2 template of one device; its parameters are fingers, width and contacts."""
+    """A laygo2 template of one device; its parameters are fingers, width, contacts and pitch."""
+
+    def shapes(params):
+        return mos_shapes(device, params["fingers"], params["width"], length, params.get("contacts"),
+                          params.get("pitch"))
 
     def bbox(params):
-        columns = footprint_columns(params["fingers"], length)
+        _, pitch = arrangement(params["fingers"], length, params.get("contacts"), params.get("pitch"))
+        columns = footprint_columns(params["fingers"], length, pitch)
         return np.array([[0, 0], [columns * rules.SITE_WIDTH, params["width"]]])
 
     def pins(params):
         result = {}
-        for name, layer, purpose, xy in mos_shapes(device, params["fingers"], params["width"], length,
-                                                   params.get("contacts")):
+        for name, layer, purpose, xy in shapes(params):
             if name[0] in "DG" and name[1:].isdigit():
                 result[name] = Pin(xy=xy, layer=[layer, purpose], netname=name)
         return result
 
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
         elements = {}
-        for element, layer, purpose, xy in mos_shapes(device, params["fingers"], params["width"], length,
-                                                      params.get("contacts")):
+        for element, layer, purpose, xy in shapes(params):
             elements[element] = Rect(xy=xy, layer=[layer, purpose])
         return VirtualInstance(
             name=name, libname="seam_templates", cellname=device, xy=np.array([0, 0]),

@@ -62,3 +62,16 @@ def test_inner_contacts_clear_the_rail():
     assert cell.inner_contacts("pfet_01v8", 1000) == 2
     assert cell.inner_contacts("pfet_01v8", 420) == 1
     assert cell.inner_contacts("nfet_01v8_lvt", 500) == 1
+
+
+@pytest.mark.parametrize("pitch, joined", [(390, False), (400, True)])
+def test_gate_columns_overlap_by_a_poly_width(pitch, joined):
+    cell = RowCell("gates", 3)
+    nfet = cell.transistor("nfet_01v8_lvt", 0, 2, 520, contacts=[None, 0, None], pitch=pitch)
+    pfet = cell.transistor("pfet_01v8", 0, 2, 420, contacts=[None, 1, None])
+    cell.join_gates(nfet, pfet, "G0")
+    if joined:
+        cell.join_gates(nfet, pfet, "G1")
+    else:
+        with pytest.raises(ValueError, match="overlap by less than poly.1a"):
+            cell.join_gates(nfet, pfet, "G1")

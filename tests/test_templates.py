@@ -55,8 +55,9 @@ def test_template_spacings(device, length, fingers):
     for gate in gates:
         assert gate[1][0] - gate[0][0] == length
         assert gate[0][1] <= -rules.POLY_EXTEND_GATE and gate[1][1] >= width + rules.POLY_EXTEND_GATE
-    for left, right in zip(gates, gates[1:]):
-        assert right[0][0] - left[0][0] == length + 280
+    for gap, (left, right) in enumerate(zip(gates, gates[1:]), 1):
+        bare = CONTACT_PATTERNS[fingers][gap] == 0
+        assert right[0][0] - left[0][0] == length + (210 if bare else 280)
 
     assert contacts
     for contact in contacts:
@@ -85,6 +86,36 @@ def test_lvtn_over_every_lvt_gate(length):
 def test_pfet_has_no_threshold_implant():
     shapes = templates.mos_shapes("pfet_01v8", 2, 1000, 150)
     assert not by_layer(shapes, "lvtn") and not by_layer(shapes, "hvtp")
+
+
+# ----------------------------------------------------------------------------
+# Gate pitch
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("contacts, least", [([None, None, None], 460), ([None, 0, None], 390)])
+def test_pitch_at_the_least_passes(contacts, least):
+    gates = sorted(by_layer(templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, contacts, least), "poly"))
+    assert gates[1][0][0] - gates[0][0][0] == least
+
+
+@pytest.mark.parametrize("contacts, least", [([None, None, None], 460), ([None, 0, None], 390)])
+def test_pitch_below_the_least_fails(contacts, least):
+    with pytest.raises(templates.TemplateError, match=f"below the {least} nm"):
+        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, contacts, least - 10)
+
+
+def test_pitch_off_the_grid_fails():
+    with pytest.raises(templates.TemplateError, match="gate pitch 405 nm is off the grid"):
+        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, [None, 0, None], 405)
+
+
+def test_wider_stack_pitch_spreads_the_gates():
+    shapes = templates.mos_shapes("nfet_01v8_lvt", 2, 520, 180, [None, 0, None], 400)
+    gates = sorted(by_layer(shapes, "poly"))
+    contacts = sorted(by_layer(shapes, "licon1"))
+    assert [gate[0][0] for gate in gates] == [400, 800]
+    assert [contacts[0][0][0], contacts[-1][1][0]] == [175, 1205]
+    assert by_layer(shapes, "lvtn")[0][0][0] == 220 and by_layer(shapes, "lvtn")[0][1][0] == 1160
+    assert templates.footprint_columns(2, 180, 400) == 3
 
 
 # ----------------------------------------------------------------------------

@@ -8,13 +8,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from seam.build import main
 from seam.row import RowCell
-from tech import grids, rules
+from tech import rules
 
 NAME          = "seam_inv_1"
 SITES         = 3
-NFET_WIDTH    = 500
+NFET_WIDTH    = 425
 PFET_WIDTH    = 1000
-CONTACT_X     = 1120   # poly pad 125 nm inside the right edge
+CONTACT_X     = 260    # poly pad 125 nm inside the left edge
+PIN_A_X       = 230
+PIN_Y_X       = 690
 PIN_Y         = 1190
 
 
@@ -28,10 +30,10 @@ def make():
     pfet = cell.transistor("pfet_01v8", 0, 1, PFET_WIDTH, contacts=[None, inner], name="MP0")
 
     # gate
-    gate = cell.terminal(nfet, "G0")
-    (gate_x0, _), (gate_x1, _) = gate
-    cell.rect("poly", gate_x0, grids.NFET_DIFF_BOTTOM + NFET_WIDTH, gate_x1, grids.PFET_DIFF_TOP - PFET_WIDTH)
-    cell.gate_contact(CONTACT_X, contact_y, gate, "A", 1150, PIN_Y)
+    # The pad sits over the source side, because the output strap leaves too
+    # little room for a pad and li.3 between itself and the right edge.
+    cell.join_gates(nfet, pfet, "G0")
+    cell.gate_contact(CONTACT_X, contact_y, cell.terminal(nfet, "G0"), "A", PIN_A_X, PIN_Y)
 
     # supplies
     (x0, y0), (x1, _) = cell.terminal(nfet, "D0")
@@ -40,11 +42,14 @@ def make():
     cell.rect("li1", x0, y1, x1, rules.ROW_HEIGHT)
 
     # output
-    (x0, y0), _ = cell.terminal(nfet, "D1")
-    _, (x1, y1) = cell.terminal(pfet, "D1")
-    cell.rect("li1", x0, y0, x1, y1)
+    # The nfet's longer gate puts its drain 30 nm right of the pfet's, so the
+    # strap covers both columns and the pin sits on the pfet's, a track.
+    (nfet_x0, y0), (nfet_x1, _) = cell.terminal(nfet, "D1")
+    (pfet_x0, _), (pfet_x1, y1) = cell.terminal(pfet, "D1")
+    cell.rect("li1", min(nfet_x0, pfet_x0), y0, max(nfet_x1, pfet_x1), y1)
 
-    cell.pin("Y", x0, PIN_Y - rules.TRACK_Y_PITCH, x1, PIN_Y + rules.TRACK_Y_PITCH)
+    half = rules.LI_WIDTH // 2
+    cell.pin("Y", PIN_Y_X - half, PIN_Y - rules.TRACK_Y_PITCH, PIN_Y_X + half, PIN_Y + rules.TRACK_Y_PITCH)
     return cell
 
 

@@ -8,12 +8,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from seam.build import main
 from seam.row import RowCell
-from tech import grids, rules
+from tech import rules
 
 NAME          = "seam_nand2_1"
 SITES         = 3
 NFET_WIDTH    = 520
-PFET_WIDTH    = 420
+PFET_WIDTH    = 480
+NFET_PITCH    = 400    # stack contacts on the pfet's outer columns
 PIN_Y         = 1190
 CONTACT_B_X   = 260    # poly pads 125 nm inside the side edges
 CONTACT_A_X   = 1120
@@ -24,16 +25,18 @@ def make():
     contact_y = cell.lowest_gate_contact(NFET_WIDTH)
 
     # devices: B next to VGND in the stack, A next to Y
-    nfet = cell.transistor("nfet_01v8_lvt", 0, 2, NFET_WIDTH, contacts=[None, 0, None], name="MN0")
+    # The stack pitch puts gate B's left edge and gate A's right edge on the
+    # pfet gates' edges, so each gate column narrows to the pfet's length in
+    # a single step.
+    nfet = cell.transistor("nfet_01v8_lvt", 0, 2, NFET_WIDTH, contacts=[None, 0, None], pitch=NFET_PITCH,
+                           name="MN0")
     inner = cell.inner_contacts("pfet_01v8", PFET_WIDTH)
     pfet = cell.transistor("pfet_01v8", 0, 2, PFET_WIDTH, contacts=[None, inner, None], name="MP0")
 
     # gates
     for gate, net, contact_x, pin_x in (("G0", "B", CONTACT_B_X, 230), ("G1", "A", CONTACT_A_X, 1150)):
-        box = cell.terminal(nfet, gate)
-        (gate_x0, _), (gate_x1, _) = box
-        cell.rect("poly", gate_x0, grids.NFET_DIFF_BOTTOM + NFET_WIDTH, gate_x1, grids.PFET_DIFF_TOP - PFET_WIDTH)
-        cell.gate_contact(contact_x, contact_y, box, net, pin_x, PIN_Y)
+        cell.join_gates(nfet, pfet, gate)
+        cell.gate_contact(contact_x, contact_y, cell.terminal(nfet, gate), net, pin_x, PIN_Y)
 
     # supplies
     (x0, y0), (x1, _) = cell.terminal(nfet, "D0")
