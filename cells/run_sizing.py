@@ -7,11 +7,14 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from seam import ngspice  # noqa: E402
+
 OUTPUT  = ROOT / "build" / "sizing"
 MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -80,20 +83,11 @@ def simulate(cell, corner):
     folder = OUTPUT / cell / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.sp").write_text(render(cell, corner))
-    log = folder / "ngspice.log"
-
-    # OpenMP in the BSIM4 model would otherwise take every core.
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SizingError("ngspice not found on PATH")
-
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SizingError(f"{cell} {corner}: ngspice exited with {result.returncode}, see {log}")
-    return parse(cell, corner, result.stdout, log)
+        stdout, _ = ngspice.run_batch(folder, "sizing.sp")
+    except ngspice.NgspiceError as error:
+        raise SizingError(f"{cell} {corner}: {error}") from None
+    return parse(cell, corner, stdout, folder / "ngspice.log")
 
 
 def parse(cell, corner, text, log):

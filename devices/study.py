@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -20,6 +19,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from seam import ngspice  # noqa: E402
 from tech import templates  # noqa: E402
 
 BENCH    = ROOT / "devices" / "sweeps.sp"
@@ -81,14 +81,18 @@ def models_path(model_set):
     return path
 
 
-def read_corners(path=LIMITS):
-    """Supply and temperature of each corner of the locked limits file."""
+def read_toml(path):
     try:
-        table = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise StudyError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_corners(path=LIMITS):
+    """Supply and temperature of each corner of the locked limits file."""
+    table = read_toml(path)
 
     corners = {}
     for corner in table.get("corner", []):
@@ -140,23 +144,11 @@ def simulate(session, corners, output):
     folder = output / session
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweeps.sp").write_text(render(session, corners))
-    log = folder / "ngspice.log"
-
-    # OpenMP in the BSIM4 model would otherwise take every core.
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError("ngspice not found on PATH") from None
-
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"{session}: ngspice exited with {result.returncode}, see {log}")
-    try:
-        return parse(result.stdout + result.stderr)
-    except StudyError as error:
-        raise StudyError(f"{session}: {error} (see {log})") from None
+        stdout, stderr = ngspice.run_batch(folder, "sweeps.sp")
+        return parse(stdout + stderr)
+    except (ngspice.NgspiceError, StudyError) as error:
+        raise StudyError(f"{session}: {error} (see {folder / 'ngspice.log'})") from None
 
 
 def parse(text):
@@ -368,12 +360,7 @@ def choose_lengths(library):
 
 # ---------------------------------------------------------------- document ----
 def read_document(path=DOCUMENT):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: not valid TOML ({error})") from None
+    table = read_toml(path)
     required = {
         "body":        ("section", "vsb_v", "vth_v", "shift_mv", "id_ua"),
         "fit":         ("section", "gamma", "two_phi_f_v", "worst_residual_mv"),

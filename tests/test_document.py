@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import pytest
 
 from devices import study
+from seam import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -115,13 +114,11 @@ def test_library_point_by_a_second_deck(results, corner, tmp_path):
         models=study.models_path(model_set), section=section, temperature=values["temp"], vdd=values["vdd"],
         nfet_width=widths["nfet_01v8_lvt"], pfet_width=widths["pfet_01v8"], length=length)
     (tmp_path / "point.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stderr
+    stdout, _ = ngspice.run_batch(tmp_path, "point.sp")
 
     measured = {}
     for name in ("nfet_on", "pfet_on", "nfet_off", "pfet_off"):
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", run.stdout, flags=re.MULTILINE)
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", stdout, flags=re.MULTILINE)
         assert len(found) == 1, f"{name} printed {len(found)} times"
         measured[name] = float(found[0])
 

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# ngspice.py  one batch ngspice run in its folder
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+
+
+class NgspiceError(Exception):
+    pass
+
+
+def run_batch(folder, deck):
+    """Run ngspice -b on a deck in folder, log to ngspice.log, return its output."""
+    log = folder / "ngspice.log"
+
+    # OpenMP in the BSIM4 model would otherwise take every core.
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise NgspiceError("ngspice not found on PATH") from None
+
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {result.returncode}, see {log}")
+    return result.stdout, result.stderr

@@ -61,7 +61,7 @@ The folders are listed in the table below.
 |---|---|
 | `devices/` | device study: the sweep bench `sweeps.sp`, `study.py`, and the figures of the reference document in `document.toml` |
 | `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
-| `seam/` | row frame, laygo2 to gdstk export, LEF script |
+| `seam/` | row frame, laygo2 to gdstk export, LEF script, batch ngspice runner |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
