@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -39,13 +38,10 @@ class SizingError(Exception):
 
 # ------------------------------------------------------------------ decks ----
 def models_path():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-    path = Path(pdk_root) / MODELS
-    if not path.is_file():
-        raise SizingError(f"model library {path} not found")
-    return path
+    try:
+        return ngspice.model_library(MODELS)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def include_path(cell, bench, match):

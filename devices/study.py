@@ -72,13 +72,10 @@ class StudyError(Exception):
 
 # ------------------------------------------------------------------- decks ----
 def models_path(model_set):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(pdk_root) / model_set
-    if not path.is_file():
-        raise StudyError(f"model library {path} not found")
-    return path
+    try:
+        return ngspice.model_library(model_set)
+    except ngspice.NgspiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_toml(path):

@@ -3,10 +3,22 @@
 # ----------------------------------------------------------------------------
 import os
 import subprocess
+from pathlib import Path
 
 
 class NgspiceError(Exception):
     pass
+
+
+def model_library(relative):
+    """A model library of the kit, relative to PDK_ROOT."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NgspiceError("PDK_ROOT is not set")
+    path = Path(pdk_root) / relative
+    if not path.is_file():
+        raise NgspiceError(f"model library {path} not found")
+    return path
 
 
 def run_batch(folder, deck):
