@@ -42,7 +42,7 @@ $(VENV)/.installed: requirements.txt
 devices: $(STUDY)
 
 $(STUDY) &: devices/study.py devices/sweeps.sp devices/document.toml signoff/seam.limits.toml \
-		tech/templates.py tech/rules.py | venv
+		seam/ngspice.py tech/templates.py tech/rules.py | venv
 	$(PYTHON) devices/study.py --out build/devices
 
 # ----------------------------------------------------------------------------

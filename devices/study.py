@@ -256,6 +256,14 @@ def worst(values):
     return max(values, key=abs)
 
 
+def sole(values, extreme, unit):
+    """The one key whose value is the extreme; a tie leaves the pick undecided."""
+    keys = [name for name, value in values.items() if value == extreme]
+    if len(keys) > 1:
+        raise StudyError(f"undecided: equal values at {' and '.join(str(name) for name in keys)} {unit}")
+    return keys[0]
+
+
 def slow_end(currents):
     """The temperature whose drain current is the lower, of {temperature: current}."""
     if len(currents) < 2:
@@ -265,11 +273,7 @@ def slow_end(currents):
             raise StudyError(f"the current at {temperature} C is not a number ({current!r})")
         if current <= 0:
             raise StudyError(f"the current at {temperature} C is not positive ({current!r})")
-    lowest = min(currents.values())
-    ends = [temperature for temperature, current in currents.items() if current == lowest]
-    if len(ends) > 1:
-        raise StudyError(f"undecided: equal currents at {' and '.join(str(end) for end in ends)} C")
-    return ends[0]
+    return sole(currents, min(currents.values()), "C")
 
 
 def slow_corner_temperature(corners):
@@ -285,11 +289,7 @@ def choose_length(figures, columns):
     candidates = {length: figure for length, figure in figures.items() if columns[length] == 1}
     if not candidates:
         raise StudyError("no length fits one placement column")
-    best = max(candidates.values())
-    chosen = [length for length, figure in candidates.items() if figure == best]
-    if len(chosen) > 1:
-        raise StudyError(f"undecided: equal figures at {' and '.join(str(length) for length in chosen)} um")
-    return chosen[0]
+    return sole(candidates, max(candidates.values()), "um")
 
 
 def analyse_thresholds(sweeps):
