@@ -1,26 +1,29 @@
 # ----------------------------------------------------------------------------
 # Makefile  seam library build, tests and sign-off
 # ----------------------------------------------------------------------------
-CELLS    := seam_inv_1 seam_nand2_1
-VENV     := .venv
-PYTHON   := $(VENV)/bin/python
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIG   := signoff/seam.toml
-STAGES   := build/stages.txt
+CELLS          := seam_inv_1 seam_nand2_1
+VENV           := .venv
+PYTHON         := $(VENV)/bin/python
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC          := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG         := signoff/seam.toml
+STAGES         := build/stages.txt
 
-GDS       := $(CELLS:%=build/gds/%.gds)
-LEF       := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-STUDY     := build/devices/devices.toml build/devices/devices.md build/devices/results.json
-TECH      := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/*.py)
-CORNERS   := tt_027C_0v50 ss_n40C_0v45
-LIBERTY   := $(CORNERS:%=build/lib/seam__%.lib)
-VERILOG   := $(CELLS:%=build/verilog/%.v)
-SHEETS    := $(CELLS:%=build/datasheets/%.md)
-CHARACTER := seam/characterise.py seam/liberty.py seam/measure.py seam/session.py \
-             seam/models.py seam/logic.py seam/ngspice.py tech/characterisation.toml \
-             signoff/seam.toml signoff/seam.limits.toml $(CELLS:%=cells/%/cell.toml)
+GDS            := $(CELLS:%=build/gds/%.gds)
+LEF            := $(CELLS:%=build/lef/%.lef)
+EXTRACTED      := $(CELLS:%=build/extracted/%.spice)
+STUDY          := build/devices/devices.toml build/devices/devices.md build/devices/results.json
+TECH           := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/*.py)
+CORNERS        := tt_027C_0v50 ss_n40C_0v45
+LIBERTY        := $(CORNERS:%=build/lib/seam__%.lib)
+VERILOG        := $(CELLS:%=build/verilog/%.v)
+SHEETS         := $(CELLS:%=build/datasheets/%.md)
+BLOCKS         := libcheck
+ROUTED         := $(BLOCKS:%=build/blocks/%/results/6_final.odb)
+PLATFORM_FILES := $(wildcard platform/*.mk platform/*.tcl) build/platform/seam.lyt
+CHARACTER      := seam/characterise.py seam/liberty.py seam/measure.py seam/session.py \
+                  seam/models.py seam/logic.py seam/ngspice.py tech/characterisation.toml \
+                  signoff/seam.toml signoff/seam.limits.toml $(CELLS:%=cells/%/cell.toml)
 
 # Time one stage into $(STAGES) and keep its exit status.
 stage = start=$$(date +%s.%N); $(2); status=$$?; \
@@ -29,9 +32,10 @@ stage = start=$$(date +%s.%N); $(2); status=$$?; \
 		'BEGIN { printf "%-14s %8.1f s\n", name, end - start }' >> $(STAGES); \
 	exit $$status
 
-.PHONY: all devices layout lef extract lib models views pairs venv test unit built signoff pending times clean
+.PHONY: all devices layout lef platform blocks extract lib models views pairs venv test unit built \
+	signoff pending times clean
 
-all: devices layout lef extract lib models
+all: devices layout lef blocks extract lib models
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -74,6 +78,39 @@ $(EXTRACTED) &: $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract $(CONFIG)
 
 # ----------------------------------------------------------------------------
+# Routed blocks
+# ----------------------------------------------------------------------------
+# Each block runs the whole flow afresh on the committed LEF and Liberty views
+# and the GDS just drawn. The flow's wall time goes to runtime.txt for the
+# block's report.
+platform: build/platform/seam.lyt
+
+build/platform/seam.lyt: platform/klayout_tech.py
+	python3 platform/klayout_tech.py --out $@
+
+blocks: $(ROUTED) $(BLOCKS:%=build/blocks/%/report.md)
+
+build/blocks/%/results/6_final.odb: blocks/%/config.mk $$(wildcard blocks/$$*/*.v blocks/$$*/*.sdc) \
+		$(PLATFORM_FILES) $(GDS) $(wildcard views/lef/*.lef views/lib/*.lib)
+	rm -rf build/blocks/$*
+	mkdir -p build/blocks/$*
+	start=$$(date +%s.%N); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/blocks/$*/config.mk NUM_CORES=$$(nproc) \
+		WORK_HOME=$(CURDIR)/build/blocks/$* \
+		LOG_DIR=$(CURDIR)/build/blocks/$*/logs OBJECTS_DIR=$(CURDIR)/build/blocks/$*/objects \
+		REPORTS_DIR=$(CURDIR)/build/blocks/$*/reports RESULTS_DIR=$(CURDIR)/build/blocks/$*/results \
+		> build/blocks/$*/flow.txt 2>&1 || { tail -30 build/blocks/$*/flow.txt; exit 1; }; \
+	awk -v start=$$start -v end=$$(date +%s.%N) \
+		'BEGIN { printf "flow_seconds = %.1f\n", end - start }' > build/blocks/$*/runtime.txt; \
+	echo "cores = $$(nproc)" >> build/blocks/$*/runtime.txt
+	@test -s build/blocks/$*/results/6_final.gds || (echo "$* has no final GDS"; exit 1)
+
+build/blocks/%/report.md: build/blocks/%/results/6_final.odb seam/blocks.py | venv
+	$(PYTHON) -m seam.blocks taps --def build/blocks/$*/results/6_final.def
+	$(PYTHON) -m seam.blocks report --block build/blocks/$* --out $@
+
+# ----------------------------------------------------------------------------
 # Characterisation and the views made from it
 # ----------------------------------------------------------------------------
 lib: $(LIBERTY)
@@ -100,7 +137,7 @@ pairs: $(GDS)
 	signoff run signoff/row_pairs.toml --only drc
 
 # Committed generated files, each held equal to its rebuilt copy by signoff.
-views: $(LEF) $(STUDY) $(LIBERTY) $(VERILOG) $(SHEETS)
+views: $(LEF) $(STUDY) $(LIBERTY) $(VERILOG) $(SHEETS) build/blocks/libcheck/report.md
 	mkdir -p views/lef views/lib views/verilog views/datasheets reports
 	cp $(LEF) views/lef/
 	cp $(LIBERTY) views/lib/
@@ -108,6 +145,7 @@ views: $(LEF) $(STUDY) $(LIBERTY) $(VERILOG) $(SHEETS)
 	cp $(SHEETS) views/datasheets/
 	cp build/devices/devices.toml tech/devices.toml
 	cp build/devices/devices.md reports/devices.md
+	cp build/blocks/libcheck/report.md reports/libcheck.md
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -137,6 +175,7 @@ test: venv
 	@$(call stage,layout,$(MAKE) --no-print-directory layout)
 	@$(call stage,row pairs,$(MAKE) --no-print-directory pairs)
 	@$(call stage,lef,$(MAKE) --no-print-directory lef)
+	@$(call stage,routed blocks,$(MAKE) --no-print-directory blocks)
 	@$(call stage,extract,$(MAKE) --no-print-directory extract)
 	@$(call stage,characterise,$(MAKE) --no-print-directory lib)
 	@$(call stage,views,$(MAKE) --no-print-directory models)
@@ -146,4 +185,4 @@ test: venv
 
 clean:
 	rm -rf build/devices build/gds build/lef build/logs build/extracted build/signoff \
-		build/lib build/verilog build/datasheets
+		build/lib build/verilog build/datasheets build/blocks build/platform

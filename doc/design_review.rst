@@ -100,8 +100,9 @@ below. A section named in the fix column is a section of the plan.
      - Stages run as layout, array, routed blocks, extract, lib, views and compare. Both
        datapaths are row = false cells extracted by ``signoff extract``, each with ``step_ns``
        from the ss Liberty and short ``vectors`` (sections 3 and 7).
-     - Issue 5 covers the routed libcheck block. The datapaths belong to step 7 and are not
-       built yet.
+     - ``make test`` runs layout, row pairs, LEF, routed blocks, extract, lib and views in that
+       order, and the libcheck block is routed on the committed views. The datapaths belong to
+       step 7 and are not built yet.
    * - R8
      - A setup step that is too late leaves Q unswitched, so its crossing measure fails and
        stops ``make lib``, and a crash under the sedff_1 patch is no catch. The kit's inv_1
@@ -286,7 +287,7 @@ The work that covers the rows above is listed in the table below with its state.
    * - Issue 5, routed libcheck block
      - Platform and the routed block that holds every row cell
      - R7
-     - Not built yet
+     - Built
    * - Step 5
      - mux2_1, flop study, sdff_1, sedff_1, their benches and faults
      - R4, R8, C3

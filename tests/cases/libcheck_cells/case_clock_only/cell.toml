@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# cell.toml  clock as the only input
+# ----------------------------------------------------------------------------
+inputs = ["CLK"]
+clock  = "CLK"
+
+[outputs]
+Q = "IQ"

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# cell.toml  unclosed input list
+# ----------------------------------------------------------------------------
+inputs = ["A", "B"
+
+[outputs]
+Y = "!(A & B)"

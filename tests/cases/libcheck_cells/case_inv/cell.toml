@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# cell.toml  one-input inverter
+# ----------------------------------------------------------------------------
+inputs = ["A"]
+
+[outputs]
+Y = "!A"

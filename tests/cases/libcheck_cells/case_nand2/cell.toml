@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# cell.toml  two-input NAND
+# ----------------------------------------------------------------------------
+inputs = ["A", "B"]
+
+[outputs]
+Y = "!(A & B)"

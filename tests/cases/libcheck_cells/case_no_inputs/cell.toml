@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# cell.toml  outputs without inputs
+# ----------------------------------------------------------------------------
+inputs = []
+
+[outputs]
+HI = "1"

@@ -1,0 +1,4 @@
+# ----------------------------------------------------------------------------
+# cell.toml  inputs without an outputs table
+# ----------------------------------------------------------------------------
+inputs = ["A", "B"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# block_name.toml  cell named as the block
+# ----------------------------------------------------------------------------
+[library]
+cells = ["libcheck"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# cells_empty.toml  empty cell list
+# ----------------------------------------------------------------------------
+[library]
+cells = []

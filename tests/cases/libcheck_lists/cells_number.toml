@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# cells_number.toml  number in the cell list
+# ----------------------------------------------------------------------------
+[library]
+cells = ["case_inv", 2]

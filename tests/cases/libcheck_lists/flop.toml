@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# flop.toml  an inverter and a clocked cell
+# ----------------------------------------------------------------------------
+[library]
+cells = ["case_inv", "case_dff"]

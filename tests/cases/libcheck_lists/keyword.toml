@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# keyword.toml  cell named by a Verilog keyword
+# ----------------------------------------------------------------------------
+[library]
+cells = ["module"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# not_identifier.toml  cell name with a dash
+# ----------------------------------------------------------------------------
+[library]
+cells = ["case_inv", "case-nand2"]

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# not_toml.toml  unclosed cell list
+# ----------------------------------------------------------------------------
+[library]
+cells = ["case_inv", "case_nand2"

@@ -46,6 +46,7 @@ that holds `sky130A`.
 | ngspice 45 | sizing benches, the device study and the simulations that signoff runs |
 | libngspice 45 | the characteriser's sessions, through ctypes (`NGSPICE_LIBRARY` names it if the linker cannot find it) |
 | Python 3.11 | generators and tests, with laygo2, gdstk, NumPy, SciPy, Matplotlib and pytest |
+| OpenROAD-flow-scripts | the routed blocks (`FLOW_HOME` names its `flow` folder), with OpenROAD and Yosys |
 
 signoff is the sign-off of this project. Its last line is the verdict, and only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -70,6 +71,8 @@ The folders are listed in the table below.
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
+| `platform/` | OpenROAD-flow-scripts platform for the seam cells |
+| `blocks/<block>/` | structural netlist, SDC and flow configuration of a routed block |
 | `signoff/` | `seam.toml`, the locked `seam.limits.toml`, `pending`, and `row_pairs.toml` for `make pairs` |
 | `doc/` | design documents, among them the design-review table |
 | `reports/` | short generated reports, each naming the command that made it |
@@ -131,3 +134,30 @@ The method, the run time and its projection to the whole library are given in
 | `tests/test_liberty_reader.py`, `tests/test_verilog.py`, `tests/test_datasheet.py` | the Liberty reader, the table entry of every specify delay, and the datasheet figures |
 | `tests/test_session.py`, `tests/test_mismatch.py` | the libngspice session, and one mismatch draw kept across resets by `setseed` |
 | `tests/test_characterisation_built.py` | input capacitance, leakage and energy against second methods, and table points against a second deck |
+
+## 8. Platform and routed blocks
+
+`platform/` is an OpenROAD-flow-scripts platform for the seam cells. It reads the kit's
+technology LEF, the committed LEF and Liberty views of `views/`, and the GDS that `make layout`
+has just drawn. The kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` is the tap cell and its `fill_1` to
+`fill_8` are the fill cells, while every other kit cell is dont_use and no kit Liberty is read.
+Blocks are timed at `ss_n40C_0v45` and `tt_027C_0v50`. Tracks follow the `unithd` site, with li1 on
+0.46 by 0.34 um, met1 on 0.34 um and met2 on 0.46 um. The KLayout technology is made in
+`build/platform/` from the kit's own with its LEF and DEF layer map (`make platform`).
+
+The library has no tie cell and no buffer yet. Blocks are therefore structural netlists without
+constants, synthesis is skipped, and the flow steps that insert buffers are held back, as
+`platform/config.mk` and `platform/unbuffered.tcl` state step by step.
+
+Taps are placed so that no point of a well lies more than 14 um from a tap. `seam/blocks.py`
+measures the worst distance of each placed block from its DEF, counting the taps of a row and of
+the row that shares each well, and a built test holds it to 14 um.
+
+`make blocks` runs the whole flow for each block in `blocks/` into `build/blocks/<block>/`, with
+as many cores as `nproc` gives, and writes `build/blocks/<block>/report.md`. The block `libcheck`
+is a chain of every row cell, four times over, whose netlist `seam/libcheck.py` writes from the
+cells of `signoff/seam.toml` (`python -m seam.libcheck --config signoff/seam.toml --cells cells
+--repeat 4 --out blocks/libcheck/libcheck.v`). A unit test holds the committed netlist equal to the
+generator's output. It is the `[routed]` block of `signoff/seam.toml`, whose `routed` check judges
+that it uses every row cell as now drawn and passes the kit's DRC and LVS. Its figures are given
+in `reports/libcheck.md`.
