@@ -30,6 +30,8 @@ CORNERS = {
 EDGES = {
     "seam_inv_1":   {"rise": ["delay_rise"],                   "fall": ["delay_fall"]},
     "seam_nand2_1": {"rise": ["delay_rise_a", "delay_rise_b"], "fall": ["delay_fall_a", "delay_fall_b"]},
+    "seam_mux2_1":  {"rise": ["delay_rise_a0", "delay_rise_a1", "delay_rise_s_a0", "delay_rise_s_a1"],
+                     "fall": ["delay_fall_a0", "delay_fall_a1", "delay_fall_s_a0", "delay_fall_s_a1"]},
 }
 
 

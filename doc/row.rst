@@ -13,6 +13,17 @@ over a 0.17 um li1 rail joined to it by an mcon on every site. The n-well spans 
 the row from 1.305 um to 0.19 um past the top edge and 0.19 um past each side, as in the kit's
 rows. Row cells hold no taps.
 
+Every kit tap and fill cell carries hvtp from 1.25 um up to the VPWR edge across its whole width,
+while the seam pfets are standard-threshold devices with no hvtp. Where a seam cell ends at the same
+x as a seam cell of the mirrored row above begins, the kit fills on either side then touch at a
+single corner, which the kit's KLayout deck reports as hvtp.1 and hvtp.2. The row pairs run found
+this once seam_mux2_1 made a cell wider than its lower neighbour. Every seam cell therefore draws
+an hvtp band 0.38 um tall centred on the VPWR edge, which keeps hvtp continuous along that edge in
+any placement, and a 0.38 um square of hvtp in each top corner, which gives a kit neighbour's hvtp
+an edge of hvtp.1's width to meet. The band stays 0.045 um above the pfet diffusion, and the
+generator refuses a cell whose poly reaches under a corner square, so no seam pfet gate lies in
+hvtp.
+
 The fixed heights of the row are given in the table below, in um from the VGND edge.
 
 .. list-table::
@@ -40,6 +51,12 @@ The fixed heights of the row are given in the table below, in um from the VGND e
    * - pfet diffusion, top
      - 2.485
      - poly end 0.13 above it (poly.8) and 0.105 from the edge (half of poly.2)
+   * - hvtp band
+     - 2.53 to 2.91
+     - hvtp.1 across the VPWR edge, half in each row
+   * - hvtp corner squares
+     - 2.34 to 2.72
+     - hvtp.1, 0.38 um in from each side edge
 
 
 2. Devices
@@ -165,6 +182,35 @@ deck applies poly.7 between two series gates, and the kit's own cells draw such 
 0.21 um. A KLayout scan of the sky130_fd_sc_hd GDS, run by hand during the device study and not
 kept in the repository, counted 242 bare gaps of 0.21 um between series gates, most of them in the
 scan flops.
+
+seam_mux2_1 takes nine sites, as the kit's mux2_1 does. Its gates keep no common pitch, so it is
+drawn with ``RowCell.strip``, which places a diffusion's gates and contacts at free positions. The
+columns run as the inverter on S, the clocked inverter of A0, the clocked inverter of A1 and the
+output inverter, and every diffusion between them is shared, with VGND and VPWR at both ends of the
+clocked-inverter pair. The select gate of each clocked inverter is split, S_BAR on the nfet and S
+on the pfet for A0 and the reverse for A1, so each half has its own poly contact. Contacts above
+the nfets sit at 1.08 um, where their li1 keeps li.3 from the nfet straps, and contacts below the
+pfets at 1.62 um, the highest that licon.9 allows under a 0.545 um pfet. The pfet half of A0's
+select gate joins the S gate through a poly bar at that height. S and S_BAR reach the far clocked
+inverter, and the middle node the output inverter, on met1 tracks at 1.19, 2.215 and 0.70 um,
+which cross the li1 joins of S_BAR, the middle node and X. Every pin keeps room for the router's
+own mcon clear of that met1, and S therefore has its pin on an li1 arm of its contact. A first
+layout of eight sites without that room passed DRC and LVS, but the flow found no access point on
+S and A1 (DRT-0073). The gate and contact centres are given in the table below, in um from the left
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Feature
+     - seam_mux2_1
+   * - Gates
+     - 0.49 (S), 0.95 (select of A0), 1.83 (A0), 2.49 (A1), 2.965 (select of A1), 3.60 (middle)
+   * - Diffusion contacts
+     - 0.26 (S_BAR), 0.72 (VGND, VPWR), 2.18 (middle), 3.24 (VGND, VPWR), 3.83 (X)
+   * - Pins
+     - S 1.15, A0 1.61, A1 2.53, X 3.91
 
 
 5. Checks

@@ -70,6 +70,87 @@ class RowCell:
             count -= 1
         raise ValueError(f"{self.name}: a {device} of {width} nm has no room for an inner contact")
 
+    def strip(self, device, gates, contacts, width, shared=(), supplies=()):
+        """One diffusion of several gates at free positions, for cells whose
+        gates keep no common pitch.
+
+        gates lists the gate centres across the cell. contacts lists, for each
+        diffusion gap from the left end to the right end, the centre of its
+        contact column, or None for a bare gap inside a series stack. An end
+        whose index is in shared reaches that column but leaves its contacts
+        to the strip it overlaps there. Gaps whose index is in supplies keep
+        every contact, and the others only as many as keep their strap clear
+        of the far rail. Returns the gate boxes and the li1 strap of each
+        contacted gap, as [[x0, y0], [x1, y1]].
+        """
+        length = self.lengths[device]
+        if len(contacts) != len(gates) + 1 or contacts[0] is None or contacts[-1] is None:
+            raise ValueError(f"{self.name}: a {device} strip needs contacted ends and one gap per gate")
+        if device.startswith("nfet"):
+            bottom = grids.NFET_DIFF_BOTTOM
+        else:
+            bottom = grids.PFET_DIFF_TOP - width
+            if bottom < grids.PFET_DIFF_BOTTOM:
+                raise ValueError(f"{self.name}: a {device} of {width} nm leaves the n-well")
+        top = bottom + width
+
+        # gaps
+        # A contact keeps licon.11 from both gates; a bare gap keeps poly.2.
+        reach = length // 2 + rules.LICON_SPACE_GATE + rules.LICON_SIZE // 2
+        for index, (left, right) in enumerate(zip([None] + gates, gates + [None])):
+            centre = contacts[index]
+            if centre is None:
+                if right - left < length + rules.POLY_SPACE:
+                    raise ValueError(f"{self.name}: gates at {left} and {right} break poly.2")
+                continue
+            if (left is not None and centre - left < reach) or (right is not None and right - centre < reach):
+                raise ValueError(f"{self.name}: contact at {centre} is closer than licon.11 to a gate")
+
+        # diffusion and implants
+        left = contacts[0] - rules.LICON_SIZE // 2 - rules.DIFF_ENCLOSE_LICON
+        right = contacts[-1] + rules.LICON_SIZE // 2 + rules.DIFF_ENCLOSE_LICON
+        if left < rules.DIFF_EDGE_MARGIN or right > self.width - rules.DIFF_EDGE_MARGIN:
+            raise ValueError(f"{self.name}: {device} diffusion {left} to {right} is within half of difftap.3 "
+                             f"of a side edge")
+        self.rect("diff", left, bottom, right, top)
+        enclose = rules.IMPLANT_ENCLOSE_DIFF
+        implant = templates.DEVICES[device]["implant"]
+        self.rect(implant, left - enclose, bottom - enclose, right + enclose, top + enclose)
+        threshold = templates.DEVICES[device]["threshold"]
+        if threshold:
+            enclose = rules.LVTN_ENCLOSE_GATE
+            self.rect(threshold, gates[0] - length // 2 - enclose, bottom - enclose,
+                      gates[-1] + length // 2 + enclose, top + enclose)
+
+        # gates
+        gate_boxes = []
+        for centre in gates:
+            box = [[centre - length // 2, bottom - rules.POLY_EXTEND_GATE],
+                   [centre + length // 2, top + rules.POLY_EXTEND_GATE]]
+            self.rect("poly", *box[0], *box[1])
+            gate_boxes.append(box)
+
+        # contacts and straps
+        # Rows are counted from the diffusion edge that faces the middle of
+        # the row, as the templates place them.
+        straps = []
+        for index, centre in enumerate(contacts):
+            if centre is None or index in shared:
+                straps.append(None)
+                continue
+            count = None if index in supplies else self.inner_contacts(device, width)
+            rows = templates.contact_rows(width, count)
+            heights = [bottom + row for row in rows] if device.startswith("nfet") else [top - row for row in rows]
+            for y in heights:
+                self.rect("licon1", centre - rules.LICON_SIZE // 2, y - rules.LICON_SIZE // 2,
+                          centre + rules.LICON_SIZE // 2, y + rules.LICON_SIZE // 2)
+            low = min(heights) - rules.LICON_SIZE // 2 - rules.LI_ENCLOSE_LICON_END
+            high = max(heights) + rules.LICON_SIZE // 2 + rules.LI_ENCLOSE_LICON_END
+            box = [[centre - rules.LI_WIDTH // 2, low], [centre + rules.LI_WIDTH // 2, high]]
+            self.rect("li1", *box[0], *box[1])
+            straps.append(box)
+        return gate_boxes, straps
+
     def terminal(self, instance, pin):
         """Placed box of a template pin, as [[x0, y0], [x1, y1]]."""
         xy = np.asarray(instance.pins[pin].xy)
@@ -142,6 +223,21 @@ class RowCell:
         self.rect("nwell", -rules.NWELL_OVERHANG, rules.NWELL_BOTTOM, width + rules.NWELL_OVERHANG,
                   height + rules.NWELL_OVERHANG)
 
+        # hvtp band and corners
+        # Every kit tap and fill carries hvtp up to the VPWR edge and seam
+        # cells have none, so a seam cell that ends where a seam cell of the
+        # mirrored row begins left two kit hvtp shapes touching at one corner
+        # (hvtp.1 and hvtp.2). A band across the VPWR edge, half in each row,
+        # keeps hvtp continuous along it, and a square at each top corner
+        # gives a kit neighbour's hvtp an edge of hvtp.1's width to meet.
+        # Both stay clear of the pfets' gates, which finish() checks.
+        half = rules.HVTP_WIDTH // 2
+        if height - half < grids.PFET_DIFF_TOP:
+            raise ValueError(f"{self.name}: the hvtp band would reach the pfet gates")
+        self.rect("hvtp", 0, height - half, width, height + half)
+        for x in (0, width - rules.HVTP_WIDTH):
+            self.rect("hvtp", x, height - rules.HVTP_WIDTH, x + rules.HVTP_WIDTH, height)
+
         # rails
         for net, y in (("VGND", 0), ("VPWR", height)):
             self.rect("met1", 0, y - rules.RAIL_WIDTH // 2, width, y + rules.RAIL_WIDTH // 2)
@@ -173,7 +269,11 @@ class RowCell:
         kit's band, so that a kit neighbour's band meets a wider one and leaves
         no narrow step (npc.1).
         """
-        for layer, datatype, ((_, y0), (_, y1)) in shapes_of(self.design):
+        corners = ((0, rules.HVTP_WIDTH), (self.width - rules.HVTP_WIDTH, self.width))
+        for layer, datatype, ((x0, y0), (x1, y1)) in shapes_of(self.design):
+            if (layer, datatype) == gds_number(["poly", "drawing"]) and y1 > grids.PFET_DIFF_BOTTOM \
+                    and any(x0 < right and x1 > left for left, right in corners):
+                raise ValueError(f"{self.name}: poly at {x0} to {x1} reaches under an hvtp corner")
             if (layer, datatype) == gds_number(["nsdm", "drawing"]) and y1 > rules.NSDM_TOP:
                 raise ValueError(f"{self.name}: nsdm reaches {y1} nm, above the row's band at {rules.NSDM_TOP} nm")
             if (layer, datatype) == gds_number(["psdm", "drawing"]) and y0 < rules.PSDM_BOTTOM:

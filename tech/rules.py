@@ -34,6 +34,7 @@ IMPLANT_WIDTH     = 380     # nsd.1 and psd.1
 LVTN_WIDTH        = 380     # lvtn.1a
 LVTN_SPACE        = 380     # lvtn.2
 LVTN_ENCLOSE_GATE = 180     # lvtn.4b
+HVTP_WIDTH        = 380     # hvtp.1
 NPC_WIDTH         = 270     # npc.1
 NPC_SPACE_DIFF_LICON = 90   # licon.4
 NPC_ENCLOSE_LICON = 50      # licon.6 asks 45 inside areaid.core

@@ -75,3 +75,69 @@ def test_gate_columns_overlap_by_a_poly_width(pitch, joined):
     else:
         with pytest.raises(ValueError, match="overlap by less than poly.1a"):
             cell.join_gates(nfet, pfet, "G1")
+
+
+# ----------------------------------------------------------------------------
+# Strips of free gate positions
+# ----------------------------------------------------------------------------
+def test_strip_at_the_least_pitches_passes():
+    cell = RowCell("strip", 4)
+    # contact, gate, contact at licon.11; gate, bare gap at poly.2, gate
+    gates, straps = cell.strip("nfet_01v8_lvt", [490, 950, 1340], [260, 720, None, 1570], 420)
+    assert len(gates) == 3
+    assert straps[2] is None
+
+
+def test_strip_with_a_bare_gap_under_poly_2_fails():
+    cell = RowCell("strip", 4)
+    with pytest.raises(ValueError, match="poly.2"):
+        cell.strip("nfet_01v8_lvt", [490, 950, 1335], [260, 720, None, 1565], 420)
+
+
+def test_strip_with_a_contact_under_licon_11_fails():
+    cell = RowCell("strip", 4)
+    with pytest.raises(ValueError, match="licon.11"):
+        cell.strip("nfet_01v8_lvt", [490, 945], [260, 720, 1175], 420)
+
+
+def test_strip_with_a_bare_end_fails():
+    cell = RowCell("strip", 4)
+    with pytest.raises(ValueError, match="contacted ends"):
+        cell.strip("nfet_01v8_lvt", [490], [260, None], 420)
+
+
+def test_strip_past_the_side_margin_fails():
+    cell = RowCell("strip", 2)
+    with pytest.raises(ValueError, match="difftap.3"):
+        cell.strip("nfet_01v8_lvt", [490], [255, 720], 420)
+
+
+def test_strip_keeps_every_contact_of_a_supply_only():
+    cell = RowCell("strip", 3)
+    _, straps = cell.strip("pfet_01v8", [490], [260, 720], 1000, supplies=(0,))
+    supply, inner = straps
+    assert supply[1][1] > inner[1][1]
+    assert inner[1][1] <= rules.ROW_HEIGHT - rules.LI_RAIL_WIDTH // 2 - rules.LI_SPACE
+
+
+def test_strip_leaves_a_shared_end_to_its_neighbour():
+    cell = RowCell("strip", 3)
+    _, straps = cell.strip("pfet_01v8", [490], [260, 720], 545, shared=(0,))
+    assert straps[0] is None and straps[1] is not None
+
+
+# ----------------------------------------------------------------------------
+# hvtp corners
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("x0", [rules.HVTP_WIDTH - 5, 0])
+def test_poly_under_an_hvtp_corner_fails(x0):
+    cell = RowCell("corners", 3)
+    cell.rect("poly", x0, 1500, x0 + 150, 2615)
+    with pytest.raises(ValueError, match="hvtp corner"):
+        cell.finish()
+
+
+def test_poly_beside_an_hvtp_corner_passes():
+    cell = RowCell("corners", 3)
+    cell.rect("poly", rules.HVTP_WIDTH, 1500, rules.HVTP_WIDTH + 150, 2615)
+    cell.finish()

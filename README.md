@@ -14,6 +14,7 @@ of the same function. Rows are 2.72 um high on the 0.46 um `unithd` site.
 |---|---|---|---|---|
 | seam_inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 | 3 |
 | seam_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
+| seam_mux2_1 | X = S ? A1 : A0 | 9 | sky130_fd_sc_hd__mux2_1 | 9 |
 
 Devices are nfet_01v8_lvt of L = 0.18 um and pfet_01v8 of L = 0.15 um, the lengths that the
 device study of section 6 chose. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
