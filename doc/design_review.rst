@@ -72,7 +72,14 @@ below. A section named in the fix column is a section of the plan.
      - The flop study adds a latch written only by nfet stacks against weak pfet keepers and
        picks by its figures. With clocked feedback the fault stays a listed miss with its
        evidence, and the design is not weakened (section 5).
-     - Flop study, flop cells and the sedff_1 fault entry belong to step 5. Not built yet.
+     - Issue 9. ``studies/flops/study.py`` runs both latches at ss_n40C_0v45 with 30 mismatch
+       samples, and ``reports/flops.md`` gives the figures and chooses the transmission-gate
+       latch. With its feedback upsized x64 the nominal flop and all 30 samples capture every
+       pattern at four times the bench period, so the sedff_1 fault cannot fail a write and stays
+       a listed miss. The nfet-written latch fails its write at x4 at nominal and fails at
+       0.45 V in one sample. ``tests/test_flops.py`` holds the study's search and pick rules, and
+       ``tests/test_flops_built.py`` holds its lowest VDD and CLK pin capacitance against second
+       runs. The flop cells and the sedff_1 fault entry belong to step 5 and are not built yet.
    * - R5
      - signoff needs the cell to pass at the stored constraint and to fail at 70% of it. A
        margin puts 70% of the stored value above the true edge. A settling criterion with no
@@ -114,8 +121,11 @@ below. A section named in the fix column is a section of the plan.
        0.55 V. Kit failures are reported as results (sections 6 and 8).
      - Issue 4. The characteriser's edge measure returns no figure for a run that does not
        switch, and outside a search that is an error naming the cell, arc and point
-       (``tests/test_measure.py``). The minvdd benches belong to step 5 and the kit comparison
-       to step 7. Not built yet.
+       (``tests/test_measure.py``). Issue 9 adds the minimum-supply search of
+       ``seam/vdd_search.py``, which starts at 0.55 V, refuses a top that already fails and a
+       response that passes below a failure, and is tested on synthetic responses in
+       ``tests/test_vdd_search.py`` (a dip inside one coarse step is a listed miss). The minvdd
+       benches of the flops belong to issue 10 and the kit comparison to step 7. Not built yet.
    * - R9
      - Every ``reset`` draws new mismatch, and ``set rndseed`` does not restore the draw. An
        nfet at ss_mm moves from 200.4 pA to 111.0 pA over two resets, so a bisection over
@@ -125,7 +135,10 @@ below. A section named in the fix column is a section of the plan.
        resets under one seed give equal currents (section 6).
      - Issue 4. The characteriser sets the seed before every reset when it samples mismatch,
        and ``tests/test_mismatch.py`` gets one draw over three resets under one seed, two
-       draws under two seeds and three over three resets without it.
+       draws under two seeds and three over three resets without it. The flop study of issue 9
+       sets the seeds 1 to 30 of its samples through the same ``Corner.alter``, and a probe read
+       one draw per seed over resets in its capture deck and, after ``remcirc``, in its setup
+       deck.
    * - R10
      - On a clean checkout ``make test`` began with tests that need built files or about
        100 s of simulation.
@@ -245,6 +258,20 @@ table below.
        off the bin edges, which redraws the cells.
      - ``tests/test_document.py`` lists the ss point as a miss, and ``signoff/pending`` holds
        the row ``device:nfet_01v8_lvt_bin_edge``.
+   * - Every kit tap and fill carries hvtp up to the VPWR edge and the seam cells have none.
+       Where a seam cell ends at the x where a seam cell of the mirrored row begins, the kit
+       fills beside them meet at one corner, which the kit's KLayout deck reports as hvtp.1 and
+       hvtp.2. The row pairs run found it once seam_mux2_1 was wider than its lower neighbour.
+     - Every row cell draws an hvtp band across the VPWR edge and a 0.38 um hvtp square in each
+       top corner, clear of its pfet gates (the seam row document, section 1).
+     - Issue 9. ``make pairs`` passes with all three cells, and ``tests/test_row.py`` refuses
+       poly under a corner square.
+   * - A cell's own met1 routes can leave the router no room for an mcon on a pin.
+     - Each pin keeps a spot clear of the cell's met1 for the router's mcon. seam_mux2_1 took
+       a ninth site for it after an eight-site layout passed DRC and LVS but failed pin access
+       (DRT-0073) in the libcheck block.
+     - Issue 9. The libcheck block routes every pin of every cell, and signoff's routed check
+       passes.
    * - Rebuilding the whole library for each planted fault costs a full characterisation.
      - A fault rebuilds only what its patch touches, up to extraction.
      - Fault entries of steps 5 and 7. Not built yet.
@@ -288,9 +315,14 @@ The work that covers the rows above is listed in the table below with its state.
      - Platform and the routed block that holds every row cell
      - R7
      - Built
-   * - Step 5
-     - mux2_1, flop study, sdff_1, sedff_1, their benches and faults
-     - R4, R8, C3
+   * - Issue 9, mux2_1 and flop study
+     - seam_mux2_1 through the whole sign-off, the latch study at ss with 30 samples, and the
+       minimum-supply search
+     - R4, R8, R9
+     - Built. The sedff_1 fault is a listed miss with the study's evidence.
+   * - Step 5, issues 10 and 11
+     - sdff_1, sedff_1, their benches, faults and Liberty
+     - R8, C3
      - Not built yet
    * - Step 6
      - Rest of the core, with every flop characterised

@@ -136,9 +136,9 @@ obstruction.
 4. Cells
 ========
 
-Three sites hold both cells, as they do the kit's sky130_fd_sc_hd__inv_1 and nand2_1. The centres
-of their gates, diffusion contacts and pins across the cell are given in the table below, in um from
-the left edge.
+Three sites hold seam_inv_1 and seam_nand2_1, as they do the kit's sky130_fd_sc_hd__inv_1 and
+nand2_1. The centres of their gates, diffusion contacts and pins across the cell are given in the
+table below, in um from the left edge.
 
 .. list-table::
    :header-rows: 1

@@ -208,6 +208,10 @@ class Corner:
         self.alter(parameters)
         step = stop / self.settings["steps_per_run"]
         largest = min(step, ramp / self.settings["steps_per_ramp"])
+
+        # ngspice keeps the plot of every run, and a session slows as they
+        # pile up, so the previous runs' plots go before each new one.
+        self.session.command("destroy all")
         self.session.command(f"tran {step:.9g} {stop:.9g} 0 {largest:.9g}")
         self.runs += 1
 

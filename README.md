@@ -69,6 +69,7 @@ The folders are listed in the table below.
 | `cells/<cell>/cell.toml` | the cell's inputs, output functions in Liberty syntax, and its kit counterpart |
 | `views/lib/`, `views/verilog/`, `views/datasheets/` | committed Liberty per corner, Verilog with specify delays, one datasheet per cell |
 | `studies/budget/` | the flop-sized proxy that costs a flop transient for the characterisation budget |
+| `studies/flops/` | the latch study of the scan flop: candidates, capture and setup benches, and the study script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |
 | `views/lef/` | committed LEF abstracts, held equal to the rebuilt ones by signoff |
@@ -162,3 +163,22 @@ cells of `signoff/seam.toml` (`python -m seam.libcheck --config signoff/seam.tom
 generator's output. It is the `[routed]` block of `signoff/seam.toml`, whose `routed` check judges
 that it uses every row cell as now drawn and passes the kit's DRC and LVS. Its figures are given
 in `reports/libcheck.md`.
+
+## 9. Flop study
+
+`studies/flops/study.py` compares two latch topologies of the scan flop at `ss_n40C_0v45` on the
+schematic, each as a master-slave flop with the scan mux in front: transmission-gate latches with
+clocked feedback, and latches written only through nfet stacks against weak pfet keepers. It runs
+both candidates side by side, one libngspice session each, with 30 mismatch samples, and writes
+`studies/flops/results.json`, from which `reports/flops.md` gives the figures, the choice and the
+reason. It is run by hand (`OMP_NUM_THREADS=1 taskset -c 0,1 .venv/bin/python
+studies/flops/study.py`, about 19 minutes on two cores) and not in CI.
+
+Its lowest-supply search is `seam/vdd_search.py`, which the flop benches use too. The study's own
+tests are listed in the table below.
+
+| Test | What it checks |
+|---|---|
+| `tests/test_vdd_search.py` | the minimum-supply search on synthetic responses, and the reading of `errors = N` |
+| `tests/test_flops.py` | the study's pick rules, width estimate, wiring units and results file |
+| `tests/test_flops_built.py` | the lowest VDD of the chosen latch against two batch transients, and its CLK capacitance against the model's gate capacitances |

@@ -33,15 +33,22 @@ it are added once, so a table can hold more than five points on an axis.
 The figures below come from one run of
 `OMP_NUM_THREADS=1 taskset -c 0,1 .venv/bin/python -m seam.characterise --out build/lib_timing`,
 with both corners side by side on two cores. The index pass, the delay tables and the leakage
-operating points of seam_inv_1 and seam_nand2_1 are all counted. The pin capacitances come from the
-runs at the middle table point.
+operating points of seam_inv_1, seam_nand2_1 and seam_mux2_1 are all counted. The pin capacitances
+come from the runs at the middle table point.
 
 | Corner | Transients | Time (s) | Time per transient (s) | Tables (slew x load) |
 |---|---|---|---|---|
-| tt_027C_0v50 | 174 | 12.6 | 0.072 | inv_1 8 x 9, nand2_1 7 x 7 for A and for B |
-| ss_n40C_0v45 | 166 | 14.5 | 0.087 | inv_1 8 x 8, nand2_1 7 x 7 for A and for B |
+| tt_027C_0v50 | 324 | 51.2 | 0.158 | inv_1 8 x 9, nand2_1 7 x 7 for A and B, mux2_1 5 x 5 for A0, A1 and S in each sense |
+| ss_n40C_0v45 | 316 | 56.4 | 0.178 | inv_1 8 x 8, nand2_1 7 x 7 for A and B, mux2_1 5 x 5 for A0, A1 and S in each sense |
 
-The wall time of the run was 15.2 s.
+The wall time of the run was 57.0 s. A run of seam_mux2_1 alone
+(`... --out build/lib_timing_mux seam_mux2_1`) took 154 transients in 43.9 s at tt_027C_0v50 and
+45.5 s at ss_n40C_0v45, about 0.30 s a transient against 0.087 s for the two smaller cells.
+
+ngspice keeps the plot of every run in a session, and a session slows as they pile up, which the
+flop study found first (seam scan flop latch study, section 2.1). The characteriser now destroys the
+earlier plots before each transient. The same run without that took 71.0 s, with 67.0 s at
+tt_027C_0v50 and 70.3 s at ss_n40C_0v45, and wrote the same Liberty files byte for byte.
 
 ## 3. Projection to the whole library
 
@@ -61,8 +68,9 @@ below.
 | tt_027C_0v50 | 1.127 | 0.234 |
 | ss_n40C_0v45 | 1.196 | 0.235 |
 
-The counts per corner are given in the table below. A combinational arc and side state took 57
-transients in the run of section 2 (174 transients less the three of the index pass, over three). The 13 constrained pins are those of the five flops (1 + 2 + 3 + 3 + 4). Each pin has
+The counts per corner are given in the table below. A combinational arc and side state of a small
+cell took 57 transients in an earlier run of seam_inv_1 and seam_nand2_1 (174 transients less the
+three of the index pass, over three). The 13 constrained pins are those of the five flops (1 + 2 + 3 + 3 + 4). Each pin has
 setup and hold for both data edges at the four points of a 2 x 2 table and two side states, which is
 32 searches, and a search of one reference run, two bracket runs and eight halvings takes 11
 transients. The clock-to-Q side states are an assumption until the flops exist, from one for dff_1
@@ -70,10 +78,11 @@ to four for sedff_1, twelve in all.
 
 | Part | Arithmetic | Transients | Cost each (s) | Time (min) |
 |---|---|---|---|---|
-| Combinational arcs, 7 cells | 13 arc and side-state groups x 57 | 741 | 0.087 | 1.1 |
+| Combinational arcs, 3 cells drawn | measured in section 2 at ss_n40C_0v45 | 316 | 0.178 | 0.9 |
+| Combinational arcs, 4 cells to come | 4 arc and side-state groups of inv_4, buf_2 and nor2_1 x 57 | 228 | 0.087 | 0.3 |
 | Clock-to-Q, 5 flops | 12 side states x 57 | 684 | 1.16 | 13.2 |
 | Constraints, 13 pins | 13 x 32 searches x 11 | 4,576 | 1.16 | 88.5 |
-| Total | | 6,001 | | 102.8 |
+| Total | | 5,804 | | 103.0 |
 
 The projection misses the 15-minute budget by about 88 minutes, almost all of it in the constraint
 searches. The flop characterisation of the next issues has to close it on seam_sdff_1 before the

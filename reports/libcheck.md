@@ -2,20 +2,21 @@
 
 ## 1. Block
 
-libcheck was placed and routed by OpenROAD-flow-scripts on the seam platform in platform/. `make blocks` ran the flow into build/blocks/libcheck/ in 46.0 s on 2 cores, as its runtime.txt records. This report was written from that run by `python -m seam.blocks report --block build/blocks/libcheck --out build/blocks/libcheck/report.md`.
+libcheck was placed and routed by OpenROAD-flow-scripts on the seam platform in platform/. `make blocks` ran the flow into build/blocks/libcheck/ in 39.8 s on 8 cores, as its runtime.txt records. This report was written from that run by `python -m seam.blocks report --block build/blocks/libcheck --out build/blocks/libcheck/report.md`.
 
 The final DEF holds the instances counted by master in the table below.
 
 | Master | Kind | Instances |
 |---|---|---|
 | seam_inv_1 | seam cell | 4 |
+| seam_mux2_1 | seam cell | 4 |
 | seam_nand2_1 | seam cell | 4 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | kit tap | 30 |
-| sky130_fd_sc_hd__fill_1 | kit fill | 34 |
-| sky130_fd_sc_hd__fill_2 | kit fill | 34 |
+| sky130_fd_sc_hd__fill_1 | kit fill | 32 |
+| sky130_fd_sc_hd__fill_2 | kit fill | 33 |
 | sky130_fd_sc_hd__fill_4 | kit fill | 29 |
-| sky130_fd_sc_hd__fill_8 | kit fill | 209 |
-| all |  | 344 |
+| sky130_fd_sc_hd__fill_8 | kit fill | 205 |
+| all |  | 341 |
 
 ## 2. Area
 
@@ -25,8 +26,8 @@ The areas below are those of the flow's final report (logs/6_report.json).
 |---|---|
 | Die area | 3633.48 um2 |
 | Core area | 2432.33 um2 |
-| Standard cell area | 67.56 um2 |
-| Utilisation of core | 2.78 % |
+| Standard cell area | 112.61 um2 |
+| Utilisation of core | 4.63 % |
 
 ## 3. Routing
 
@@ -34,7 +35,7 @@ Detailed routing gave the wire length and violation count below (logs/5_2_route.
 
 | Figure | Value |
 |---|---|
-| Wire length | 61 um |
+| Wire length | 404 um |
 | DRC errors | 0 |
 
 ## 4. Timing
@@ -43,8 +44,8 @@ The slack below is OpenSTA's, on the flow's global-route parasitic estimate, at 
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| ss_n40C_0v45 | 282878.06 | 12593.64 |
-| tt_027C_0v50 | 399564.38 | 51.50 |
+| ss_n40C_0v45 | 102825.88 | 41661.71 |
+| tt_027C_0v50 | 398893.28 | 144.38 |
 
 ## 5. Well taps
 
