@@ -71,6 +71,8 @@ def describe(cell, folder=ROOT / "cells"):
     outputs = description.get("outputs")
     if not isinstance(inputs, list) or not inputs or not isinstance(outputs, dict) or not outputs:
         raise CharacteriseError(f"{cell}: cell.toml needs inputs and [outputs]")
+    if "clock" in description or "state" in description:
+        return describe_flop(cell, description, inputs, outputs)
     try:
         parsed = {name: logic.parse(text) for name, text in outputs.items()}
         arcs = logic.arcs(inputs, outputs)
@@ -78,6 +80,88 @@ def describe(cell, folder=ROOT / "cells"):
         raise CharacteriseError(f"{cell}: {error}") from None
     return {"inputs": inputs, "outputs": outputs, "parsed": parsed, "arcs": arcs,
             "kit_cell": description.get("kit_cell")}
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+STATE     = "IQ"
+STATE_BAR = "IQN"
+
+
+def describe_flop(cell, description, inputs, outputs):
+    """Clock, next state and clock-to-output arcs of a rising-edge flop."""
+    clock = description.get("clock")
+    state = description.get("state")
+    if not isinstance(clock, str) or clock not in inputs:
+        raise CharacteriseError(f"{cell}: cell.toml gives clock {clock!r}, "
+                                f"which is not one of its inputs")
+    if not isinstance(state, dict) or "next_state" not in state:
+        raise CharacteriseError(f"{cell}: cell.toml needs [state] with next_state")
+    unknown = sorted(set(state) - {"next_state"})
+    if unknown:
+        raise CharacteriseError(f"{cell}: [state] holds unknown keys {', '.join(unknown)}")
+
+    data = [pin for pin in inputs if pin != clock]
+    if not data:
+        raise CharacteriseError(f"{cell}: no data input besides the clock {clock}")
+    try:
+        logic.truth_table(data, {STATE: state["next_state"]})
+        next_state = logic.parse(state["next_state"])
+        parsed = {name: logic.parse(text) for name, text in outputs.items()}
+    except logic.LogicError as error:
+        raise CharacteriseError(f"{cell}: {error}") from None
+    for output, tree in parsed.items():
+        if output in inputs:
+            raise CharacteriseError(f"{cell}: pin {output} is both input and output")
+        unknown = sorted(logic.names(tree) - {STATE, STATE_BAR})
+        if unknown:
+            raise CharacteriseError(f"{cell}: output {output} uses {', '.join(unknown)}, "
+                                    f"not {STATE} or {STATE_BAR}")
+    for pin in data:
+        if not any(logic.evaluate(next_state, {**side, pin: 0}) !=
+                   logic.evaluate(next_state, {**side, pin: 1})
+                   for side in states_of([other for other in data if other != pin])):
+            raise CharacteriseError(f"{cell}: next_state does not depend on {pin}")
+
+    arcs = [clock_arc(cell, clock, data, next_state, output, tree)
+            for output, tree in parsed.items()]
+    return {"inputs": inputs, "outputs": outputs, "parsed": parsed, "arcs": arcs,
+            "kit_cell": description.get("kit_cell"), "clock": clock, "data": data,
+            "next_state": state["next_state"], "next_tree": next_state}
+
+
+def states_of(pins):
+    """Every assignment of pins, the first pin most significant."""
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def output_level(tree, stored):
+    return logic.evaluate(tree, {STATE: stored, STATE_BAR: 1 - stored})
+
+
+def clock_arc(cell, clock, data, next_state, output, tree):
+    """The rising-edge arc of one output with its side states.
+
+    A side state is a pair of data states: the first stores the value from
+    which the output rises at the next edge, the second the value it rises to.
+    Every data state that stores that value takes part, so that both scan and
+    functional paths are run from both stored values.
+    """
+    low = output_level(tree, 0)
+    high = output_level(tree, 1)
+    if low == high:
+        raise CharacteriseError(f"{cell}: output {output} does not follow the stored state")
+    rising_value = 1 if high > low else 0
+    reach = {value: [side for side in states_of(data)
+                     if logic.evaluate(next_state, side) == value] for value in (0, 1)}
+    for value, found in reach.items():
+        if not found:
+            raise CharacteriseError(f"{cell}: no data state stores {value}")
+    rising, falling = reach[rising_value], reach[1 - rising_value]
+    count = max(len(rising), len(falling))
+    pairs = [(falling[k % len(falling)], rising[k % len(rising)]) for k in range(count)]
+    return logic.Arc(output, clock, "non_unate", pairs)
 
 
 def ports(netlist, cell):
@@ -128,6 +212,11 @@ def deck_text(cell, corner, netlist, model_deck, options, description, order):
              "Vvnb vnb 0 0"]
     for pin in inputs:
         node = pin.lower()
+        if pin == description.get("clock"):
+            lines.append(".param clock_delay = 1n clock_width = 1n clock_period = 4n")
+            lines.append(f"V{node} {node} 0 pulse(0 {{vdd}} {{clock_delay}} {{ramp}} {{ramp}} "
+                         f"{{clock_width}} {{clock_period}})")
+            continue
         lines.append(f".param {node}_a = 0 {node}_b = 0")
         lines.append(f"V{node} {node} 0 pwl(0 {{{node}_a*vdd}} {{first}} {{{node}_a*vdd}} "
                      f"{{first+ramp}} {{{node}_b*vdd}} {{second}} {{{node}_b*vdd}} "
@@ -162,8 +251,10 @@ def geometric(low, high, count):
 class Corner:
     """Runs of every cell at one corner in one libngspice session."""
 
-    def __init__(self, name, corner, settings, options, folder, session, seed=None):
+    def __init__(self, name, corner, settings, options, folder, session, seed=None,
+                 cells=ROOT / "cells"):
         self.name = name
+        self.cells = cells
         self.seed = seed
         self.corner = dict(corner, name=name)
         self.settings = settings
@@ -179,8 +270,8 @@ class Corner:
     # ------------------------------------------------------------------------
     # Session steps
     # ------------------------------------------------------------------------
-    def load(self, cell, netlist, model_deck):
-        description = describe(cell)
+    def load(self, cell, netlist, model_deck, folder=None):
+        description = describe(cell, folder or self.cells)
         order = ports(netlist, cell)
         deck = self.folder / f"{cell}.sp"
         deck.write_text(deck_text(cell, self.corner, netlist, model_deck, self.options,
@@ -204,9 +295,9 @@ class Corner:
             self.session.command(f"setseed {self.seed}")
         self.session.command("reset")
 
-    def transient(self, parameters, stop, ramp):
+    def transient(self, parameters, stop, ramp, step=None):
         self.alter(parameters)
-        step = stop / self.settings["steps_per_run"]
+        step = step or stop / self.settings["steps_per_run"]
         largest = min(step, ramp / self.settings["steps_per_ramp"])
 
         # ngspice keeps the plot of every run, and a session slows as they
@@ -312,7 +403,7 @@ class Corner:
         """Slews and loads of this corner, from the reference cell's own range."""
         settings = self.settings
         cell = settings["reference_cell"]
-        description = self.load(cell, netlist(cell), model_deck)
+        description = self.load(cell, netlist(cell), model_deck, ROOT / "cells")
         arc = description["arcs"][0]
         side = arc.side_states[0]
         slew = self.local["first_slew"]
@@ -343,6 +434,8 @@ class Corner:
     # ------------------------------------------------------------------------
     def cell_figures(self, cell, netlist, model_deck, index):
         description = self.load(cell, netlist, model_deck)
+        if "clock" in description:
+            return self.flop_figures(cell, description, index)
         unit = self.local["time_unit"]
         arcs = []
         capacitance = {pin: {"rise": 0.0, "fall": 0.0} for pin in description["inputs"]}
@@ -368,8 +461,9 @@ class Corner:
                 "outputs": description["outputs"], "arcs": arcs,
                 "capacitance": capacitance, "leakage": leakage}
 
-    def arc_tables(self, cell, arc, states, index, unit):
+    def arc_tables(self, cell, arc, states, index, unit, run=None, name=logic.when):
         """Delay, slew and energy tables of one arc, slowest side state at each point."""
+        run = run or self.edge_pair
         slews = list(index["slew"])
         loads = list(index["load"])
         middle = (slews[len(slews) // 2], loads[len(loads) // 2])
@@ -384,17 +478,20 @@ class Corner:
                          f"load {load * 1e15:.4g} fF")
                 candidates = []
                 for state in states:
-                    candidates.append((state, self.edge_pair(arc, state, slew, load, point)))
+                    candidates.append((state, run(arc, state, slew, load, point)))
                 if (slew, load) == middle:
                     middle_figures[:] = [figures for _, figures in candidates]
                 picked = {}
                 for direction in ("rise", "fall"):
                     try:
                         picked[direction] = measure.slowest(
-                            [(logic.when(state) or "none", figures[direction])
+                            [(name(state) or "none", figures[direction])
                              for state, figures in candidates])[1]
                     except MeasureError as error:
                         raise CharacteriseError(f"{point}: {error}") from None
+                if "clock" in candidates[0][1]:
+                    picked["clock"] = {key: max(figures["clock"][key] for _, figures in candidates)
+                                       for key in candidates[0][1]["clock"]}
                 cache[(slew, load)] = picked
 
         fill()
@@ -415,6 +512,10 @@ class Corner:
                             for slew in slews]
         entry = {"output": arc.output, "input": arc.input, "sense": arc.sense,
                  "slews": slews, "loads": loads, "tables": tables}
+        if "clock" in cache[middle]:
+            entry["clock"] = {"slews": slews}
+            for key in ("rise_energy", "fall_energy"):
+                entry["clock"][key] = [cache[(slew, middle[1])]["clock"][key] for slew in slews]
         return entry, middle_figures
 
     def bends(self, cache, slews, loads):
@@ -433,6 +534,199 @@ class Corner:
                 if size > limit:
                     added_loads |= midpoints(loads, position)
         return added_slews, added_loads
+
+    # ------------------------------------------------------------------------
+    # Flip-flops
+    # ------------------------------------------------------------------------
+    def flop_window(self, ramp, load):
+        """Clock high time: the ramp, the clock-to-Q guess and the output's own response."""
+        return ramp + self.local["clock_window"] + self.estimate(load)
+
+    def clock_run(self, arc, pair, slew, load, label):
+        """Both output edges of a clock arc, from four rising clock edges.
+
+        The first edge stores the value of the pair's first data state, the
+        second and third capture the second state and then the first again,
+        and the fourth captures the same value once more. Data moves a long
+        setup before each edge, in the low half of the clock.
+        """
+        settings = self.settings
+        description = self.description
+        ramp = slew / (settings["slew_upper"] - settings["slew_lower"])
+        setup = self.local["long_setup"]
+        before, after = pair
+        label = f"{label}, {pair_name(pair)}"
+        parameters = {}
+        for pin in description["data"]:
+            parameters[f"{pin.lower()}_a"] = before[pin]
+            parameters[f"{pin.lower()}_b"] = after[pin]
+        for pin in description["outputs"]:
+            parameters[f"load_{pin.lower()}"] = load
+
+        clock = description["clock"].lower()
+        output = arc.output.lower()
+        source = f"v{clock}#branch"
+        stored = logic.evaluate(description["next_tree"], before)
+        tree = description["parsed"][arc.output]
+        old, new = output_level(tree, stored), output_level(tree, 1 - stored)
+        first_edge = "rise" if new > old else "fall"
+        second_edge = "fall" if first_edge == "rise" else "rise"
+
+        window = self.flop_window(ramp, load)
+        for attempt in range(settings["window_tries"]):
+            period = 2 * window + setup
+            starts = [setup + k * period for k in range(4)]
+            stop = starts[3] + 2 * window
+            parameters.update(ramp=ramp, clock_delay=setup, clock_width=window - ramp,
+                              clock_period=period, first=starts[1] - setup,
+                              second=starts[2] - setup)
+            self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+            waves = self.waves([clock, output, SUPPLY, source], label)
+            inset = 1e-3 * window
+            checks = ((starts[1] + window, new), (starts[2] + window, old), (stop, old))
+            if all(self.holds(waves, output, level, moment - inset) for moment, level in checks):
+                break
+            window *= settings["window_growth"]
+        else:
+            raise CharacteriseError(f"{label}: output not settled after "
+                                    f"{settings['window_tries']} windows")
+
+        figures = {}
+        for direction, start in ((first_edge, starts[1]), (second_edge, starts[2])):
+            end = start + window
+            try:
+                result = measure.edge(waves["time"], waves[clock], waves[output], self.vdd,
+                                      "rise", direction, start, end,
+                                      settings["slew_lower"], settings["slew_upper"])
+            except MeasureError as error:
+                raise CharacteriseError(f"{label}: {error}") from None
+            if result is None:
+                raise CharacteriseError(f"{label}: output does not {direction} "
+                                        f"between {start:.4g} and {end:.4g} s")
+            result["energy"] = self.energy(waves, start, end, load if direction == "rise" else 0.0)
+            figures[direction] = result
+
+        # Clock edges that leave the output where it is
+        time_points = waves["time"]
+        figures["clock"] = {
+            "rise_energy": self.energy(waves, starts[3], starts[3] + window, 0.0),
+            "fall_energy": max(self.energy(waves, start + window, start + 2 * window, 0.0)
+                               for start in starts[1:]),
+            "rise_charge": max(abs(measure.integral(time_points, waves[source], start,
+                                                    start + window)) for start in starts[1:]),
+            "fall_charge": max(abs(measure.integral(time_points, waves[source], start + window,
+                                                    start + 2 * window)) for start in starts[1:]),
+        }
+        return figures
+
+    def holds(self, waves, output, level, moment):
+        value = measure.sample(waves["time"], waves[output], moment)
+        return abs(value - level * self.vdd) <= self.settings["settle_share"] * self.vdd
+
+    def flop_figures(self, cell, description, index):
+        unit = self.local["time_unit"]
+        clock = description["clock"]
+        arcs = []
+        capacitance = {clock: {"rise": 0.0, "fall": 0.0}}
+        clock_power = None
+        for arc in description["arcs"]:
+            entry, middle = self.arc_tables(cell, arc, arc.side_states, index, unit,
+                                            run=self.clock_run, name=pair_name)
+            entry["type"] = "rising_edge"
+            entry["when"] = None
+            arcs.append(entry)
+            power = entry.pop("clock")
+            if clock_power is None:
+                clock_power = power
+            for figures in middle:
+                for edge in ("rise", "fall"):
+                    capacitance[clock][edge] = max(capacitance[clock][edge],
+                                                   figures["clock"][f"{edge}_charge"] / self.vdd)
+
+        slew = index["slew"][len(index["slew"]) // 2]
+        load = index["load"][len(index["load"]) // 2]
+        for pin in description["data"]:
+            capacitance[pin] = self.data_charge(cell, description, pin, slew, load)
+
+        leakage = self.flop_leakage(cell, description, index["slew"][0], index["load"][0])
+        return {"cell": cell, "inputs": description["inputs"], "outputs": description["outputs"],
+                "clock": clock, "next_state": description["next_state"], "arcs": arcs,
+                "clock_power": clock_power, "capacitance": capacitance, "leakage": leakage}
+
+    def data_charge(self, cell, description, pin, slew, load):
+        """Charge over swing of a data pin with the clock low, the larger over side states."""
+        settings = self.settings
+        ramp = slew / (settings["slew_upper"] - settings["slew_lower"])
+        window = self.flop_window(ramp, load)
+        first, second = ramp, ramp + window
+        stop = second + window
+        source = f"v{pin.lower()}#branch"
+        others = [other for other in description["data"] if other != pin]
+        found = {"rise": 0.0, "fall": 0.0}
+        for side in states_of(others):
+            parameters = {f"load_{output.lower()}": load for output in description["outputs"]}
+            for other in description["data"]:
+                start, end = (0, 1) if other == pin else (side[other], side[other])
+                parameters[f"{other.lower()}_a"] = start
+                parameters[f"{other.lower()}_b"] = end
+            parameters.update(ramp=ramp, first=first, second=second, clock_delay=2 * stop,
+                              clock_width=stop, clock_period=4 * stop)
+            self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+            label = f"{cell} {pin} capacitance with {logic.when(side) or 'no side state'}"
+            waves = self.waves([source], label)
+            for edge, start, end in (("rise", first, second), ("fall", second, stop)):
+                charge = abs(measure.integral(waves["time"], waves[source], start, end))
+                found[edge] = max(found[edge], charge / self.vdd)
+        return found
+
+    def flop_leakage(self, cell, description, slew, load):
+        """Leakage power in every data state and stored value, the clock low.
+
+        No operating point knows the stored value, so each state is a
+        transient: a capture at one clock edge, then the data state, and the
+        supply current averaged over the last share of the run.
+        """
+        settings = self.settings
+        data, clock = description["data"], description["clock"]
+        tree = description["next_tree"]
+        ramp = slew / (settings["slew_upper"] - settings["slew_lower"])
+        setup = self.local["long_setup"]
+        window = self.flop_window(ramp, load)
+        first = setup + 2 * window
+        stop = first + ramp + settings["leakage_windows"] * window
+        tail = stop - 0.05 * (stop - first)
+
+        states = []
+        for stored in (0, 1):
+            for side in states_of(data):
+                capture = side
+                if logic.evaluate(tree, side) != stored:
+                    capture = next(other for other in states_of(data)
+                                   if logic.evaluate(tree, other) == stored)
+                parameters = {f"load_{output.lower()}": load for output in description["outputs"]}
+                for pin in data:
+                    parameters[f"{pin.lower()}_a"] = capture[pin]
+                    parameters[f"{pin.lower()}_b"] = side[pin]
+                parameters.update(ramp=ramp, first=first, second=2 * stop, clock_delay=setup,
+                                  clock_width=window - ramp, clock_period=4 * stop)
+                self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+
+                state = {clock: 0, **side}
+                for output, output_tree in description["parsed"].items():
+                    state[output] = output_level(output_tree, stored)
+                label = f"{cell} leakage at {logic.when(state)}"
+                names = ["vvgnd#branch", "vvnb#branch"] + [output.lower() for output in
+                                                           description["outputs"]]
+                waves = self.waves(names, label)
+                for output in description["outputs"]:
+                    if not self.holds(waves, output.lower(), state[output], stop * (1 - 1e-6)):
+                        raise CharacteriseError(f"{label}: {output} does not hold its value")
+                current = sum(measure.mean(waves["time"], waves[name], tail, stop)
+                              for name in ("vvgnd#branch", "vvnb#branch"))
+                if not math.isfinite(current):
+                    raise CharacteriseError(f"{label}: current {current}")
+                states.append({"state": state, "power": current * self.vdd})
+        return states
 
     # ------------------------------------------------------------------------
     # Leakage
@@ -461,6 +755,11 @@ class Corner:
         return states
 
 
+def pair_name(pair):
+    """Label of a clock arc's side state: the two data states it captures."""
+    return " then ".join(logic.when(state) or "none" for state in pair)
+
+
 def midpoints(index, position):
     """Geometric midpoints of the two segments either side of an inner point."""
     return {significant(math.sqrt(index[position - 1] * index[position]), 3),
@@ -470,10 +769,11 @@ def midpoints(index, position):
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
-def run_corner(name, cells, out, seed=None):
+def run_corner(name, cells, out, seed=None, settings_path=SETTINGS, folder=ROOT / "cells",
+               netlists=None):
     from seam.session import Session
 
-    settings = read_toml(SETTINGS)
+    settings = read_toml(settings_path)
     config = read_toml(CONFIG)
     table = corners(read_toml(LIMITS))
     if name not in table:
@@ -482,6 +782,7 @@ def run_corner(name, cells, out, seed=None):
         raise CharacteriseError(f"corner {name} has no settings in {SETTINGS.name}")
     corner = table[name]
 
+    cells_folder = folder
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
     model_deck = out / "models" / f"{corner['process']}.spice"
@@ -489,17 +790,23 @@ def run_corner(name, cells, out, seed=None):
     models.write_reduced(corner["process"], settings["devices"], model_deck)
 
     def netlist(cell):
+        if netlists and cell in netlists:
+            return Path(netlists[cell]).resolve()
         return (ROOT / "build" / "extracted" / f"{cell}.spice").resolve()
 
     started = time.monotonic()
     session = Session(folder / "ngspice.log")
-    runner = Corner(name, corner, settings, spice_options(config), folder, session, seed)
+    runner = Corner(name, corner, settings, spice_options(config), folder, session, seed,
+                    cells_folder)
     index = runner.index(netlist, model_deck.resolve())
 
     results = {"corner": dict(corner, name=name), "index": index, "cells": []}
     for cell in cells:
-        results["cells"].append(runner.cell_figures(cell, netlist(cell), model_deck.resolve(),
-                                                    index))
+        begun, runs = time.monotonic(), runner.runs
+        figures = runner.cell_figures(cell, netlist(cell), model_deck.resolve(), index)
+        figures["transients"] = runner.runs - runs
+        figures["seconds"] = round(time.monotonic() - begun, 1)
+        results["cells"].append(figures)
     results["transients"] = runner.runs
     results["seconds"] = round(time.monotonic() - started, 1)
     session.close()
@@ -513,13 +820,26 @@ def main(arguments=None):
     parser.add_argument("--corner", help="one corner, in this process")
     parser.add_argument("--out", default="build/lib", type=Path)
     parser.add_argument("--seed", type=int, help="sample mismatch with this seed")
-    parser.add_argument("cells", nargs="*")
+
+    # Options of the tests, which run cells that are not drawn yet.
+    parser.add_argument("--settings", default=SETTINGS, type=Path, help=argparse.SUPPRESS)
+    parser.add_argument("--cells", default=ROOT / "cells", type=Path, help=argparse.SUPPRESS)
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help=argparse.SUPPRESS)
+    parser.add_argument("names", nargs="*", metavar="cells")
     options = parser.parse_args(arguments)
 
     try:
-        cells = options.cells or read_toml(CONFIG)["library"]["cells"]
+        cells = options.names or read_toml(CONFIG)["library"]["cells"]
+        netlists = {}
+        for entry in options.netlist:
+            cell, _, path = entry.partition("=")
+            if not cell or not path:
+                raise CharacteriseError(f"--netlist {entry!r} is not CELL=PATH")
+            netlists[cell] = Path(path).resolve()
         if options.corner:
-            run_corner(options.corner, cells, options.out.resolve(), options.seed)
+            run_corner(options.corner, cells, options.out.resolve(), options.seed,
+                       options.settings.resolve(), options.cells.resolve(), netlists)
             return 0
 
         # One process per corner, because libngspice keeps one circuit state
@@ -534,8 +854,13 @@ def main(arguments=None):
         for name in names:
             (out / name).mkdir(parents=True, exist_ok=True)
             seed = [] if options.seed is None else ["--seed", str(options.seed)]
+            extra = ["--settings", str(options.settings.resolve()),
+                     "--cells", str(options.cells.resolve())]
+            for cell, path in netlists.items():
+                extra += ["--netlist", f"{cell}={path}"]
             workers.append(subprocess.Popen([sys.executable, "-m", "seam.characterise",
-                                             "--corner", name, "--out", str(out), *seed, *cells],
+                                             "--corner", name, "--out", str(out), *seed, *extra,
+                                             *cells],
                                             cwd=out / name, env=environment))
         failed = [name for name, worker in zip(names, workers) if worker.wait() != 0]
         if failed:

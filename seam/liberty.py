@@ -138,6 +138,11 @@ def header(results, settings):
         f"        index_2 ({loads});",
         "    }",
     ]
+    if any(cell.get("clock") for cell in results["cells"]):
+        lines += [f"    power_lut_template (energy_{len(index['slew'])}) {{",
+                  '        variable_1 : "input_transition_time";',
+                  f"        index_1 ({slews});",
+                  "    }"]
     return lines
 
 
@@ -152,9 +157,37 @@ def pg_pins():
     return lines
 
 
+def flop_lines(cell, index):
+    """The ff group and the clock pin's power of a rising-edge flop."""
+    name = cell["cell"]
+    clock_power = cell.get("clock_power")
+    if not cell.get("next_state") or clock_power is None:
+        raise LibertyError(f"{name}: flop without next_state or clock power")
+    group = ['ff ("IQ", "IQN") {',
+             f'    clocked_on : "{cell["clock"]}";',
+             f'    next_state : "{cell["next_state"]}";',
+             "}"]
+
+    slews = clock_power["slews"]
+    power = []
+    for table_name, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+        values = clock_power[key]
+        if len(values) != len(slews):
+            raise LibertyError(f"{name}: clock {key} has {len(values)} values "
+                               f"for {len(slews)} slews")
+        power.append(f'{table_name} ("energy_{len(index["slew"])}") {{')
+        if list(slews) != list(index["slew"]):
+            power.append(f"    index_1 ({row(slew / TIME for slew in slews)});")
+        power.append(f"    values ({row(value / ENERGY for value in values)});")
+        power.append("}")
+    return group, ["internal_power () {"] + indent(power) + ["}"]
+
+
 def cell_group(cell, index, width):
     delay = f"delay_{len(index['slew'])}x{len(index['load'])}"
     energy = f"energy_{len(index['slew'])}x{len(index['load'])}"
+    clock = cell.get("clock")
+    state_group, clock_power = flop_lines(cell, index) if clock else ([], [])
     leakage = cell["leakage"]
     if not leakage:
         raise LibertyError(f"{cell['cell']}: no leakage state")
@@ -169,20 +202,23 @@ def cell_group(cell, index, width):
                          f"    value : {number(state['power'] / POWER)};",
                          "}"])
     lines += indent(pg_pins())
+    lines += indent(state_group)
 
     for pin in cell["inputs"]:
         capacitance = cell["capacitance"].get(pin)
         if not capacitance or min(capacitance.values()) <= 0:
             raise LibertyError(f"{cell['cell']}: pin {pin} has no capacitance")
         lines += indent([f'pin ("{pin}") {{',
-                         '    direction : "input";',
-                         f"    capacitance : {number(0.5 * (capacitance['rise'] + capacitance['fall']) / LOAD)};",
-                         f"    rise_capacitance : {number(capacitance['rise'] / LOAD)};",
-                         f"    fall_capacitance : {number(capacitance['fall'] / LOAD)};",
-                         f"    max_transition : {number(index['slew'][-1] / TIME)};",
-                         '    related_power_pin : "VPWR";',
-                         '    related_ground_pin : "VGND";',
-                         "}"])
+                         '    direction : "input";']
+                        + (["    clock : true;"] if pin == clock else [])
+                        + [f"    capacitance : {number(0.5 * (capacitance['rise'] + capacitance['fall']) / LOAD)};",
+                           f"    rise_capacitance : {number(capacitance['rise'] / LOAD)};",
+                           f"    fall_capacitance : {number(capacitance['fall'] / LOAD)};",
+                           f"    max_transition : {number(index['slew'][-1] / TIME)};",
+                           '    related_power_pin : "VPWR";',
+                           '    related_ground_pin : "VGND";']
+                        + (indent(clock_power) if pin == clock else [])
+                        + ["}"])
 
     for pin, function in cell["outputs"].items():
         body = ['direction : "output";',
@@ -199,7 +235,7 @@ def cell_group(cell, index, width):
                 condition = [f'when : "{arc["when"]}";', f'sdf_cond : "{arc["when"]}";']
             timing = [f'related_pin : "{arc["input"]}";',
                       f'timing_sense : "{arc["sense"]}";',
-                      'timing_type : "combinational";'] + condition
+                      f'timing_type : "{arc.get("type", "combinational")}";'] + condition
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 values = [[entry / TIME for entry in line] for line in arc["tables"][name]]
                 timing += table(name, delay, arc["slews"], arc["loads"], values, index)

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# cell.toml  flop case whose clock is not an input
+# ----------------------------------------------------------------------------
+inputs = ["CLK", "D"]
+clock  = "CK"
+
+[state]
+next_state = "D"
+
+[outputs]
+Q = "IQ"

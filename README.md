@@ -121,8 +121,11 @@ reduced model deck that `seam/models.py` writes to `build/lib/models/` from `lib
 holding only the corner's parameters and the two devices the cells use. It takes the simulator
 options from `[spice]` of `signoff/seam.toml` and the kit's HSPICE compatibility mode, as signoff
 does. Settings are in `tech/characterisation.toml`, and each cell's function in its `cell.toml`.
-`make models` then writes `build/verilog/<cell>.v`, whose specify delays are entries of the typical
-Liberty named in the file's header, and `build/datasheets/<cell>.md`.
+A cell whose `cell.toml` names a `clock` and a `[state]` with `next_state` is characterised as a
+rising-edge flop, with clock-to-output tables over clock slew and load, the slowest over the data
+states that store each value, and leakage per data state and stored value. Setup and hold are not
+characterised yet. `make models` then writes `build/verilog/<cell>.v`, whose specify delays are
+entries of the typical Liberty named in the file's header, and `build/datasheets/<cell>.md`.
 
 The method, the run time and its projection to the whole library are given in
 `reports/characterisation.md`. The characteriser's tests are listed in the table below.
@@ -136,6 +139,13 @@ The method, the run time and its projection to the whole library are given in
 | `tests/test_liberty_reader.py`, `tests/test_verilog.py`, `tests/test_datasheet.py` | the Liberty reader, the table entry of every specify delay, and the datasheet figures |
 | `tests/test_session.py`, `tests/test_mismatch.py` | the libngspice session, and one mismatch draw kept across resets by `setseed` |
 | `tests/test_characterisation_built.py` | input capacitance, leakage and energy against second methods, and table points against a second deck |
+| `tests/test_sequential.py` | flop descriptions, side-state pairs, the flop's Liberty text, and one clock-to-Q point of the study's schematic against a second deck |
+
+The decks that signoff will run for the scan flop are in `signoff/benches/`. `capture_sdff_1.sp`
+writes every data and scan pattern from both stored values and prints `errors = N`, and
+`minvdd_sdff_1.py` searches the lowest supply at which every pattern is still captured and prints
+`vdd_min_v = V`. Until seam_sdff_1 is drawn they run on the flop study's schematic
+(`tests/cases/sdff_schematic.cdl`) in `tests/test_capture_bench.py` and `tests/test_minvdd_bench.py`.
 
 ## 8. Platform and routed blocks
 
