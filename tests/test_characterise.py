@@ -5,12 +5,12 @@ import copy
 import math
 import pathlib
 
-import numpy
 import pytest
 
 from seam import characterise, liberty, liberty_reader
 from seam.characterise import CharacteriseError
 from seam.liberty import LibertyError
+from tests.stand_in import StandIn
 
 CASES  = pathlib.Path(__file__).parent / "cases"
 CELLS  = CASES / "characterise_cells"
@@ -305,23 +305,9 @@ def test_cell_without_leakage_fails():
 # ----------------------------------------------------------------------------
 # One edge pair on a stand-in session
 # ----------------------------------------------------------------------------
-class StandInSession:
+class StandInSession(StandIn):
     """Answers tran with an ideal inverter: the output is the input ramp inverted
     and delayed by a fixed time. damage names a vector to spoil."""
-
-    def __init__(self, delay, damage=None, frozen=False):
-        self.delay = delay
-        self.damage = damage
-        self.frozen = frozen
-        self.parameters = {}
-        self.vectors = {}
-
-    def command(self, text):
-        words = text.split()
-        if words[0] == "alterparam":
-            self.parameters[words[1]] = float(words[3])
-        elif words[0] == "tran":
-            self.run(float(words[2]))
 
     def run(self, stop):
         ramp, first, second = (self.parameters[name] for name in ("ramp", "first", "second"))
@@ -349,11 +335,6 @@ class StandInSession:
             self.vectors["y"][3] = math.nan
         elif self.damage == "empty":
             self.vectors["y"] = []
-
-    def vector(self, name):
-        if name not in self.vectors:
-            raise characterise.NgspiceError(f"no vector {name}")
-        return numpy.array(self.vectors[name], dtype=float)
 
 
 def edge_runner(session):

@@ -9,12 +9,12 @@ import pathlib
 import subprocess
 import sys
 
-import numpy
 import pytest
 
 from seam import characterise, liberty, liberty_reader, logic, ngspice
 from seam.characterise import CharacteriseError
 from seam.liberty import LibertyError
+from tests.stand_in import StandIn
 
 CASES    = pathlib.Path(__file__).parent / "cases"
 CELLS    = CASES / "sequential_cells"
@@ -252,23 +252,9 @@ def test_picker_fails_naming_the_point_when_a_pair_does_not_switch():
 # ----------------------------------------------------------------------------
 # One clock-to-Q point on a stand-in session
 # ----------------------------------------------------------------------------
-class FlopStandIn:
+class FlopStandIn(StandIn):
     """Answers tran with an ideal D flop: Q ramps to D a fixed delay after
     each rising clock crossing of half VDD. damage names a vector to spoil."""
-
-    def __init__(self, delay, damage=None, frozen=False):
-        self.delay = delay
-        self.damage = damage
-        self.frozen = frozen
-        self.parameters = {}
-        self.vectors = {}
-
-    def command(self, text):
-        words = text.split()
-        if words[0] == "alterparam":
-            self.parameters[words[1]] = float(words[3])
-        elif words[0] == "tran":
-            self.run(float(words[2]))
 
     def run(self, stop):
         value = self.parameters.get
@@ -312,11 +298,6 @@ class FlopStandIn:
             del self.vectors["q"]
         elif self.damage == "garbled":
             self.vectors["q"][3] = math.nan
-
-    def vector(self, name):
-        if name not in self.vectors:
-            raise characterise.NgspiceError(f"no vector {name}")
-        return numpy.array(self.vectors[name], dtype=float)
 
 
 def flop_runner(session):
