@@ -52,8 +52,9 @@ $(VENV)/.installed: requirements.txt
 # ----------------------------------------------------------------------------
 devices: $(STUDY)
 
-$(STUDY) &: devices/study.py devices/sweeps.sp devices/document.toml signoff/seam.limits.toml \
-		seam/ngspice.py tech/templates.py tech/rules.py | venv
+$(STUDY) &: devices/study.py devices/drawn.py devices/ring.py devices/sweeps.sp devices/ring.sp \
+		devices/document.toml signoff/seam.limits.toml seam/ngspice.py seam/models.py seam/bins.py \
+		tech/templates.py tech/rules.py | venv
 	$(PYTHON) devices/study.py --out build/devices
 
 # ----------------------------------------------------------------------------

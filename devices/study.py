@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# study.py  threshold sweeps, body-effect fit and device lengths
+# study.py  threshold sweeps, drawn sweeps and device sizes
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
@@ -19,8 +19,8 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from seam import ngspice  # noqa: E402
-from tech import templates  # noqa: E402
+from devices import drawn, ring  # noqa: E402
+from seam import bins, models, ngspice  # noqa: E402
 
 BENCH    = ROOT / "devices" / "sweeps.sp"
 DOCUMENT = ROOT / "devices" / "document.toml"
@@ -41,30 +41,34 @@ SESSIONS = {
     "combined_tt":  (COMBINED_MODELS,   "tt",    "tt_027C_0v50"),
     "combined_ss":  (COMBINED_MODELS,   "ss",    "ss_n40C_0v45"),
 }
+
+# Drawn sweeps take every model set and corner of the sizes, each with and
+# without the kit's compatibility mode, so that the edge table shows what the
+# simulator setting moves.
+DRAWN_SESSIONS = {
+    # session        model set          section  library corner
+    "combined_tt":  (COMBINED_MODELS,   "tt",    "tt_027C_0v50"),
+    "combined_ss":  (COMBINED_MODELS,   "ss",    "ss_n40C_0v45"),
+    "document_ss":  (NGSPICE_MODELS,    "ss",    "ss_n40C_0v45"),
+}
+SETTINGS = {
+    # setting      kit compatibility mode
+    "kit_mode":   True,
+    "no_mode":    False,
+}
 LIBRARY_SESSIONS = {"tt_027C_0v50": "combined_tt", "ss_n40C_0v45": "combined_ss"}
-CHOICE_CORNER    = "ss_n40C_0v45"
+DEVICE_NAMES     = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 
 # ------------------------------------------------------------------ sweeps ----
 # These lists must equal the foreach lists of devices/sweeps.sp; the parser
 # refuses a session that printed any other point.
-LIBRARY_LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1)
-
 SWEEPS = {
     # sweep          key     points                                       values
     "body":         ("vsb",  (0, 0.3, 0.6, 0.9, 1.2),                     ("vth", "id")),
     "temperature":  ("temp", (-40, 27, 125),                              ("vth", "id")),
     "low_gate":     ("temp", (-40, 125),                                  ("id",)),
     "length":       ("l",    (0.15, 0.2, 0.3, 0.5, 0.8, 1, 1.5, 2, 4),    ("vth", "id")),
-    "library_on":   ("l",    LIBRARY_LENGTHS,                             ("nfet_on", "pfet_on", "nfet_vth", "pfet_vth")),
-    "library_off":  ("l",    LIBRARY_LENGTHS,                             ("nfet_off", "pfet_off")),
 }
-
-DEVICES = {
-    # device           instance in the bench  value prefix
-    "nfet_01v8_lvt":  ("xnfet",               "nfet"),
-    "pfet_01v8":      ("xpfet",               "pfet"),
-}
-
 
 class StudyError(Exception):
     pass
@@ -105,34 +109,16 @@ def read_corners(path=LIMITS):
     return corners
 
 
-def library_widths(deck):
-    """Width in um of each library device, as the bench draws it."""
-    widths = {}
-    for device, (instance, _) in DEVICES.items():
-        found = re.findall(rf"^{instance}\s.*\bsky130_fd_pr__{device}\s+w=(\S+)", deck, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise StudyError(f"{BENCH.name}: {len(found)} lines place {instance} as {device}, expected one")
-        widths[device] = float(found[0])
-    return widths
-
-
 def render(session, corners):
     model_set, section, corner = SESSIONS[session]
     if corner not in corners:
         raise StudyError(f"corner {corner} is not in {LIMITS.name}")
     deck = BENCH.read_text()
-    values = corners[corner]
-    models = models_path(model_set)
-
-    substitutions = [
-        (r"^\.lib\s+\S+\s+\w+[ \t]*$",               f".lib {models} {section}"),
-        (r"^\.param\s+corner_vdd\s*=.*$",            f".param    corner_vdd    = {values['vdd']}"),
-        (r"^\.csparam\s+corner_temp\s*=.*$",         f".csparam  corner_temp   = {values['temp']}"),
-    ]
-    for pattern, replacement in substitutions:
-        deck, count = re.subn(pattern, lambda match: replacement, deck, flags=re.MULTILINE)
-        if count != 1:
-            raise StudyError(f"{BENCH.name} has {count} lines matching {pattern!r}, expected one")
+    library = models_path(model_set)
+    deck, count = re.subn(r"^\.lib\s+\S+\s+\w+[ \t]*$", lambda match: f".lib {library} {section}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise StudyError(f"{BENCH.name} has {count} .lib lines, expected one")
     return deck
 
 
@@ -284,14 +270,6 @@ def slow_corner_temperature(corners):
     return slow[0]
 
 
-def choose_length(figures, columns):
-    """Length of the greatest figure among those whose finger takes one column."""
-    candidates = {length: figure for length, figure in figures.items() if columns[length] == 1}
-    if not candidates:
-        raise StudyError("no length fits one placement column")
-    return sole(candidates, max(candidates.values()), "um")
-
-
 def analyse_thresholds(sweeps):
     body = sweeps["body"]
     vth0 = body[0]["vth"]
@@ -319,40 +297,6 @@ def analyse_thresholds(sweeps):
         "low_gate_a":        low_gate,
         "slow_end_c":        slow_end(low_gate),
     }
-
-
-def library_figures(sweeps, widths):
-    """Per device and length: currents per um and per um2, off-current per um, vth and columns."""
-    figures = {}
-    for device, (_, prefix) in DEVICES.items():
-        width = widths[device]
-        rows = {}
-        for length in LIBRARY_LENGTHS:
-            on = sweeps["library_on"][length][f"{prefix}_on"]
-            off = sweeps["library_off"][length][f"{prefix}_off"]
-            if on <= 0 or off <= 0:
-                raise StudyError(f"{device} at L = {length} um: drain currents must be positive (on {on}, off {off})")
-            if off >= on:
-                raise StudyError(f"{device} at L = {length} um: off-current {off} is not below on-current {on}")
-            rows[length] = {
-                "on_a_per_um":   on / width,
-                "on_a_per_um2":  on / (width * length),
-                "off_a_per_um":  off / width,
-                "vth_v":         sweeps["library_on"][length][f"{prefix}_vth"],
-                "columns":       templates.finger_columns(round(length * 1000)),
-            }
-        figures[device] = rows
-    return figures
-
-
-def choose_lengths(library):
-    """Chosen length of each device at the choice corner."""
-    choice = {}
-    for device, rows in library[CHOICE_CORNER].items():
-        figures = {length: row["on_a_per_um2"] for length, row in rows.items()}
-        columns = {length: row["columns"] for length, row in rows.items()}
-        choice[device] = choose_length(figures, columns)
-    return choice
 
 
 # ---------------------------------------------------------------- document ----
@@ -385,12 +329,78 @@ def as_printed(value, printed):
     return "0" if decimals == 0 and float(text) == 0 else text
 
 
+# ------------------------------------------------------------- drawn sweeps ----
+def reduced_models(output):
+    """Reduced decks of the combined models, one per section the library corners take."""
+    paths = {}
+    for section in sorted({section for model_set, section, _ in DRAWN_SESSIONS.values()
+                           if model_set == COMBINED_MODELS}):
+        try:
+            paths[section] = models.write_reduced(section, DEVICE_NAMES, output / "models" / f"{section}.spice")
+        except models.ModelError as error:
+            raise StudyError(f"reduced model deck of section {section}: {error}") from None
+    return paths
+
+
+def models_line(model_set, section, reduced):
+    if model_set == COMBINED_MODELS:
+        return f".include {reduced[section]}"
+    return f".lib {models_path(model_set)} {section}"
+
+
+def simulate_drawn(session, setting, corners, edges, reduced, output):
+    model_set, section, corner = DRAWN_SESSIONS[session]
+    values = corners[corner]
+    folder = output / "drawn" / f"{session}_{setting}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = drawn.deck(models_line(model_set, section, reduced), values["temp"], values["vdd"], edges)
+    (folder / "drawn.sp").write_text(deck)
+    try:
+        stdout, stderr = ngspice.run_batch(folder, "drawn.sp", compatibility=SETTINGS[setting])
+        return drawn.parse(stdout + stderr, edges)
+    except (ngspice.NgspiceError, drawn.DrawnError) as error:
+        raise StudyError(f"drawn {session} {setting}: {error} (see {folder / 'ngspice.log'})") from None
+
+
+# --------------------------------------------------------------------- ring ----
+def simulate_ring(inverter, corner, setting, corners, reduced, output, share=ring.STEP_SHARE):
+    """Stage delay and energy of one inverter's ring at one corner."""
+    section = SESSIONS[LIBRARY_SESSIONS[corner]][1]
+    values = corners[corner]
+    folder = output / "ring" / f"{corner}_{setting}_{share}" / inverter.label
+    folder.mkdir(parents=True, exist_ok=True)
+    length = ring.RUN_LENGTH[corner]
+    deck = ring.render(ring.BENCH.read_text(), inverter, f".include {reduced[section]}", values["temp"],
+                       values["vdd"], length)
+    deck = deck.replace(f"let step = run_length/{ring.STEP_SHARE}", f"let step = run_length/{share}")
+    (folder / "ring.sp").write_text(deck)
+    try:
+        stdout, stderr = ngspice.run_batch(folder, "ring.sp", compatibility=SETTINGS[setting])
+        return ring.stage_figures(*ring.parse(stdout + stderr))
+    except (ngspice.NgspiceError, ring.RingError) as error:
+        raise StudyError(f"ring {inverter.label} at {corner} {setting}: {error} "
+                         f"(see {folder / 'ngspice.log'})") from None
+
+
+def step_check(coarse, fine, limit=0.01):
+    """Largest relative difference of the ring figures against a finer step; past limit fails."""
+    differences = {}
+    for corner, values in coarse.items():
+        for name, value in values.items():
+            differences[f"{corner} {name}"] = abs(value / fine[corner][name] - 1)
+    worst_name = max(differences, key=differences.get)
+    if differences[worst_name] > limit:
+        raise StudyError(f"the ring's {worst_name} moves {differences[worst_name]:.2%} with a four times finer "
+                         f"step, more than {limit:.0%}")
+    return worst_name, differences[worst_name]
+
+
 # ----------------------------------------------------------------- outputs ----
 def key(point):
     return f"{point:g}"
 
 
-def results_table(sweeps, thresholds, library, widths, choice, corners):
+def results_table(sweeps, thresholds, drawn_results, edge_rows, rings, choice, references, step, corners, edges):
     sessions = {}
     for session, (model_set, section, corner) in SESSIONS.items():
         analysis = thresholds[session]
@@ -404,51 +414,90 @@ def results_table(sweeps, thresholds, library, widths, choice, corners):
                                       if isinstance(value, dict) else value)
                                for name, value in analysis.items()},
         }
+    drawn_table = {}
+    for (session, setting), result in drawn_results.items():
+        drawn_table.setdefault(session, {})[setting] = {
+            device: {f"l{length}_w{width}": row for (length, width), row in rows.items()}
+            for device, rows in result.items()}
     return {
         "command":     COMMAND,
         "sessions":    sessions,
-        "widths_um":   widths,
-        "library":     {corner: {device: {key(length): row for length, row in rows.items()}
-                                 for device, rows in devices.items()}
-                        for corner, devices in library.items()},
-        "choice_um":   choice,
+        "edges_nm":    edges,
+        "drawn":       drawn_table,
+        "edge_rows":   edge_rows,
+        "ring":        {inverter.label: {"columns": inverter.columns, "figure_ns_fj": ring.figure(inverter, values),
+                                         "corners": values}
+                        for inverter, values in rings.items()},
+        "references":  {name: {corner: values for corner, values in figures.items()}
+                        for name, figures in references.items()},
+        "step_check":  {"figure": step[0], "difference": step[1]},
+        "choice":      {"label": choice.label, "nfet_01v8_lvt": {"l_nm": choice.nfet_length, "w_nm": choice.nfet_width},
+                        "pfet_01v8": {"l_nm": choice.pfet_length, "w_nm": choice.pfet_width,
+                                      "fingers": choice.pfet_fingers}},
         "slow_corner": {"limits_temp_c": slow_corner_temperature(corners),
                         "picked_temp_c": {session: thresholds[session]["slow_end_c"] for session in SESSIONS}},
     }
 
 
-def devices_toml(library, widths, choice):
+def devices_toml(choice, rings):
+    order = ring.ranked(rings)
     lines = [
         "# " + "-" * 76,
-        "# devices.toml  channel lengths read by every generator",
+        "# devices.toml  device sizes read by every generator",
         "# " + "-" * 76,
         f"# Generated by {COMMAND} (devices/study.py); change the study, not this file.",
-        "# Each device takes, of the lengths whose finger fits one placement column,",
-        f"# the one of most on-current per um2 of gate area at {CHOICE_CORNER}",
-        "# (VGS = VDS = VDD). The figures of every such length follow, in nA/um2.",
+        "# The sizes are those of the drive-1 inverter whose five-stage ring has the",
+        "# least figure: placement columns times the geometric mean, over both",
+        "# corners, of stage delay times energy a cycle. No size lies within",
+        f"# {bins.LEAST_DISTANCE_NM} nm of an edge that two model bins share.",
+        "",
+        "[nfet_01v8_lvt]",
+        f"l_um    = {key(choice.nfet_length / 1000)}",
+        f"w_um    = {key(choice.nfet_width / 1000)}",
+        "fingers = 1",
+        "",
+        "[pfet_01v8]",
+        f"l_um    = {key(choice.pfet_length / 1000)}",
+        f"w_um    = {key(choice.pfet_width / 1000)}",
+        f"fingers = {choice.pfet_fingers}",
+        "",
+        "# Ring figures of the chosen inverter and the next two: stage delay in ns,",
+        "# energy a cycle of one stage in fJ, figure in ns fJ.",
     ]
-    for device, length in choice.items():
-        rows = library[CHOICE_CORNER][device]
-        candidates = ", ".join(f'"{key(l)}" = {rows[l]["on_a_per_um2"] * 1e9:.4g}'
-                               for l in LIBRARY_LENGTHS if rows[l]["columns"] == 1)
+    for rank, (value, inverter) in enumerate(order[:3], 1):
+        figures = rings[inverter]
         lines += [
             "",
-            f"[{device}]",
-            f"l_um          = {key(length)}",
-            f"width_um      = {key(widths[device])}",
-            f"on_nA_per_um2 = {{ {candidates} }}",
+            "[[ring]]",
+            f'inverter     = "{inverter.label}"',
+            f"rank         = {rank}",
+            f"columns      = {inverter.columns}",
+            f"figure_ns_fJ = {value:.5g}",
         ]
+        for corner, values in figures.items():
+            lines.append(f"{corner} = {{ stage_delay_ns = {values['stage_delay_s'] * 1e9:.5g}, "
+                         f"energy_fJ = {values['energy_j'] * 1e15:.5g} }}")
     return "\n".join(lines) + "\n"
 
 
-# ------------------------------------------------------------------ report ----
+# ------------------------------------------------------------------- report ----
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
 
 
-def report(document, thresholds, library, widths, choice, corners):
+def nanometres_as_um(value):
+    return key(value / 1000)
+
+
+def delay_text(seconds, corner):
+    return f"{seconds * 1e9:.4g}" if corner.startswith("tt") else f"{seconds * 1e6:.4g}"
+
+
+def delay_unit(corner):
+    return "ns" if corner.startswith("tt") else "us"
+def threshold_report(document, thresholds, corners):
     sessions = list(SESSIONS)
     reference = thresholds["document"]
     title = document["title"]
@@ -459,10 +508,11 @@ def report(document, thresholds, library, widths, choice, corners):
         "",
         "## 1. Sessions",
         "",
-        f"The study reruns the threshold sweeps of \"{title}\" and measures the two devices of the",
-        "library against their drawn length. It runs the bench `devices/sweeps.sp` once in each of the",
-        "three ngspice sessions of the table below. A session loads its model set once and sweeps with",
-        "`alter`, `alterparam` and `reset`, and every threshold is the model's own `vth`.",
+        f"The study reruns the threshold sweeps of \"{title}\", sweeps the two devices of the library",
+        "at drawn sizes, and chooses their sizes from a ring of inverters at both library corners. The",
+        "threshold sweeps run the bench `devices/sweeps.sp` once in each of the three ngspice sessions of",
+        "the table below. A session loads its model set once and sweeps with `alter`, `alterparam` and",
+        "`reset`, and every threshold is the model's own `vth`.",
         "",
     ]
     lines += table(["Session", "Model set", "Section", "Library corner"],
@@ -584,69 +634,190 @@ def report(document, thresholds, library, widths, choice, corners):
         f"The slow corner of `signoff/seam.limits.toml` is at {limits_temp} C, which {verdict} every session.",
         "`tests/test_corner.py` fails when the two differ.",
         "",
-        "## 6. Device lengths",
+    ]
+    return lines
+
+
+def sizes_report(edges, drawn_results, edge_rows, rings, choice, references, step):
+    corners = list(LIBRARY_SESSIONS)
+    lines = [
+        "## 6. Model bin edges",
         "",
-        "The library devices are swept at each corner at the widths the bench draws, "
-        f"{key(widths['nfet_01v8_lvt'])} um for nfet_01v8_lvt",
-        f"and {key(widths['pfet_01v8'])} um for pfet_01v8.",
-        "The on-current is taken at VGS = VDS = VDD and the off-current at VGS = 0 and VDS = VDD. Both are",
-        "the model's own drain current, because the source currents of ngspice hold a floor of gmin",
-        "times VDD (about 0.46 pA at 0.45 V), which lies above every off-current at ss and above some at",
-        "tt. A finger takes one 0.46 um placement column up to L = 0.18 um and more above it.",
+        "The models of both library devices are binned in drawn length and finger width. A bin's",
+        "parameters need not meet its neighbour's where two bins share an edge, so the current there can",
+        "jump and can depend on the simulator's compatibility mode. `seam/bins.py` reads every bin's",
+        "`lmin`, `lmax`, `wmin` and `wmax` from the model file of `libs.tech/combined` and gives the edges",
+        "that two bins share, as the table below lists them. The lowest and highest edges of a device's",
+        "range belong to one bin only and are not listed.",
         "",
     ]
-    for device in DEVICES:
-        lines += [f"The figures of {device} are given in the table below.", ""]
-        rows = []
-        for l in LIBRARY_LENGTHS:
-            row = [key(l), library[CHOICE_CORNER][device][l]["columns"]]
-            for corner in LIBRARY_SESSIONS:
-                values = library[corner][device][l]
-                row += [f"{values['on_a_per_um'] * 1e9:.4g}", f"{values['on_a_per_um2'] * 1e9:.4g}",
-                        f"{values['off_a_per_um'] * 1e12:.3g}", f"{values['vth_v']:.4f}"]
-            rows.append(row)
-        header = ["L (um)", "Columns"]
-        for corner in LIBRARY_SESSIONS:
-            header += [f"`{corner}` on (nA/um)", "on (nA/um2)", "off (pA/um)", "VTH (V)"]
-        lines += table(header, rows)
-        lines.append("")
+    rows = [[device, ", ".join(str(edge) for edge in values["l"]), ", ".join(str(edge) for edge in values["w"])]
+            for device, values in edges.items()]
+    lines += table(["Device", "Shared L edges (nm)", "Shared W edges (nm)"], rows)
+    lines += [
+        "",
+        f"A drawn size is allowed only at {bins.LEAST_DISTANCE_NM} nm or more from every shared edge,",
+        "compared in whole nanometres. On the 5 nm grid this keeps every size off the edges themselves.",
+        "`tests/test_bins.py` holds every size the project draws or simulates to this rule.",
+        "",
+        "## 7. Drawn sweeps",
+        "",
+        "Both library devices are swept with their sizes written on each instance line, one instance per",
+        "point, in one operating point per session. The length sweep runs at W = 0.42 um and the width",
+        "sweep at L = 0.15 um, edges that no other bin meets. The on-current is taken at VGS = VDS = VDD",
+        "and the off-current at VGS = 0 and VDS = VDD. Both are the model's own drain current, because",
+        "the source currents of ngspice hold a floor of gmin times VDD (about 0.46 pA at 0.45 V) that",
+        "lies above every off-current at ss. The sessions of the table below each run with the kit's",
+        "compatibility mode (`ngbehavior=hsa`, from the kit's `spinit`) and again without it. The",
+        "combined sessions load a reduced model deck that `seam/models.py` writes from",
+        "`libs.tech/combined`, and the document's set is loaded whole.",
+        "",
+    ]
+    lines += table(["Session", "Model set", "Section", "Library corner"],
+                   [[f"`{session}`", f"`{model_set.split('/', 1)[1]}`", section, f"`{corner}`"]
+                    for session, (model_set, section, corner) in DRAWN_SESSIONS.items()])
+    for device in drawn.DEVICES:
+        for sweep, label, fixed in (("length", "L", "W = 0.42 um"), ("width", "W", "L = 0.15 um")):
+            lines += ["", f"The {sweep} sweep of {device} at {fixed}, in the kit's mode, is given in the table below.",
+                      ""]
+            header = [f"{label} (um)"]
+            for session in DRAWN_SESSIONS:
+                header += [f"`{session}` on (nA/um)", "off (pA/um)", "VTH (V)"]
+            rows = []
+            sizes = [(length, width) for name, length, width in drawn.points(edges) if name == sweep]
+            for length, width in sizes:
+                row = [nanometres_as_um(length if sweep == "length" else width)]
+                for session in DRAWN_SESSIONS:
+                    values = drawn_results[session, "kit_mode"][device][length, width]
+                    per_um = width / 1000
+                    row += [f"{values['on'] / per_um * 1e9:.4g}", f"{values['off'] / per_um * 1e12:.3g}",
+                            f"{values['vth']:.4f}"]
+                rows.append(row)
+            lines += table(header, rows)
 
     lines += [
-        "Each device takes, of the lengths whose finger fits one column, the one of most on-current per",
-        f"um2 of gate area at `{CHOICE_CORNER}`, the corner the cells are sized at. Longer fingers double",
-        "the poly pitch, and the drive-1 cells already draw their nfets near the least width the row",
-        "allows, so the extra drive of a long nfet cannot be traded for a narrower device. The choice is",
-        "given in the table below beside the kit's least length.",
+        "",
+        "The on-current 1 nm below, at and 1 nm above each shared edge in the swept range is given in the",
+        "table below, with and without the kit's mode. The step is the change from 1 nm below to 1 nm",
+        "above the edge.",
         "",
     ]
+    header = ["Device", "Edge", "Session"]
+    for setting in SETTINGS:
+        header += [f"{setting.replace('_', ' ')} below (nA)", "at (nA)", "above (nA)", "step"]
     rows = []
-    for device, chosen in choice.items():
-        rows_at = library[CHOICE_CORNER][device]
-        tt_rows = library["tt_027C_0v50"][device]
-        shortest = min(LIBRARY_LENGTHS)
-        rows.append([device, key(chosen),
-                     f"{rows_at[chosen]['on_a_per_um2'] * 1e9:.4g}", f"{rows_at[shortest]['on_a_per_um2'] * 1e9:.4g}",
-                     f"{tt_rows[chosen]['on_a_per_um'] / tt_rows[shortest]['on_a_per_um']:.3f}",
-                     f"{tt_rows[chosen]['off_a_per_um'] / tt_rows[shortest]['off_a_per_um']:.3f}"])
-    lines += table(["Device", "L (um)", "on at L (nA/um2, ss)", f"on at {key(min(LIBRARY_LENGTHS))} um (nA/um2, ss)",
-                    "on against 0.15 um, tt", "off against 0.15 um, tt"], rows)
+    for row in edge_rows:
+        for session in DRAWN_SESSIONS:
+            cells = [row["device"], f"{row['dimension'].upper()} = {row['edge_nm']} nm", f"`{session}`"]
+            for setting in SETTINGS:
+                currents = row["currents"][f"{session} {setting}"]
+                cells += [f"{current * 1e9:.4g}" for current in currents] + [f"{drawn.step(currents):+.1%}"]
+            rows.append(cells)
+    lines += table(header, rows)
+
+    order = ring.ranked(rings)
     lines += [
         "",
-        "The chosen lengths are written to `tech/devices.toml`, which every generator reads.",
+        "## 8. Ring of inverters",
         "",
-        "## 7. Reproduction",
+        "The sizes are chosen at the cell level, on a ring of five drive-1 inverters (`devices/ring.sp`).",
+        "Each stage carries diffusion areas and perimeters as the row templates draw them and the wiring",
+        "capacitors of the drawn seam_inv_1 as `signoff extract` gives them. The ring runs in the kit's",
+        "mode on the reduced combined decks at both library corners, and the stage delay and the energy a",
+        "cycle of one stage are taken over two periods after the first. The candidates are every nfet",
+        "length of the sweep that the rule allows, each with the nfet at 0.42 um, and pfet fingers of L =",
+        "0.15 um in the widths of section 9, one or two to a stage. The nfet stays at its least width",
+        "because it is the stronger device at both corners.",
+        "",
+        "The figure ranks the candidates by the three costs of a cell in the row. It is the number of",
+        "placement columns of the stage (the more of a long nfet finger and of the pfet fingers side by",
+        "side) times the geometric mean, over both corners, of stage delay times energy a cycle, in ns fJ.",
+        "The least figure is chosen. The ten best candidates are given in the table below.",
+        "",
+    ]
+    header = ["Rank", "nfet L (um)", "pfet W (um)", "Fingers", "Columns"]
+    for corner in corners:
+        header += [f"`{corner}` delay ({delay_unit(corner)})", "energy (fJ)"]
+    header.append("Figure (ns fJ)")
+
+    def ring_row(first, inverter, value):
+        row = first + [nanometres_as_um(inverter.nfet_length), nanometres_as_um(inverter.pfet_width),
+                       inverter.pfet_fingers, inverter.columns]
+        for corner in corners:
+            figures = rings[inverter][corner]
+            row += [delay_text(figures["stage_delay_s"], corner), f"{figures['energy_j'] * 1e15:.4g}"]
+        return row + [f"{value:.4g}"]
+
+    lines += table(header, [ring_row([rank], inverter, value) for rank, (value, inverter) in enumerate(order[:10], 1)])
+    margin = order[1][0] / order[0][0] - 1
+    lines += [
+        "",
+        f"The second candidate's figure is {margin:.2%} above the chosen one's. The leading candidates are",
+        "therefore close to equal, and a change in the wiring of the drawn inverter could reorder them. The",
+        "rule decides between them, and every run from the same inputs repeats the choice.",
+        "",
+        "The best candidate of each nfet length is given in the table below. Above 0.18 um an nfet finger",
+        "takes two placement columns, which doubles the figure of every such candidate.",
+        "",
+    ]
+    best = {}
+    for value, inverter in order:
+        best.setdefault(inverter.nfet_length, (value, inverter))
+    rows = [ring_row([], inverter, value) for length, (value, inverter) in sorted(best.items())]
+    lines += table(header[1:], rows)
+
+    lines += [
+        "",
+        "The chosen inverter is given in the table below beside seam_inv_1 as it was drawn before this",
+        "study (nfet 0.425 um at L = 0.18 um, pfet 1.0 um at L = 0.15 um), each with and without the kit's",
+        "mode. Both old sizes lie on shared edges.",
+        "",
+    ]
+    header = ["Inverter", "Setting"]
+    for corner in corners:
+        header += [f"`{corner}` delay ({delay_unit(corner)})", "energy (fJ)"]
+    rows = []
+    for name, figures in references.items():
+        inverter, setting = name
+        row = ["chosen" if inverter == choice.label else "before", setting.replace("_", " ")]
+        for corner in corners:
+            row += [delay_text(figures[corner]["stage_delay_s"], corner), f"{figures[corner]['energy_j'] * 1e15:.4g}"]
+        rows.append(row)
+    lines += table(header, rows)
+    lines += [
+        "",
+        f"The largest time step is a thousandth of the run. The chosen inverter was run again with a step",
+        f"four times finer, and its figures moved by {step[1]:.3%} at most ({step[0]}). The study stops",
+        "when they move by more than 1%.",
+        "",
+        "## 9. Choice",
+        "",
+        f"The chosen inverter has an nfet_01v8_lvt of W = {nanometres_as_um(choice.nfet_width)} um at L =",
+        f"{nanometres_as_um(choice.nfet_length)} um and {choice.pfet_fingers} pfet_01v8 finger of W = "
+        f"{nanometres_as_um(choice.pfet_width)} um at L = {nanometres_as_um(choice.pfet_length)} um. Its",
+        "sizes are written to `tech/devices.toml`, which every generator reads. The pfet widths tried are",
+        ", ".join(nanometres_as_um(width) for width in ring.PFET_WIDTHS_NM) + " um.",
+        "",
+        "## 10. Reproduction",
         "",
         f"`{COMMAND}` runs `devices/study.py`, which writes this report, `devices.toml`, `results.json`",
-        "and the plots of the sweeps into `build/devices/`, with each session's deck and log in a folder",
-        "of its own. `make views` copies the report to `reports/devices.md` and the lengths to",
-        "`tech/devices.toml`, and signoff's rebuilt check holds both equal to a fresh run. The bench also",
-        "runs by hand with `ngspice -b devices/sweeps.sp`, which gives the `combined_tt` session.",
+        "and the plots of the sweeps into `build/devices/`, with each run's deck and log in a folder of its",
+        "own. `make views` copies the report to `reports/devices.md` and the sizes to `tech/devices.toml`,",
+        "and signoff's rebuilt check holds both equal to a fresh run. The threshold bench also runs by hand",
+        "with `ngspice -b devices/sweeps.sp`, which gives the `combined_tt` session, and the ring bench with",
+        "`ngspice -b devices/ring.sp` from a folder that holds the kit's `spinit` as `.spiceinit`.",
     ]
+    return lines
+
+
+def report(document, thresholds, corners, edges, drawn_results, edge_rows, rings, choice, references, step):
+    lines = threshold_report(document, thresholds, corners)
+    lines += sizes_report(edges, drawn_results, edge_rows, rings, choice, references, step)
     return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------- plots ----
-def plot(output, thresholds, library):
+def plot(output, thresholds, drawn_results):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -675,23 +846,23 @@ def plot(output, thresholds, library):
     pyplot.close(figure)
 
     figure, axes = pyplot.subplots(1, 2, figsize=(11, 4))
-    for corner, devices in library.items():
-        for device, rows in devices.items():
-            lengths = list(rows)
-            axes[0].semilogy(lengths, [rows[l]["on_a_per_um2"] * 1e9 for l in lengths], "o-",
-                             label=f"{device} {corner}")
-            axes[1].semilogy(lengths, [rows[l]["off_a_per_um"] * 1e12 for l in lengths], "o-",
-                             label=f"{device} {corner}")
-    for axis, ylabel in zip(axes, ("on-current (nA/um2)", "off-current (pA/um)")):
-        axis.axvspan(0.15, 0.18, color="0.9")
-        axis.set_xlabel("L (um)")
-        axis.set_ylabel(ylabel)
+    for (session, setting), result in drawn_results.items():
+        for device, rows in result.items():
+            for axis, index, fixed in ((axes[0], 0, drawn.LEAST_WIDTH_NM), (axes[1], 1, drawn.LEAST_LENGTH_NM)):
+                points = sorted(point for point in rows if point[1 - index] == fixed)
+                sizes = [point[index] / 1000 for point in points]
+                per_um = [rows[point]["on"] / (point[1] / 1000) * 1e9 for point in points]
+                axis.semilogy(sizes, per_um, "o-" if setting == "kit_mode" else "x--", markersize=3,
+                              label=f"{device} {session} {setting}")
+    for axis, xlabel in zip(axes, ("L (um), W = 0.42 um", "W (um), L = 0.15 um")):
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel("on-current (nA/um)")
         axis.grid(True, which="both", linewidth=0.3)
-        axis.legend(fontsize=7)
-    axes[0].set_title("Drive per gate area (shaded: one column)")
-    axes[1].set_title("Off-current per width")
+        axis.legend(fontsize=5)
+    axes[0].set_title("Drawn length")
+    axes[1].set_title("Drawn finger width")
     figure.tight_layout()
-    figure.savefig(output / "library.png", dpi=110)
+    figure.savefig(output / "drawn.png", dpi=110)
     pyplot.close(figure)
 
 
@@ -699,29 +870,76 @@ def plot(output, thresholds, library):
 def run(output):
     corners = read_corners()
     document = read_document()
-    widths = library_widths(BENCH.read_text())
+    output = output.resolve()
     output.mkdir(parents=True, exist_ok=True)
+    try:
+        edges = bins.device_edges()
+    except bins.BinError as error:
+        raise StudyError(str(error)) from None
+    reduced = reduced_models(output)
+    nfet_lengths = drawn.allowed_lengths(edges, "nfet_01v8_lvt")
+    inverters = ring.candidates(nfet_lengths, edges)
 
-    # One session a core; each ngspice runs on one thread.
-    workers = max(1, min(len(SESSIONS), len(os.sched_getaffinity(0))))
+    # One run a core, each ngspice on one thread; the slow whole-library
+    # loads go first.
+    workers = max(1, len(os.sched_getaffinity(0)))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {session: pool.submit(simulate, session, corners, output) for session in SESSIONS}
-        sweeps = {session: future.result() for session, future in futures.items()}
+        threshold_jobs = {session: pool.submit(simulate, session, corners, output) for session in SESSIONS}
+        drawn_jobs = {(session, setting): pool.submit(simulate_drawn, session, setting, corners, edges, reduced, output)
+                      for session in DRAWN_SESSIONS for setting in SETTINGS}
+        ring_jobs = {(inverter, corner): pool.submit(simulate_ring, inverter, corner, "kit_mode", corners, reduced,
+                                                     output)
+                     for inverter in inverters for corner in LIBRARY_SESSIONS}
+        previous_jobs = {(corner, setting): pool.submit(simulate_ring, ring.PREVIOUS, corner, setting, corners,
+                                                        reduced, output)
+                         for corner in LIBRARY_SESSIONS for setting in SETTINGS}
+
+        sweeps = {session: job.result() for session, job in threshold_jobs.items()}
+        drawn_results = {name: job.result() for name, job in drawn_jobs.items()}
+        rings = {}
+        for (inverter, corner), job in ring_jobs.items():
+            rings.setdefault(inverter, {})[corner] = job.result()
+        try:
+            choice = ring.choose(rings)
+        except ring.RingError as error:
+            raise StudyError(str(error)) from None
+
+        # Chosen inverter without the mode, and with a finer step
+        unmoded = {corner: pool.submit(simulate_ring, choice, corner, "no_mode", corners, reduced, output)
+                   for corner in LIBRARY_SESSIONS}
+        finer = {corner: pool.submit(simulate_ring, choice, corner, "kit_mode", corners, reduced, output,
+                                     4 * ring.STEP_SHARE)
+                 for corner in LIBRARY_SESSIONS}
+        references = {
+            (choice.label, "kit_mode"):    rings[choice],
+            (choice.label, "no_mode"):     {corner: job.result() for corner, job in unmoded.items()},
+            (ring.PREVIOUS.label, "kit_mode"): {corner: previous_jobs[corner, "kit_mode"].result()
+                                                for corner in LIBRARY_SESSIONS},
+            (ring.PREVIOUS.label, "no_mode"):  {corner: previous_jobs[corner, "no_mode"].result()
+                                                for corner in LIBRARY_SESSIONS},
+        }
+        step = step_check(rings[choice], {corner: job.result() for corner, job in finer.items()})
 
     thresholds = {session: analyse_thresholds(sweeps[session]) for session in SESSIONS}
-    library = {corner: library_figures(sweeps[session], widths) for corner, session in LIBRARY_SESSIONS.items()}
-    choice = choose_lengths(library)
+    by_setting = {f"{session} {setting}": result for (session, setting), result in drawn_results.items()}
+    try:
+        edge_rows = drawn.edge_rows(by_setting, edges)
+    except drawn.DrawnError as error:
+        raise StudyError(str(error)) from None
 
-    results = results_table(sweeps, thresholds, library, widths, choice, corners)
+    results = results_table(sweeps, thresholds, drawn_results, edge_rows, rings, choice,
+                            {f"{label} {setting}": figures for (label, setting), figures in references.items()},
+                            step, corners, edges)
     (output / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    (output / "devices.toml").write_text(devices_toml(library, widths, choice))
-    (output / "devices.md").write_text(report(document, thresholds, library, widths, choice, corners))
-    plot(output, thresholds, library)
+    (output / "devices.toml").write_text(devices_toml(choice, rings))
+    (output / "devices.md").write_text(report(document, thresholds, corners, edges, drawn_results, edge_rows,
+                                              rings, choice, references, step))
+    plot(output, thresholds, drawn_results)
     return thresholds, choice
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Threshold sweeps, body-effect fit and device lengths.")
+    parser = argparse.ArgumentParser(description="Threshold sweeps, drawn sweeps and device sizes.")
     parser.add_argument("--out", type=Path, default=OUTPUT, help="folder for the results (default: build/devices)")
     arguments = parser.parse_args(argv)
 
@@ -735,8 +953,9 @@ def main(argv=None):
     for session, analysis in thresholds.items():
         print(f"{session:<12} vth0 {analysis['vth0_v']:.7f} V  gamma {analysis['gamma']:.4f}  "
               f"2phiF {analysis['two_phi_f_v']:.3f} V  slow end {analysis['slow_end_c']} C")
-    print("lengths      " + "  ".join(f"{device} {key(length)} um" for device, length in choice.items()))
-    print(f"study: {len(SESSIONS)} sessions in {time.monotonic() - start:.1f} s, written to {arguments.out}")
+    print(f"sizes        {choice.label}")
+    print(f"study: {len(SESSIONS)} threshold sessions, {len(DRAWN_SESSIONS) * len(SETTINGS)} drawn sessions "
+          f"and the ring candidates in {time.monotonic() - start:.1f} s, written to {arguments.out}")
     return 0
 
 

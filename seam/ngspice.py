@@ -24,15 +24,20 @@ def model_library(relative):
     return path
 
 
-def run_batch(folder, deck):
+def run_batch(folder, deck, compatibility=True):
     """Run ngspice -b on a deck in folder, log to ngspice.log, return its output."""
-    log = folder / "ngspice.log"
+    log = Path(folder) / "ngspice.log"
 
     # The kit's spinit selects HSPICE compatibility, which moves a drawn
     # nfet_01v8_lvt of exactly 0.18 um from the 0.15 to 0.18 um model bin into
     # the 0.18 to 0.25 um one, the bin signoff simulates. ngspice reads it as
-    # .spiceinit from the folder it runs in.
-    shutil.copyfile(model_library(KIT_SPINIT), Path(folder) / ".spiceinit")
+    # .spiceinit from the folder it runs in. Runs without it exist only to show
+    # what the setting moves.
+    init = Path(folder) / ".spiceinit"
+    if compatibility:
+        shutil.copyfile(model_library(KIT_SPINIT), init)
+    else:
+        init.unlink(missing_ok=True)
 
     # OpenMP in the BSIM4 model would otherwise take every core.
     environment = dict(os.environ, OMP_NUM_THREADS="1")

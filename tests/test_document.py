@@ -97,30 +97,23 @@ def test_formula_shift_at_0v6_against_the_sweep(results, session):
 # ----------------------------------------------------------------------------
 # Library currents, second simulation
 # ----------------------------------------------------------------------------
-# Listed miss (signoff/pending, device:nfet_01v8_lvt_bin_edge). L = 0.18 um is
-# the edge between two bins of nfet_01v8_lvt. Under the kit's compatibility
-# mode a deck that draws 0.18 um gets 2.73e-10 A at ss, and the study, which
-# reaches it by alterparam, gets the other bin's 2.18e-10 A.
-@pytest.mark.parametrize("corner", [
-    "tt_027C_0v50",
-    pytest.param("ss_n40C_0v45", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: 0.18 um sits on a bin edge of nfet_01v8_lvt")),
-])
-def test_library_point_by_a_second_deck(results, corner, tmp_path):
-    """One study point again, from a deck that draws the length directly.
+@pytest.mark.parametrize("corner", ["tt_027C_0v50", "ss_n40C_0v45"])
+def test_drawn_point_by_a_second_deck(results, corner, tmp_path):
+    """One drawn-sweep point again, from the whole model library.
 
-    L = 0.18 um is reached in the study by alterparam and reset from the
-    bench's 0.15 um, so a model bin left behind would show here. The
-    on-currents are drain source currents, an independent reading.
+    The study reads the model's own drain current on a reduced model deck;
+    this deck loads the kit's library whole and reads the on-currents at
+    the drain sources, an independent path. The nfet is at the chosen
+    length and both devices at the least width, a point of both sweeps.
     """
-    length = 0.18
+    nfet_length, pfet_length, width = 170, 150, 420
     session = study.LIBRARY_SESSIONS[corner]
-    model_set, section, _ = study.SESSIONS[session]
+    model_set, section, _ = study.DRAWN_SESSIONS[session]
     values = study.read_corners()[corner]
-    widths = results["widths_um"]
     deck = (CASES / "library_point.sp").read_text().format(
         models=study.models_path(model_set), section=section, temperature=values["temp"], vdd=values["vdd"],
-        nfet_width=widths["nfet_01v8_lvt"], pfet_width=widths["pfet_01v8"], length=length)
+        nfet_width=width / 1000, pfet_width=width / 1000, nfet_length=nfet_length / 1000,
+        pfet_length=pfet_length / 1000)
     (tmp_path / "point.sp").write_text(deck)
     stdout, _ = ngspice.run_batch(tmp_path, "point.sp")
 
@@ -130,8 +123,8 @@ def test_library_point_by_a_second_deck(results, corner, tmp_path):
         assert len(found) == 1, f"{name} printed {len(found)} times"
         measured[name] = float(found[0])
 
-    for device, prefix in (("nfet_01v8_lvt", "nfet"), ("pfet_01v8", "pfet")):
-        row = results["library"][corner][device][study.key(length)]
-        width = widths[device]
-        assert measured[f"{prefix}_on"] == pytest.approx(row["on_a_per_um"] * width, rel=0.02), f"{device} on"
-        assert measured[f"{prefix}_off"] == pytest.approx(row["off_a_per_um"] * width, rel=0.01), f"{device} off"
+    drawn = results["drawn"][session]["kit_mode"]
+    for device, prefix, length in (("nfet_01v8_lvt", "nfet", nfet_length), ("pfet_01v8", "pfet", pfet_length)):
+        row = drawn[device][f"l{length}_w{width}"]
+        assert measured[f"{prefix}_on"] == pytest.approx(row["on"], rel=0.02), f"{device} on"
+        assert measured[f"{prefix}_off"] == pytest.approx(row["off"], rel=0.01), f"{device} off"

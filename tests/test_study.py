@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_study.py  device study parser, fit and length choice
+# test_study.py  device study parser, fit and ring step check
 # ----------------------------------------------------------------------------
 import math
 import pathlib
@@ -28,7 +28,7 @@ def test_parse_reads_a_whole_session():
     sweeps = study.parse(SESSION)
     assert sweeps["body"][0.3] == {"vth": 6.6091600382e-01, "id": 5.9735468070e-05}
     assert sweeps["low_gate"][-40] == {"id": 2.3187794683e-08}
-    assert sorted(sweeps["library_off"]) == sorted(study.LIBRARY_LENGTHS)
+    assert sorted(sweeps["length"]) == sorted(study.SWEEPS["length"][1])
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -145,63 +145,31 @@ def test_slow_end_follows_the_lower_current():
 
 
 # ----------------------------------------------------------------------------
-# Library figures and the length choice
+# Ring step check
 # ----------------------------------------------------------------------------
-def library_sweeps(on=1e-7, off=1e-13):
-    return {
-        "library_on":  {l: {"nfet_on": on, "pfet_on": on / 2, "nfet_vth": 0.6, "pfet_vth": 0.7}
-                        for l in study.LIBRARY_LENGTHS},
-        "library_off": {l: {"nfet_off": off, "pfet_off": off} for l in study.LIBRARY_LENGTHS},
-    }
+def ring_figures(delay, energy):
+    return {"tt_027C_0v50": {"stage_delay_s": delay, "energy_j": energy},
+            "ss_n40C_0v45": {"stage_delay_s": delay * 300, "energy_j": energy * 0.8}}
 
 
-def test_library_figures_by_hand():
-    figures = study.library_figures(library_sweeps(), {"nfet_01v8_lvt": 0.5, "pfet_01v8": 1.0})
-    row = figures["nfet_01v8_lvt"][0.18]
-    assert row["on_a_per_um"] == pytest.approx(2e-7)
-    assert row["on_a_per_um2"] == pytest.approx(1e-7 / (0.5 * 0.18))
-    assert row["off_a_per_um"] == pytest.approx(2e-13)
-    assert figures["pfet_01v8"][0.15]["on_a_per_um"] == pytest.approx(5e-8)
-    assert [figures["nfet_01v8_lvt"][l]["columns"] for l in (0.18, 0.2)] == [1, 2]
+def test_step_check_names_the_largest_move():
+    coarse = ring_figures(35e-9, 0.5e-15)
+    fine = ring_figures(35e-9 * 1.005, 0.5e-15 * 0.998)
+    name, difference = study.step_check(coarse, fine)
+    assert name in ("tt_027C_0v50 stage_delay_s", "ss_n40C_0v45 stage_delay_s")
+    assert difference == pytest.approx(1 - 1 / 1.005, rel=1e-9)
 
 
-@pytest.mark.parametrize("on, off, message", [
-    (1e-7, 1e-7, "is not below on-current"),
-    (1e-7, 0.0, "must be positive"),
-    (-1e-7, 1e-13, "must be positive"),
-])
-def test_library_figures_refuse_wrong_currents(on, off, message):
-    with pytest.raises(study.StudyError, match=message):
-        study.library_figures(library_sweeps(on, off), {"nfet_01v8_lvt": 0.5, "pfet_01v8": 1.0})
-
-
-def test_library_off_just_below_on_passes():
-    sweeps = library_sweeps()
-    sweeps["library_off"][0.18]["nfet_off"] = math.nextafter(1e-7, 0)
-    study.library_figures(sweeps, {"nfet_01v8_lvt": 0.5, "pfet_01v8": 1.0})
-
-
-@pytest.mark.parametrize("figures", [
-    {0.15: 1.9, 0.18: 2.4},
-    {0.18: 2.4, 0.15: 1.9},
-])
-def test_choice_in_both_orders(figures):
-    assert study.choose_length(figures, {0.15: 1, 0.18: 1}) == 0.18
-
-
-def test_choice_keeps_to_one_column():
-    figures = {0.15: 1.9, 0.18: 2.4, 0.19: 4.6}
-    assert study.choose_length(figures, {0.15: 1, 0.18: 1, 0.19: 2}) == 0.18
-
-
-@pytest.mark.parametrize("figures, columns, message", [
-    ({0.15: 2.4, 0.18: 2.4}, {0.15: 1, 0.18: 1}, "undecided"),
-    ({0.2: 4.6}, {0.2: 2}, "no length fits one placement column"),
-    ({}, {}, "no length fits one placement column"),
-])
-def test_choice_refuses_ties_and_empty_sets(figures, columns, message):
-    with pytest.raises(study.StudyError, match=message):
-        study.choose_length(figures, columns)
+@pytest.mark.parametrize("ratio, passes", [(1.0099, True), (1.0102, False), (0.9901, True), (0.9898, False)])
+def test_step_check_limit(ratio, passes):
+    coarse = ring_figures(35e-9, 0.5e-15)
+    fine = ring_figures(35e-9, 0.5e-15)
+    fine["ss_n40C_0v45"]["energy_j"] *= ratio
+    if passes:
+        study.step_check(coarse, fine)
+    else:
+        with pytest.raises(study.StudyError, match="four times finer"):
+            study.step_check(coarse, fine)
 
 
 # ----------------------------------------------------------------------------
@@ -251,20 +219,18 @@ def test_render_fills_in_each_session(monkeypatch, tmp_path):
         (tmp_path / model_set).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / model_set).write_text("")
     corners = study.read_corners()
-    deck = study.render("combined_ss", corners)
-    assert f".lib {tmp_path / study.COMBINED_MODELS} ss" in deck
-    assert ".param    corner_vdd    = 0.45" in deck
-    assert ".csparam  corner_temp   = -40" in deck
+    assert f".lib {tmp_path / study.COMBINED_MODELS} ss" in study.render("combined_ss", corners)
+    assert f".lib {tmp_path / study.NGSPICE_MODELS} tt" in study.render("document", corners)
 
 
-def test_render_refuses_a_bench_without_the_corner(monkeypatch, tmp_path):
+def test_render_refuses_a_bench_without_models(monkeypatch, tmp_path):
     bench = tmp_path / "sweeps.sp"
-    bench.write_text(study.BENCH.read_text().replace(".csparam  corner_temp", "* corner_temp"))
+    bench.write_text(study.BENCH.read_text().replace(".lib ", "* .lib "))
     monkeypatch.setattr(study, "BENCH", bench)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / study.COMBINED_MODELS).parent.mkdir(parents=True)
     (tmp_path / study.COMBINED_MODELS).write_text("")
-    with pytest.raises(study.StudyError, match="0 lines matching"):
+    with pytest.raises(study.StudyError, match="0 .lib lines"):
         study.render("combined_tt", study.read_corners())
 
 
@@ -272,16 +238,6 @@ def test_render_refuses_a_missing_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(study.StudyError, match="not found"):
         study.render("document", study.read_corners())
-
-
-def test_library_widths_of_the_bench():
-    assert study.library_widths(study.BENCH.read_text()) == {"nfet_01v8_lvt": 0.5, "pfet_01v8": 1.0}
-
-
-def test_library_widths_refuse_a_missing_device():
-    deck = study.BENCH.read_text().replace("xpfet ", "* xpfet ")
-    with pytest.raises(study.StudyError, match="0 lines place xpfet"):
-        study.library_widths(deck)
 
 
 def test_formula_matches_the_hand_form():

@@ -1,4 +1,4 @@
-* library devices at one length, by drain terminal current
+* library devices at one drawn size, by drain terminal current
 *======== library_point.sp  second simulation of one study point ========
 .lib {models} {section}
 .temp {temperature}
@@ -6,15 +6,15 @@
 
 * on: VGS = VDS = VDD, measured at the drain sources
 vnfet_drain   nfet_d  0  {vdd}
-xnfet_on      nfet_d  nfet_d  0  0  sky130_fd_pr__nfet_01v8_lvt  w={nfet_width}  l={length}
+xnfet_on      nfet_d  nfet_d  0  0  sky130_fd_pr__nfet_01v8_lvt  w={nfet_width}  l={nfet_length}
 vpfet_source  pfet_s  0  {vdd}
 vpfet_drain   pfet_d  0  0
-xpfet_on      pfet_d  0  pfet_s  pfet_s  sky130_fd_pr__pfet_01v8  w={pfet_width}  l={length}
+xpfet_on      pfet_d  0  pfet_s  pfet_s  sky130_fd_pr__pfet_01v8  w={pfet_width}  l={pfet_length}
 
 * off: VGS = 0, VDS = VDD, read from the model
 vnfet_off     nfet_off_d  0  {vdd}
-xnfet_off     nfet_off_d  0  0  0  sky130_fd_pr__nfet_01v8_lvt  w={nfet_width}  l={length}
-xpfet_off     0  pfet_s  pfet_s  pfet_s  sky130_fd_pr__pfet_01v8  w={pfet_width}  l={length}
+xnfet_off     nfet_off_d  0  0  0  sky130_fd_pr__nfet_01v8_lvt  w={nfet_width}  l={nfet_length}
+xpfet_off     0  pfet_s  pfet_s  pfet_s  sky130_fd_pr__pfet_01v8  w={pfet_width}  l={pfet_length}
 
 .control
 set num_threads = 1

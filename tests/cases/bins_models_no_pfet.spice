@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* bins_models_no_pfet.spice  model bins without pfet_01v8
+* ----------------------------------------------------------------------------
+* Written for tests/test_bins.py in the layout of the kit's models_fet.spice:
+* the cut-down bins with the pfet_01v8 subcircuit left out.
+
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w} nf = {nf}
+.model nlowvt_model.1 nmos
++ level = 54 lmin = 1.8E-7 lmax = 2.5E-7 wmin = 1E-6
++ wmax = 3E-6 version = 4.5
+.model nlowvt_model.2 nmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 1E-6
++ wmax = 3E-6 version = 4.5
+.model nlowvt_model.3 nmos
++ level = 54 lmin = 1.8E-7 lmax = 2.5E-7 wmin = 4.2E-7
++ wmax = 1E-6 version = 4.5
+.model nlowvt_model.4 nmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7
++ wmax = 1E-6 version = 4.5
+.ends sky130_fd_pr__nfet_01v8_lvt
+
+
+.subckt  sky130_fd_pr__pfet_01v8_hvt  d g s b  mult=1
+Msky130_fd_pr__pfet_01v8_hvt  d g s b phvt_model l = {l} w = {w}
+.model phvt_model.1 pmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7
++ wmax = 1E-6 version = 4.5
+.ends sky130_fd_pr__pfet_01v8_hvt
