@@ -60,10 +60,10 @@ below. A section named in the fix column is a section of the plan.
      - Blocks the mission
      - A finger takes two columns above L = 0.18 um. Sizing states a rise-to-fall ratio at ss
        instead of full balance. A slice wider than 28 um gets a tap inside (sections 2 and 5).
-     - ``tests/test_templates.py`` covers the templates (issue 2). The device study of issue 3
-       (``make devices``) sets nfet_01v8_lvt to 0.18 um, the longest length that still takes
-       one column, and pfet_01v8 to 0.15 um. The slice tap belongs to step 7 and is not built
-       yet.
+     - ``tests/test_templates.py`` covers the templates (issue 2). The device study
+       (``make devices``) sets nfet_01v8_lvt to 0.17 um and pfet_01v8 to 0.15 um, both one
+       column, from a ring of inverters that weighs columns against delay and energy
+       (issue 16). The slice tap belongs to step 7 and is not built yet.
    * - R4
      - The latch decides whether the sedff_1 fault can fail. A latch written through series
        pfets fails its write of a 1 at ss at nominal sizes, and a latch with clocked feedback
@@ -251,13 +251,13 @@ table below.
        spinit as ``.spiceinit`` into every run folder.
      - Issue 4. signoff's arcs check passes every delay and slew at both corners. The sizing
        notes were rerun with the mode.
-   * - The cells' nfet_01v8_lvt length of 0.18 um is the edge between two model bins. Under
-       the compatibility mode a deck that draws it gets 2.73e-10 A of on-current at ss, and
-       the study, which reaches it by ``alterparam``, gets the other bin's 2.18e-10 A.
-     - No fix yet. The study's sweep must draw each length directly and the length must move
-       off the bin edges, which redraws the cells.
-     - ``tests/test_document.py`` lists the ss point as a miss, and ``signoff/pending`` holds
-       the row ``device:nfet_01v8_lvt_bin_edge``.
+   * - The cells' nfet_01v8_lvt length of 0.18 um was the edge between two model bins. Under
+       the compatibility mode a deck that draws it got 2.73e-10 A of on-current at ss, and the
+       study, which reached it by ``alterparam``, got the other bin's 2.18e-10 A.
+     - The study draws every size on its instance line, and the sizes moved off the edges
+       (finding L1).
+     - Issue 16. ``tests/test_document.py`` runs a drawn point again from a second deck at
+       both corners.
    * - Every kit tap and fill carries hvtp up to the VPWR edge and the seam cells have none.
        Where a seam cell ends at the x where a seam cell of the mirrored row begins, the kit
        fills beside them meet at one corner, which the kit's KLayout deck reports as hvtp.1 and
@@ -285,7 +285,57 @@ table below.
      - Step 6. Not built yet, and the fix is open.
 
 
-5. Covering work
+5. Findings on the landed library
+=================================
+
+The findings on the bin edges of the model files (seam-slice design review, sections 4 and 5) are
+given in the table below with their fixes in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The nfet length of 0.18 um sat on the edge between two bins of nfet_01v8_lvt. At ss
+       an nfet of W = 0.42 um carried 0.141 nA at L = 0.179 um and 0.200 nA at 0.180 um in the
+       kit's compatibility mode, so every fall delay at ss hung on a simulator setting.
+     - Costs quality
+     - No drawn size lies within 3 nm of an edge that two bins share. The study sweeps drawn
+       sizes with and without the mode and chooses the sizes from a ring of inverters at both
+       corners (nfet_01v8_lvt 0.42 by 0.17 um, pfet_01v8 0.52 by 0.15 um). The cells are
+       redrawn at them.
+     - Issue 16. ``seam/bins.py`` reads the edges. The seam device study gives the edge table
+       and the ring figures, and the chosen ring gives the same figures with and without the
+       mode. ``tests/test_document.py`` runs one drawn point again on the whole library.
+   * - L5
+     - The rule tested only extracted netlists, while the study's own ranking put 0.18 um
+       first and the flop study drew nfets at 0.18 um and pfets at 1.0 um.
+     - Breaks a requirement
+     - One helper gives the edges, the study draws its candidates through it, and a test holds
+       every size the project draws or simulates to the rule.
+     - Issue 16. ``tests/test_bins.py`` reads ``tech/devices.toml``, every CDL, the sizing,
+       ring and capture benches, the flop study's netlists and the extracted cells of
+       ``signoff/seam.toml``.
+   * - L8
+     - A band of 0.005 um compared in floating point passes or fails on rounding
+       (abs(0.545 - 0.55) is 0.0050000000000000044).
+     - Costs quality
+     - Sizes and edges are compared in whole nanometres, with 3 nm as the least distance.
+     - Issue 16. ``tests/test_bins.py`` holds sizes 2 nm and 3 nm from an edge on both sides.
+   * - L9
+     - ``signoff extract`` also writes kit cells, whose pfet_01v8_hvt fingers sit at W = 1.0 um.
+     - Costs quality
+     - The test takes its cells from ``signoff/seam.toml`` and fails on any device other than
+       nfet_01v8_lvt and pfet_01v8.
+     - Issue 16. ``tests/test_bins.py`` refuses a pfet_01v8_hvt line.
+
+
+6. Covering work
 ================
 
 The work that covers the rows above is listed in the table below with its state.
@@ -314,6 +364,11 @@ The work that covers the rows above is listed in the table below with its state.
    * - Issue 5, routed libcheck block
      - Platform and the routed block that holds every row cell
      - R7
+     - Built
+   * - Issue 16, device sizes off the bin edges
+     - Bin edges, drawn sweeps, the inverter ring, the rule test, the three cells redrawn and the
+       flop study rerun
+     - L1, L5, L8, L9
      - Built
    * - Issue 9, mux2_1 and flop study
      - seam_mux2_1 through the whole sign-off, the latch study at ss with 30 samples, and the

@@ -107,9 +107,10 @@ branch returns, so its figure for that state is about twice the Liberty's. The r
 `signoff/pending` with a reason starting with 'tool:', and `tests/test_characterisation_built.py`
 holds the Liberty figure to the device current.
 
-Without the kit's compatibility mode (`ngbehavior=hsa`) a drawn nfet_01v8_lvt of exactly 0.18 um
-takes the 0.15 to 0.18 um model bin, and with it the 0.18 to 0.25 um bin that signoff simulates. At
-ss the fall delays were then 8% to 17% and the fall slews up to 37% longer than signoff's, and every
-fall arc at ss failed its arcs check. The mode is now set in the characteriser's session and,
-through the kit's spinit copied as `.spiceinit`, in every batch run of the project. That the cells
-sit on a bin edge at all is an open row of `signoff/pending`.
+When the cells drew nfet_01v8_lvt at exactly 0.18 um, the edge between two model bins, the kit's
+compatibility mode (`ngbehavior=hsa`) put them in the upper bin and its absence in the lower one. At
+ss the fall delays without the mode were then 8% to 17% and the fall slews up to 37% longer than
+signoff's. The mode is set in the characteriser's session and, through the kit's spinit copied as
+`.spiceinit`, in every batch run of the project. The cells now draw every size at 3 nm or more from
+a shared bin edge (the seam device study, sections 6 and 8), and the ring of the chosen inverter
+gives the same figures with and without the mode.
