@@ -64,9 +64,8 @@ The fixed heights of the row are given in the table below, in um from the VGND e
 
 nfet_01v8_lvt templates are placed with their diffusion bottom at 0.37 um, and pfet_01v8 templates
 are placed mirrored with their diffusion top at 2.485 um, so that both grow towards the middle of
-the row. Their channel length comes from ``tech/devices.toml``, where the device study sets
-0.18 um for nfet_01v8_lvt and 0.15 um for pfet_01v8. The widths the row allows are given in the
-table below.
+the row. Their channel length comes from ``tech/devices.toml``, which sets 0.17 um for
+nfet_01v8_lvt and 0.15 um for pfet_01v8. The widths the row allows are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +84,13 @@ table below.
      - 1.00
      - the n-well bottom plus 0.18 um of enclosure (difftap.8)
 
+The models of both devices are binned in L and W, and a bin's parameters need not meet those of
+its neighbour at an edge they share. No drawn L or W lies within 3 nm of such an edge, compared in
+whole nanometres, and ``python -m seam.bins`` lists the edges from the model file and checks a
+netlist against them. The shared length edges nearest the cells are 0.18 and 0.25 um for both
+devices. Within the widths of the table above the rule excludes 0.55 and 1.00 um of pfet_01v8, so
+the widest pfet the row can draw is 0.995 um.
+
 A template draws its diffusion 0.135 um inside its left edge, so that two cells side by side keep
 the 0.27 um of difftap.3. Its first diffusion contact is centred 0.26 um from that edge, and each
 outer contact sits 0.055 um from its gate (licon.11). The gate pitch of a template depends on what
@@ -97,17 +103,17 @@ lies between two gates, as the table below gives for the two lengths in use.
    * - Gap between gates
      - Least pitch
      - L = 0.15
-     - L = 0.18
+     - L = 0.17
      - Rule
    * - diffusion contact
      - L + 0.28 um
      - 0.43
-     - 0.46
+     - 0.45
      - licon.1, licon.11
    * - bare, inside a series stack
      - L + 0.21 um
      - 0.36
-     - 0.39
+     - 0.38
      - poly.2
 
 A generator can ask for a wider pitch than the least, so that the gates of one device line up with
@@ -147,36 +153,36 @@ table below, in um from the left edge.
    * - Feature
      - seam_inv_1
      - seam_nand2_1
-   * - nfet gates (L = 0.18)
-     - 0.49
-     - 0.49 (B), 0.89 (A), at a pitch of 0.40
+   * - nfet gates (L = 0.17)
+     - 0.485
+     - 0.485 (B), 0.895 (A), at a pitch of 0.41
    * - pfet gates (L = 0.15)
      - 0.475
      - 0.475 (B), 0.905 (A), at a pitch of 0.43
    * - nfet diffusion contacts
-     - 0.26 (VGND), 0.72 (Y)
+     - 0.26 (VGND), 0.71 (Y)
      - 0.26 (VGND), 1.12 (Y)
    * - pfet diffusion contacts
      - 0.26 (VPWR), 0.69 (Y)
      - 0.26 (VPWR), 0.69 (Y), 1.12 (VPWR)
    * - lvtn
-     - 0.22 to 0.76
+     - 0.22 to 0.75
      - 0.22 to 1.16
    * - Pins
      - A 0.23, Y 0.69
      - B 0.23, Y 0.69, A 1.15
 
-In a cell of three sites no nfet diffusion contact of L = 0.18 um can sit on an li1 track. A
-single finger spans 0.46 um between its contact centres, and each centre must stay at least
-0.26 um from the side edges, so the inverter's nfet drain lands at 0.72 um. Its output strap
-therefore spans 0.605 to 0.805 um and covers the pfet drain column, and pin Y is centred on that
-column's track at 0.69 um. The gate pad of A
-sits on the left, because a pad right of the strap would have to reach 1.305 um to keep li.3 from
-it, closer to the edge than the 0.085 um (half of li.3) that a neighbour needs. In seam_nand2_1 the
-stack pitch of 0.40 um puts the stack's contacts on the pfet's outer columns and lines the outer
-gate edges up with the pfet gates.
+In a cell of three sites no nfet diffusion contact of L = 0.17 um can sit on an li1 track. A
+single finger spans 0.45 um between its contact centres, and each centre must stay at least
+0.26 um from the side edges, so the inverter's nfet drain lands at 0.71 um. Its output strap
+therefore spans 0.605 to 0.795 um and covers the pfet drain column, and pin Y is centred on that
+column's track at 0.69 um. The gate pad of A sits on the left, over the source side. Right of the
+strap its li1 would end at 1.295 um, exactly the 0.085 um (half of li.3) from the edge that a
+neighbour needs, with no margin. In seam_nand2_1 the stack pitch of 0.41 um puts the stack's
+contacts on the pfet's outer columns and lines the outer gate edges up with the pfet gates. A
+pitch of 0.42 um would take the stack's diffusion within half of difftap.3 of the right edge.
 
-The diffusion between the two stacked nfet gates of seam_nand2_1 is 0.22 um wide, narrower than
+The diffusion between the two stacked nfet gates of seam_nand2_1 is 0.24 um wide, narrower than
 the 0.25 um that poly.7 asks of diffusion beyond a gate. Neither Magic's deck nor the kit's KLayout
 deck applies poly.7 between two series gates, and the kit's own cells draw such gaps down to
 0.21 um. A KLayout scan of the sky130_fd_sc_hd GDS, run by hand during the device study and not

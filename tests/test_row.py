@@ -59,12 +59,13 @@ def test_pfet_out_of_the_well_fails():
 
 def test_inner_contacts_clear_the_rail():
     cell = RowCell("contacts", 3)
-    assert cell.inner_contacts("pfet_01v8", 1000) == 2
+    assert cell.inner_contacts("pfet_01v8", 995) == 2
+    assert cell.inner_contacts("pfet_01v8", 520) == 1
     assert cell.inner_contacts("pfet_01v8", 420) == 1
     assert cell.inner_contacts("nfet_01v8_lvt", 500) == 1
 
 
-@pytest.mark.parametrize("pitch, joined", [(390, False), (400, True)])
+@pytest.mark.parametrize("pitch, joined", [(400, False), (410, True)])
 def test_gate_columns_overlap_by_a_poly_width(pitch, joined):
     cell = RowCell("gates", 3)
     nfet = cell.transistor("nfet_01v8_lvt", 0, 2, 520, contacts=[None, 0, None], pitch=pitch)
@@ -83,7 +84,7 @@ def test_gate_columns_overlap_by_a_poly_width(pitch, joined):
 def test_strip_at_the_least_pitches_passes():
     cell = RowCell("strip", 4)
     # contact, gate, contact at licon.11; gate, bare gap at poly.2, gate
-    gates, straps = cell.strip("nfet_01v8_lvt", [490, 950, 1340], [260, 720, None, 1570], 420)
+    gates, straps = cell.strip("nfet_01v8_lvt", [485, 935, 1315], [260, 710, None, 1540], 420)
     assert len(gates) == 3
     assert straps[2] is None
 
@@ -91,13 +92,13 @@ def test_strip_at_the_least_pitches_passes():
 def test_strip_with_a_bare_gap_under_poly_2_fails():
     cell = RowCell("strip", 4)
     with pytest.raises(ValueError, match="poly.2"):
-        cell.strip("nfet_01v8_lvt", [490, 950, 1335], [260, 720, None, 1565], 420)
+        cell.strip("nfet_01v8_lvt", [485, 935, 1310], [260, 710, None, 1535], 420)
 
 
 def test_strip_with_a_contact_under_licon_11_fails():
     cell = RowCell("strip", 4)
     with pytest.raises(ValueError, match="licon.11"):
-        cell.strip("nfet_01v8_lvt", [490, 945], [260, 720, 1175], 420)
+        cell.strip("nfet_01v8_lvt", [485, 930], [260, 710, 1155], 420)
 
 
 def test_strip_with_a_bare_end_fails():
@@ -109,12 +110,12 @@ def test_strip_with_a_bare_end_fails():
 def test_strip_past_the_side_margin_fails():
     cell = RowCell("strip", 2)
     with pytest.raises(ValueError, match="difftap.3"):
-        cell.strip("nfet_01v8_lvt", [490], [255, 720], 420)
+        cell.strip("nfet_01v8_lvt", [485], [255, 710], 420)
 
 
 def test_strip_keeps_every_contact_of_a_supply_only():
     cell = RowCell("strip", 3)
-    _, straps = cell.strip("pfet_01v8", [490], [260, 720], 1000, supplies=(0,))
+    _, straps = cell.strip("pfet_01v8", [490], [260, 720], 995, supplies=(0,))
     supply, inner = straps
     assert supply[1][1] > inner[1][1]
     assert inner[1][1] <= rules.ROW_HEIGHT - rules.LI_RAIL_WIDTH // 2 - rules.LI_SPACE

@@ -84,38 +84,39 @@ def test_lvtn_over_every_lvt_gate(length):
 
 
 def test_pfet_has_no_threshold_implant():
-    shapes = templates.mos_shapes("pfet_01v8", 2, 1000, 150)
+    shapes = templates.mos_shapes("pfet_01v8", 2, 520, 150)
     assert not by_layer(shapes, "lvtn") and not by_layer(shapes, "hvtp")
 
 
 # ----------------------------------------------------------------------------
 # Gate pitch
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("contacts, least", [([None, None, None], 460), ([None, 0, None], 390)])
+@pytest.mark.parametrize("contacts, least", [([None, None, None], 450), ([None, 0, None], 380)])
 def test_pitch_at_the_least_passes(contacts, least):
-    gates = sorted(by_layer(templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, contacts, least), "poly"))
+    gates = sorted(by_layer(templates.mos_shapes("nfet_01v8_lvt", 2, 420, 170, contacts, least), "poly"))
     assert gates[1][0][0] - gates[0][0][0] == least
 
 
-@pytest.mark.parametrize("contacts, least", [([None, None, None], 460), ([None, 0, None], 390)])
+@pytest.mark.parametrize("contacts, least", [([None, None, None], 450), ([None, 0, None], 380)])
 def test_pitch_below_the_least_fails(contacts, least):
     with pytest.raises(templates.TemplateError, match=f"below the {least} nm"):
-        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, contacts, least - 10)
+        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 170, contacts, least - 10)
 
 
 def test_pitch_off_the_grid_fails():
-    with pytest.raises(templates.TemplateError, match="gate pitch 405 nm is off the grid"):
-        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 180, [None, 0, None], 405)
+    with pytest.raises(templates.TemplateError, match="gate pitch 385 nm is off the grid"):
+        templates.mos_shapes("nfet_01v8_lvt", 2, 420, 170, [None, 0, None], 385)
 
 
 def test_wider_stack_pitch_spreads_the_gates():
-    shapes = templates.mos_shapes("nfet_01v8_lvt", 2, 520, 180, [None, 0, None], 400)
+    shapes = templates.mos_shapes("nfet_01v8_lvt", 2, 520, 170, [None, 0, None], 410)
     gates = sorted(by_layer(shapes, "poly"))
     contacts = sorted(by_layer(shapes, "licon1"))
-    assert [gate[0][0] for gate in gates] == [400, 800]
+    assert [gate[0][0] for gate in gates] == [400, 810]
     assert [contacts[0][0][0], contacts[-1][1][0]] == [175, 1205]
     assert by_layer(shapes, "lvtn")[0][0][0] == 220 and by_layer(shapes, "lvtn")[0][1][0] == 1160
-    assert templates.footprint_columns(2, 180, 400) == 3
+    assert templates.footprint_columns(2, 170, 410) == 3
+    assert templates.footprint_columns(2, 170, 420) == 4
 
 
 # ----------------------------------------------------------------------------
@@ -156,9 +157,9 @@ def test_width_without_room_for_a_contact_fails():
 
 
 def test_cut_column_starts_at_the_top():
-    rows = templates.contact_rows(1000, 2)
-    assert rows[-1] + rules.LICON_SIZE // 2 == 1000 - rules.DIFF_ENCLOSE_LICON_END
-    assert len(templates.contact_rows(1000)) == 3
+    rows = templates.contact_rows(995, 2)
+    assert rows[-1] + rules.LICON_SIZE // 2 == 995 - rules.DIFF_ENCLOSE_LICON_END
+    assert len(templates.contact_rows(995)) == 3
 
 
 @pytest.mark.parametrize("length", [152, 155])

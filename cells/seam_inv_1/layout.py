@@ -12,8 +12,8 @@ from tech import rules
 
 NAME          = "seam_inv_1"
 SITES         = 3
-NFET_WIDTH    = 425
-PFET_WIDTH    = 1000
+NFET_WIDTH    = 420
+PFET_WIDTH    = 520
 CONTACT_X     = 260    # poly pad 125 nm inside the left edge
 PIN_A_X       = 230
 PIN_Y_X       = 690
@@ -30,8 +30,8 @@ def make():
     pfet = cell.transistor("pfet_01v8", 0, 1, PFET_WIDTH, contacts=[None, inner], name="MP0")
 
     # gate
-    # The pad sits over the source side, because the output strap leaves too
-    # little room for a pad and li.3 between itself and the right edge.
+    # The pad sits over the source side. Right of the output strap its li1
+    # would end exactly half of li.3 from the edge, with no margin.
     cell.join_gates(nfet, pfet, "G0")
     cell.gate_contact(CONTACT_X, contact_y, cell.terminal(nfet, "G0"), "A", PIN_A_X, PIN_Y)
 
@@ -42,7 +42,7 @@ def make():
     cell.rect("li1", x0, y1, x1, rules.ROW_HEIGHT)
 
     # output
-    # The nfet's longer gate puts its drain 30 nm right of the pfet's, so the
+    # The nfet's longer gate puts its drain 20 nm right of the pfet's, so the
     # strap covers both columns and the pin sits on the pfet's, a track.
     (nfet_x0, y0), (nfet_x1, _) = cell.terminal(nfet, "D1")
     (pfet_x0, _), (pfet_x1, y1) = cell.terminal(pfet, "D1")

@@ -15,7 +15,7 @@ SITES         = 9
 NFET_WIDTH    = 420     # inverter on S and both clocked inverters
 PFET_WIDTH    = 545
 OUTPUT_NFET   = 420     # output inverter
-OUTPUT_PFET   = 480
+OUTPUT_PFET   = 520
 
 # ----------------------------------------------------------------------------
 # Columns across the cell, in nm

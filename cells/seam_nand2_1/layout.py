@@ -13,8 +13,8 @@ from tech import rules
 NAME          = "seam_nand2_1"
 SITES         = 3
 NFET_WIDTH    = 520
-PFET_WIDTH    = 480
-NFET_PITCH    = 400    # stack contacts on the pfet's outer columns
+PFET_WIDTH    = 460
+NFET_PITCH    = 410    # stack contacts on the pfet's outer columns
 PIN_Y         = 1190
 CONTACT_B_X   = 260    # poly pads 125 nm inside the side edges
 CONTACT_A_X   = 1120

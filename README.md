@@ -16,8 +16,10 @@ of the same function. Rows are 2.72 um high on the 0.46 um `unithd` site.
 | seam_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
 | seam_mux2_1 | X = S ? A1 : A0 | 9 | sky130_fd_sc_hd__mux2_1 | 9 |
 
-Devices are nfet_01v8_lvt of L = 0.18 um and pfet_01v8 of L = 0.15 um, the lengths that the
-device study of section 6 chose. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
+Devices are nfet_01v8_lvt of L = 0.17 um and pfet_01v8 of L = 0.15 um, as `tech/devices.toml`
+gives them, and no drawn length or width lies within 3 nm of an edge that two model bins share.
+The file holds these sizes by hand from a prototype ring run until the device study of section 6
+writes the same ones. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
 (slow). Everything the specification asks for and the repository does not hold yet is listed, with
 its reason, in `signoff/pending`.
 
