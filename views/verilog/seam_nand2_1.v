@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 // Values are in ns, each one entry of a table of library seam__tt_027C_0v50
 // (build/lib/seam__tt_027C_0v50.lib).
-// Delay tables: index_1 slew 50 ns = point 3 of 7, index_2 load 6.6 fF = point 4 of 7.
+// Delay tables: index_1 slew 47 ns = point 3 of 7, index_2 load 5.2 fF = point 3 of 7.
 // Made by python -m seam.verilog --lib build/lib/seam__tt_027C_0v50.lib --cell seam_nand2_1 --func cells/seam_nand2_1/seam_nand2_1.func.v --out build/verilog/seam_nand2_1.v
 `timescale 1ns / 1ps
 
@@ -14,7 +14,7 @@ module seam_nand2_1 (
 );
     assign Y = ~(A & B);
     specify
-        (A => Y) = (116.509, 108.517);  // cell_rise and cell_fall of A to Y
-        (B => Y) = (120.999, 115.12);  // cell_rise and cell_fall of B to Y
+        (A => Y) = (104.219, 96.286);  // cell_rise and cell_fall of A to Y
+        (B => Y) = (108.907, 103.058);  // cell_rise and cell_fall of B to Y
     endspecify
 endmodule

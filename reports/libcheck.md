@@ -2,7 +2,7 @@
 
 ## 1. Block
 
-libcheck was placed and routed by OpenROAD-flow-scripts on the seam platform in platform/. `make blocks` ran the flow into build/blocks/libcheck/ in 41.2 s on 2 cores, as its runtime.txt records. This report was written from that run by `python -m seam.blocks report --block build/blocks/libcheck --out build/blocks/libcheck/report.md`.
+libcheck was placed and routed by OpenROAD-flow-scripts on the seam platform in platform/. `make blocks` ran the flow into build/blocks/libcheck/ in 44.6 s on 3 cores, as its runtime.txt records. This report was written from that run by `python -m seam.blocks report --block build/blocks/libcheck --out build/blocks/libcheck/report.md`.
 
 The final DEF holds the instances counted by master in the table below.
 
@@ -44,8 +44,8 @@ The slack below is OpenSTA's, on the flow's global-route parasitic estimate, at 
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| ss_n40C_0v45 | 101914.72 | 42699.85 |
-| tt_027C_0v50 | 398890.66 | 148.35 |
+| ss_n40C_0v45 | 26914.58 | 48178.26 |
+| tt_027C_0v50 | 398813.62 | 145.92 |
 
 ## 5. Well taps
 

@@ -17,7 +17,7 @@ The signal pins and their capacitance at each corner are listed below. The suppl
 
 | Pin | Direction | Capacitance tt_027C_0v50 (fF) | Capacitance ss_n40C_0v45 (fF) |
 |---|---|---|---|
-| A | input | 1.645 | 1.535 |
+| A | input | 1.289 | 1.205 |
 | Y | output |  |  |
 
 ## 3. Area
@@ -33,17 +33,17 @@ The cell area comes from the Liberty and the kit cell's size from the kit LEF. W
 
 Delays run from 50% of the input swing to 50% of the output swing, and slews from 20% to 80%, as the Liberty thresholds give. The energy is the sum of the rise and fall internal energy of the arc.
 
-At tt_027C_0v50 every figure is the table entry at an input slew of 50 ns (point 3 of 5) and a load of 6.6 fF (point 3 of 5) of the delay_5x5 template.
+At tt_027C_0v50 every figure is the table entry at an input slew of 47 ns (point 3 of 5) and a load of 5.2 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A to Y | 80.56 | 72.88 | 73.30 | 50.73 | 0.3510 |
+| A to Y | 89.85 | 63.54 | 81.55 | 41.55 | 0.2786 |
 
-At ss_n40C_0v45 every figure is the table entry at an input slew of 14000 ns (point 3 of 5) and a load of 6.1 fF (point 3 of 5) of the delay_5x5 template.
+At ss_n40C_0v45 every figure is the table entry at an input slew of 15000 ns (point 3 of 5) and a load of 4.8 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A to Y | 23600 | 20040 | 20940 | 13490 | 0.2820 |
+| A to Y | 24440 | 23160 | 19540 | 17080 | 0.2235 |
 
 ## 5. Leakage
 
@@ -51,9 +51,9 @@ Leakage is listed for each input state that the Liberty gives, with the cell's c
 
 | State | tt_027C_0v50 (fW) | ss_n40C_0v45 (fW) |
 |---|---|---|
-| !A | 62.74 | 0.01227 |
-| A | 5006 | 0.1356 |
-| cell_leakage_power | 2534 | 0.07394 |
+| !A | 80.66 | 0.008849 |
+| A | 3113 | 0.1510 |
+| cell_leakage_power | 1597 | 0.07991 |
 
 ## 6. Source
 

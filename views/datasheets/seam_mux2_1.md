@@ -23,9 +23,9 @@ The signal pins and their capacitance at each corner are listed below. The suppl
 
 | Pin | Direction | Capacitance tt_027C_0v50 (fF) | Capacitance ss_n40C_0v45 (fF) |
 |---|---|---|---|
-| A0 | input | 1.311 | 1.227 |
-| A1 | input | 1.409 | 1.325 |
-| S | input | 3.527 | 3.349 |
+| A0 | input | 1.300 | 1.215 |
+| A1 | input | 1.396 | 1.312 |
+| S | input | 3.502 | 3.321 |
 | X | output |  |  |
 
 ## 3. Area
@@ -41,23 +41,23 @@ The cell area comes from the Liberty and the kit cell's size from the kit LEF. W
 
 Delays run from 50% of the input swing to 50% of the output swing, and slews from 20% to 80%, as the Liberty thresholds give. The energy is the sum of the rise and fall internal energy of the arc.
 
-At tt_027C_0v50 every figure is the table entry at an input slew of 50 ns (point 3 of 5) and a load of 6.6 fF (point 3 of 5) of the delay_5x5 template.
+At tt_027C_0v50 every figure is the table entry at an input slew of 47 ns (point 3 of 5) and a load of 5.2 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A0 to X | 192.4 | 198.0 | 111.3 | 60.17 | 1.118 |
-| A1 to X | 195.4 | 204.8 | 111.6 | 61.76 | 1.134 |
-| S to X when !A0&A1 | 201.0 | 208.7 | 112.0 | 58.23 | 2.069 |
-| S to X when A0&!A1 | 258.0 | 244.2 | 111.6 | 58.49 | 2.169 |
+| A0 to X | 172.5 | 190.5 | 84.87 | 53.41 | 1.127 |
+| A1 to X | 175.7 | 197.2 | 85.80 | 55.38 | 1.144 |
+| S to X when !A0&A1 | 180.8 | 201.3 | 84.81 | 50.94 | 2.081 |
+| S to X when A0&!A1 | 238.1 | 236.9 | 84.54 | 51.17 | 2.181 |
 
-At ss_n40C_0v45 every figure is the table entry at an input slew of 14000 ns (point 3 of 5) and a load of 6.1 fF (point 3 of 5) of the delay_5x5 template.
+At ss_n40C_0v45 every figure is the table entry at an input slew of 15000 ns (point 3 of 5) and a load of 4.8 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A0 to X | 54170 | 51440 | 27880 | 15380 | 0.8816 |
-| A1 to X | 55260 | 52980 | 28020 | 15610 | 0.8942 |
-| S to X when !A0&A1 | 55850 | 53830 | 27970 | 15200 | 1.609 |
-| S to X when A0&!A1 | 70130 | 64180 | 27910 | 15270 | 1.691 |
+| A0 to X | 63460 | 54930 | 22550 | 18980 | 0.8892 |
+| A1 to X | 65220 | 56540 | 24130 | 19150 | 0.9018 |
+| S to X when !A0&A1 | 65870 | 57310 | 21130 | 18930 | 1.612 |
+| S to X when A0&!A1 | 79580 | 72590 | 21090 | 19000 | 1.692 |
 
 ## 5. Leakage
 
@@ -65,15 +65,15 @@ Leakage is listed for each input state that the Liberty gives, with the cell's c
 
 | State | tt_027C_0v50 (fW) | ss_n40C_0v45 (fW) |
 |---|---|---|
-| !A0&!A1&!S | 2735 | 0.1349 |
-| !A0&!A1&S | 6071 | 0.2999 |
-| !A0&A1&!S | 2768 | 0.1416 |
-| !A0&A1&S | 9580 | 0.5074 |
-| A0&!A1&!S | 6244 | 0.3424 |
-| A0&!A1&S | 6105 | 0.3067 |
-| A0&A1&!S | 4561 | 0.2521 |
-| A0&A1&S | 7897 | 0.4171 |
-| cell_leakage_power | 5745 | 0.3003 |
+| !A0&!A1&!S | 3302 | 0.1716 |
+| !A0&!A1&S | 6619 | 0.3396 |
+| !A0&A1&!S | 3346 | 0.1767 |
+| !A0&A1&S | 9599 | 0.5045 |
+| A0&!A1&!S | 6283 | 0.3365 |
+| A0&!A1&S | 6663 | 0.3447 |
+| A0&A1&!S | 4600 | 0.2462 |
+| A0&A1&S | 7916 | 0.4141 |
+| cell_leakage_power | 6041 | 0.3168 |
 
 ## 6. Source
 

@@ -19,8 +19,8 @@ The signal pins and their capacitance at each corner are listed below. The suppl
 
 | Pin | Direction | Capacitance tt_027C_0v50 (fF) | Capacitance ss_n40C_0v45 (fF) |
 |---|---|---|---|
-| A | input | 1.446 | 1.347 |
-| B | input | 1.375 | 1.272 |
+| A | input | 1.405 | 1.311 |
+| B | input | 1.336 | 1.236 |
 | Y | output |  |  |
 
 ## 3. Area
@@ -36,19 +36,19 @@ The cell area comes from the Liberty and the kit cell's size from the kit LEF. W
 
 Delays run from 50% of the input swing to 50% of the output swing, and slews from 20% to 80%, as the Liberty thresholds give. The energy is the sum of the rise and fall internal energy of the arc.
 
-At tt_027C_0v50 every figure is the table entry at an input slew of 50 ns (point 3 of 5) and a load of 6.6 fF (point 3 of 5) of the delay_5x5 template.
+At tt_027C_0v50 every figure is the table entry at an input slew of 47 ns (point 3 of 5) and a load of 5.2 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A to Y | 116.5 | 108.5 | 112.8 | 94.30 | 0.3566 |
-| B to Y | 121.0 | 115.1 | 116.2 | 94.30 | 0.4367 |
+| A to Y | 104.2 | 96.29 | 97.39 | 81.41 | 0.3502 |
+| B to Y | 108.9 | 103.1 | 100.9 | 81.41 | 0.4335 |
 
-At ss_n40C_0v45 every figure is the table entry at an input slew of 14000 ns (point 3 of 5) and a load of 6.1 fF (point 3 of 5) of the delay_5x5 template.
+At ss_n40C_0v45 every figure is the table entry at an input slew of 15000 ns (point 3 of 5) and a load of 4.8 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| A to Y | 30710 | 27310 | 28260 | 22130 | 0.2859 |
-| B to Y | 31520 | 28790 | 28850 | 22130 | 0.3319 |
+| A to Y | 29470 | 31670 | 25280 | 26710 | 0.2816 |
+| B to Y | 30290 | 33580 | 25890 | 26710 | 0.3261 |
 
 ## 5. Leakage
 
@@ -56,11 +56,11 @@ Leakage is listed for each input state that the Liberty gives, with the cell's c
 
 | State | tt_027C_0v50 (fW) | ss_n40C_0v45 (fW) |
 |---|---|---|
-| !A&!B | 31.90 | 0.007953 |
-| !A&B | 89.11 | 0.02306 |
-| A&!B | 79.75 | 0.02084 |
-| A&B | 5181 | 0.2146 |
-| cell_leakage_power | 1345 | 0.06662 |
+| !A&!B | 37.25 | 0.006447 |
+| !A&B | 106.2 | 0.01953 |
+| A&!B | 94.38 | 0.01741 |
+| A&B | 4605 | 0.1714 |
+| cell_leakage_power | 1211 | 0.05368 |
 
 ## 6. Source
 
