@@ -138,10 +138,11 @@ def test_a_netlist_without_devices_fails(tmp_path):
 # Every size the project draws or simulates
 # ----------------------------------------------------------------------------
 # The device study's own decks are left out, because they draw sizes on and
-# beside the edges to measure them.
+# beside the edges to measure them. A bench that includes a schematic draws
+# no device of its own and is judged through that schematic.
 NETLISTS = sorted(
     [path for path in ROOT.glob("cells/*/*.cdl")]
-    + [path for path in ROOT.glob("cells/*/*.sp")]
+    + [path for path in ROOT.glob("cells/*/*.sp") if bins.PREFIX in path.read_text()]
     + [path for path in ROOT.glob("signoff/benches/*.sp")]
     + [ROOT / "devices" / "ring.sp"]
     + [path for path in ROOT.glob("tests/cases/*.cdl")])

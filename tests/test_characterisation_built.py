@@ -13,7 +13,6 @@ from seam import characterise, liberty_reader, ngspice
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 LIB       = ROOT / "build" / "lib"
 EXTRACTED = ROOT / "build" / "extracted"
-STUDY     = ROOT / "build" / "devices" / "results.json"
 TYPICAL   = "tt_027C_0v50"
 SLOW      = "ss_n40C_0v45"
 
@@ -160,46 +159,41 @@ def test_input_capacitance_against_a_resistor_step(corner, tmp_path):
     print(f"\n{corner} {cell} A: Liberty {listed * 1e15:.4f} fF, R = {resistance:.3g} ohm, "
           f"step up {rise * 1e15:.4f} fF ({rise / listed:.3f}), "
           f"step down {fall * 1e15:.4f} fF ({fall / listed:.3f}), load {load * 1e15:.3g} fF")
-    assert rise == pytest.approx(listed, rel=CAPACITANCE_SHARE)
-    assert fall == pytest.approx(listed, rel=CAPACITANCE_SHARE)
+    assert rise == pytest.approx(listed, rel=CAPACITANCE_SHARE, abs=0)
+    assert fall == pytest.approx(listed, rel=CAPACITANCE_SHARE, abs=0)
 
 
 # ----------------------------------------------------------------------------
-# b. Leakage against the device study
+# b. Leakage against the model's own drain current
 # ----------------------------------------------------------------------------
+# Tolerances are relative only: at ss a leakage is about 1e-17 W, far below
+# the 1e-12 that pytest.approx would otherwise allow in absolute terms.
 LEAKAGE_SHARE = 0.30
 STACK_SHARE   = 0.10
 
 
-def study_leakage(corner, cell, kind, vdd):
-    """Off-current of the cell's one device of kind, from the study, times VDD."""
-    study = json.loads(built(STUDY).read_text())
-    chosen = [device for device in devices(cell) if kind in device["model"]]
-    if len(chosen) != 1:
-        pytest.fail(f"{cell} holds {len(chosen)} devices of kind {kind}, expected 1")
-    device = chosen[0]
-    name = device["model"].removeprefix("sky130_fd_pr__")
-    try:
-        per_um = study["library"][corner][name][f"{device['l']:g}"]["off_a_per_um"]
-    except KeyError as error:
-        pytest.fail(f"device study has no off-current for {name} at {corner}: {error}")
-    return per_um * device["w"] * vdd, device
-
-
-@pytest.mark.parametrize("corner, when, off", [
-    (TYPICAL, "!A", "nfet"),
-    (TYPICAL, "A",  "pfet"),
-    (SLOW,    "A",  "pfet"),
-    (SLOW,    "!A", "nfet"),
+@pytest.mark.parametrize("corner, when, level, off", [
+    (TYPICAL, "!A", 0, "nfet"),
+    (TYPICAL, "A",  1, "pfet"),
+    (SLOW,    "A",  1, "pfet"),
+    (SLOW,    "!A", 0, "nfet"),
 ])
-def test_inverter_leakage_against_the_study(corner, when, off):
+def test_inverter_leakage_against_the_model_current(tmp_path, corner, when, level, off):
     cell, vdd = "seam_inv_1", corners()[corner]["vdd"]
     listed = leakage(library(corner), cell, when)
-    expected, device = study_leakage(corner, cell, off, vdd)
-    print(f"\n{corner} {cell} when {when}: Liberty {listed:.4g} W, study {expected:.4g} W "
-          f"({device['model']} W = {device['w']:g} um, L = {device['l']:g} um), "
+
+    chosen = [device for device in devices(cell) if off in device["model"]]
+    if len(chosen) != 1:
+        pytest.fail(f"{cell} holds {len(chosen)} devices of kind {off}, expected 1")
+    device = chosen[0]
+    probe = f"@m.xdut.{device['name']}.m{device['model']}[id]"
+    lines = head("inverter leakage", corner, cell) + [f"Va a 0 {level * vdd:g}", instance(cell)]
+    current = simulate(tmp_path, lines, ["op", f"let off = abs({probe})"], ["off"])["off"]
+    expected = current * vdd
+    print(f"\n{corner} {cell} when {when}: Liberty {listed:.4g} W, VDD x id of {device['name']} "
+          f"({device['model']} W = {device['w']:g} um, L = {device['l']:g} um) {expected:.4g} W, "
           f"ratio {listed / expected:.3f}")
-    assert listed == pytest.approx(expected, rel=LEAKAGE_SHARE)
+    assert listed == pytest.approx(expected, rel=LEAKAGE_SHARE, abs=0)
 
 
 def test_nand2_stack_leakage_against_the_model_current(tmp_path):
@@ -219,7 +213,7 @@ def test_nand2_stack_leakage_against_the_model_current(tmp_path):
     expected = current * vdd
     print(f"\n{corner} {cell} when !A&!B: Liberty {listed:.4g} W, VDD x id of "
           f"{bottom[0]['name']} {expected:.4g} W, ratio {listed / expected:.3f}")
-    assert listed == pytest.approx(expected, rel=STACK_SHARE)
+    assert listed == pytest.approx(expected, rel=STACK_SHARE, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -256,7 +250,7 @@ def test_inverter_cycle_energy_by_hand(corner):
           f"C_A {own * 1e15:.4g} fF: rise + fall power {internal * 1e15:.4g} fJ, "
           f"cycle {listed * 1e15:.4g} fJ, by hand {expected * 1e15:.4g} fJ, "
           f"ratio {listed / expected:.3f}")
-    assert listed == pytest.approx(expected, rel=ENERGY_SHARE)
+    assert listed == pytest.approx(expected, rel=ENERGY_SHARE, abs=0)
 
 
 # ----------------------------------------------------------------------------

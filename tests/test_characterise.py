@@ -32,12 +32,12 @@ CORNER = {"name": "tt_027C_0v50", "vdd": 0.5, "temp": 27.0}
     (3.0,        3.0),
 ])
 def test_significant_either_side_of_a_boundary(value, expected):
-    assert characterise.significant(value) == pytest.approx(expected, rel=1e-12)
+    assert characterise.significant(value) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_significant_to_three_figures():
-    assert characterise.significant(1.41421e-15, 3) == pytest.approx(1.41e-15, rel=1e-12)
-    assert characterise.significant(1.41551e-15, 3) == pytest.approx(1.42e-15, rel=1e-12)
+    assert characterise.significant(1.41421e-15, 3) == pytest.approx(1.41e-15, rel=1e-12, abs=0)
+    assert characterise.significant(1.41551e-15, 3) == pytest.approx(1.42e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf])
@@ -47,7 +47,7 @@ def test_significant_refuses_a_value_that_is_not_a_positive_number(value):
 
 
 def test_geometric_index():
-    assert characterise.geometric(1e-9, 1e-7, 3) == pytest.approx([1e-9, 1e-8, 1e-7], rel=1e-12)
+    assert characterise.geometric(1e-9, 1e-7, 3) == pytest.approx([1e-9, 1e-8, 1e-7], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("low, high", [(2e-9, 1e-9), (1e-9, 1e-9), (0.0, 1e-9), (-1e-9, 1e-9)])
@@ -58,7 +58,7 @@ def test_geometric_range_that_does_not_rise_fails(low, high):
 
 def test_midpoints_either_side_of_a_bend():
     found = sorted(characterise.midpoints([1e-15, 2e-15, 8e-15], 1))
-    assert found == pytest.approx([1.41e-15, 4e-15], rel=1e-12)
+    assert found == pytest.approx([1.41e-15, 4e-15], rel=1e-12, abs=0)
 
 
 def test_midpoints_at_an_inner_point_of_a_longer_index():

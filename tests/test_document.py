@@ -126,5 +126,5 @@ def test_drawn_point_by_a_second_deck(results, corner, tmp_path):
     drawn = results["drawn"][session]["kit_mode"]
     for device, prefix, length in (("nfet_01v8_lvt", "nfet", nfet_length), ("pfet_01v8", "pfet", pfet_length)):
         row = drawn[device][f"l{length}_w{width}"]
-        assert measured[f"{prefix}_on"] == pytest.approx(row["on"], rel=0.02), f"{device} on"
-        assert measured[f"{prefix}_off"] == pytest.approx(row["off"], rel=0.01), f"{device} off"
+        assert measured[f"{prefix}_on"] == pytest.approx(row["on"], rel=0.02, abs=0), f"{device} on"
+        assert measured[f"{prefix}_off"] == pytest.approx(row["off"], rel=0.01, abs=0), f"{device} off"

@@ -53,8 +53,8 @@ def test_deck_writes_each_size_on_its_instance_line():
 def test_parse_reads_every_point():
     result = drawn.parse(output(), EDGES)
     row = result["nfet_01v8_lvt"][170, 420]
-    assert row["on"] == pytest.approx(420e-9 / 170, rel=1e-6)
-    assert row["off"] == pytest.approx(420e-12 / 170, rel=1e-6)
+    assert row["on"] == pytest.approx(420e-9 / 170, rel=1e-6, abs=0)
+    assert row["off"] == pytest.approx(420e-12 / 170, rel=1e-6, abs=0)
     assert row["vth"] == 0.6
     assert len(result["pfet_01v8"]) == len(drawn.points(EDGES)) - 1 == len(drawn.sizes(EDGES))
 
@@ -105,10 +105,10 @@ def test_edge_rows_read_both_sides_of_each_edge():
         ("nfet_01v8_lvt", "l", 180), ("nfet_01v8_lvt", "l", 250), ("nfet_01v8_lvt", "w", 1000),
         ("pfet_01v8", "l", 180), ("pfet_01v8", "l", 250), ("pfet_01v8", "w", 550), ("pfet_01v8", "w", 1000)]
     below, at, above = rows[0]["currents"]["kit"]
-    assert (below, at, above) == pytest.approx((420e-9 / 179, 420e-9 / 180, 420e-9 / 181), rel=1e-6)
-    assert rows[0]["currents"]["none"][0] == pytest.approx(2 * below, rel=1e-9)
+    assert (below, at, above) == pytest.approx((420e-9 / 179, 420e-9 / 180, 420e-9 / 181), rel=1e-6, abs=0)
+    assert rows[0]["currents"]["none"][0] == pytest.approx(2 * below, rel=1e-6, abs=0)
     below, _, above = rows[5]["currents"]["kit"]
-    assert (below, above) == pytest.approx((549e-9 / 150, 551e-9 / 150), rel=1e-6)
+    assert (below, above) == pytest.approx((549e-9 / 150, 551e-9 / 150), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("currents, expected", [((1.0, 1.2, 1.5), 0.5), ((1.5, 1.2, 1.0), -1 / 3)])

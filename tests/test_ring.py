@@ -88,8 +88,8 @@ def test_wiring_refuses_a_garbled_capacitor():
 def test_parse_and_stage_figures_by_hand():
     period, energy = ring.parse(OUTPUT)
     values = ring.stage_figures(period, energy)
-    assert values["stage_delay_s"] == pytest.approx(1.090040e-04 / 10)
-    assert values["energy_j"] == pytest.approx(2.329659e-15 / 5)
+    assert values["stage_delay_s"] == pytest.approx(1.090040e-04 / 10, rel=1e-12, abs=0)
+    assert values["energy_j"] == pytest.approx(2.329659e-15 / 5, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [

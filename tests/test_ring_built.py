@@ -54,8 +54,8 @@ def test_chosen_ring_by_a_second_deck(results, corner, tmp_path):
 
     second = ring.stage_figures(*ring.parse(stdout + stderr))
     first = results["ring"][inverter.label]["corners"][corner]
-    assert second["stage_delay_s"] == pytest.approx(first["stage_delay_s"], rel=0.01)
-    assert second["energy_j"] == pytest.approx(first["energy_j"], rel=0.02)
+    assert second["stage_delay_s"] == pytest.approx(first["stage_delay_s"], rel=0.01, abs=0)
+    assert second["energy_j"] == pytest.approx(first["energy_j"], rel=0.02, abs=0)
 
 
 def test_ring_wiring_is_that_of_the_drawn_inverter():
@@ -65,4 +65,4 @@ def test_ring_wiring_is_that_of_the_drawn_inverter():
         fields = line.split()
         if fields and re.fullmatch(r"C\w+", fields[0]) and ({"A", "Y"} & set(fields[1:3])):
             extracted[tuple(sorted(fields[1:3]))] = extracted.get(tuple(sorted(fields[1:3])), 0.0) + float(fields[3])
-    assert ring.wiring(ring.BENCH.read_text()) == pytest.approx(extracted, rel=1e-6)
+    assert ring.wiring(ring.BENCH.read_text()) == pytest.approx(extracted, rel=1e-6, abs=0)

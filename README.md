@@ -16,10 +16,9 @@ of the same function. Rows are 2.72 um high on the 0.46 um `unithd` site.
 | seam_nand2_1 | Y = !(A & B) | 3 | sky130_fd_sc_hd__nand2_1 | 3 |
 | seam_mux2_1 | X = S ? A1 : A0 | 9 | sky130_fd_sc_hd__mux2_1 | 9 |
 
-Devices are nfet_01v8_lvt of L = 0.17 um and pfet_01v8 of L = 0.15 um, as `tech/devices.toml`
-gives them, and no drawn length or width lies within 3 nm of an edge that two model bins share.
-The file holds these sizes by hand from a prototype ring run until the device study of section 6
-writes the same ones. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
+Devices are nfet_01v8_lvt of L = 0.17 um and pfet_01v8 of L = 0.15 um, the sizes that the device
+study of section 6 chose from a ring of inverters, and no drawn length or width lies within 3 nm of
+an edge that two model bins share. The corners are `tt_027C_0v50` (typical) and `ss_n40C_0v45`
 (slow). Everything the specification asks for and the repository does not hold yet is listed, with
 its reason, in `signoff/pending`.
 
@@ -65,9 +64,9 @@ The folders are listed in the table below.
 
 | Folder | Content |
 |---|---|
-| `devices/` | device study: the sweep bench `sweeps.sp`, `study.py`, and the figures of the reference document in `document.toml` |
+| `devices/` | device study: the threshold bench `sweeps.sp`, the ring bench `ring.sp`, `study.py` with its drawn sweeps and ring, and the figures of the reference document in `document.toml` |
 | `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
-| `seam/` | row frame, laygo2 to gdstk export, LEF script, batch ngspice runner, characteriser, Liberty, Verilog and datasheet writers |
+| `seam/` | row frame, laygo2 to gdstk export, LEF script, batch ngspice runner, model bin edges, characteriser, Liberty, Verilog and datasheet writers |
 | `cells/<cell>/cell.toml` | the cell's inputs, output functions in Liberty syntax, and its kit counterpart |
 | `views/lib/`, `views/verilog/`, `views/datasheets/` | committed Liberty per corner, Verilog with specify delays, one datasheet per cell |
 | `studies/budget/` | the flop-sized proxy that costs a flop transient for the characterisation budget |
@@ -98,21 +97,27 @@ described in `doc/row.rst`.
 ## 6. Device study
 
 `make devices` reruns the threshold sweeps of the reference document "What moves the threshold"
-(its sections Body effect, Threshold and drawn length, and Threshold and temperature) in ngspice,
-fits gamma and 2phiF, and sweeps the drive and off-current of both library devices against their
-length at both corners. It runs the bench `devices/sweeps.sp` in three sessions, one with the
-document's model set (`libs.tech/ngspice`) and two with `libs.tech/combined` at tt and ss. The
-results, the chosen lengths and plots go to `build/devices/`, and the report is committed as
-`reports/devices.md`. The command prints its own run time, which is also listed among the stage
-times of `make test`.
+(its sections Body effect, Threshold and drawn length, and Threshold and temperature) in ngspice
+and fits gamma and 2phiF. It then sweeps both library devices at drawn lengths and finger widths,
+each size written on its own instance line, with and without the kit's compatibility mode, and
+reports the current on either side of every edge that two model bins share. `seam/bins.py` reads
+those edges from the model file. Finally it runs a five-stage ring of the drive-1 inverter for
+every candidate size that keeps 3 nm from the edges, at both corners, and chooses the sizes of
+least figure (placement columns times the geometric mean over both corners of stage delay times
+energy a cycle). The results, the chosen sizes and plots go to `build/devices/`, and the report is
+committed as `reports/devices.md` and the sizes as `tech/devices.toml`. The command prints its own
+run time, which is also listed among the stage times of `make test`.
 
 The study's own tests are listed in the table below.
 
 | Test | What it checks |
 |---|---|
-| `tests/test_study.py` | parser of the session output, body-effect fit, worst residual, length choice, document figures |
+| `tests/test_study.py` | parser of the session output, body-effect fit, worst residual, ring step check, document figures |
+| `tests/test_drawn.py`, `tests/test_ring.py` | drawn-sweep points, deck and output, edge table, ring deck, output, figure and choice |
+| `tests/test_bins.py` | bin edges of the model file, the 3 nm rule, and every size the project draws or simulates |
 | `tests/test_corner.py` | the slower temperature end at VGS = 0.5 V against the slow corner of `signoff/seam.limits.toml` |
-| `tests/test_document.py` | the document's tables to their printed digits, residuals by hand, one library point by a second deck |
+| `tests/test_document.py` | the document's tables to their printed digits, residuals by hand, one drawn point by a second deck |
+| `tests/test_ring_built.py` | the chosen ring by a second deck on the whole library, and its wiring against the extracted seam_inv_1 |
 
 ## 7. Characterisation
 

@@ -4,10 +4,11 @@
 
 ## 1. Sessions
 
-The study reruns the threshold sweeps of "What moves the threshold" and measures the two devices of the
-library against their drawn length. It runs the bench `devices/sweeps.sp` once in each of the
-three ngspice sessions of the table below. A session loads its model set once and sweeps with
-`alter`, `alterparam` and `reset`, and every threshold is the model's own `vth`.
+The study reruns the threshold sweeps of "What moves the threshold", sweeps the two devices of the library
+at drawn sizes, and chooses their sizes from a ring of inverters at both library corners. The
+threshold sweeps run the bench `devices/sweeps.sp` once in each of the three ngspice sessions of
+the table below. A session loads its model set once and sweeps with `alter`, `alterparam` and
+`reset`, and every threshold is the model's own `vth`.
 
 | Session | Model set | Section | Library corner |
 |---|---|---|---|
@@ -91,68 +92,221 @@ is the one of lower drain current, as the table below shows for each session.
 The slow corner of `signoff/seam.limits.toml` is at -40 C, which agrees with every session.
 `tests/test_corner.py` fails when the two differ.
 
-## 6. Device lengths
+## 6. Model bin edges
 
-The library devices are swept at each corner at the widths the bench draws, 0.5 um for nfet_01v8_lvt
-and 1 um for pfet_01v8.
-The on-current is taken at VGS = VDS = VDD and the off-current at VGS = 0 and VDS = VDD. Both are
-the model's own drain current, because the source currents of ngspice hold a floor of gmin
-times VDD (about 0.46 pA at 0.45 V), which lies above every off-current at ss and above some at
-tt. A finger takes one 0.46 um placement column up to L = 0.18 um and more above it.
+The models of both library devices are binned in drawn length and finger width. A bin's
+parameters need not meet its neighbour's where two bins share an edge, so the current there can
+jump and can depend on the simulator's compatibility mode. `seam/bins.py` reads every bin's
+`lmin`, `lmax`, `wmin` and `wmax` from the model file of `libs.tech/combined` and gives the edges
+that two bins share, as the table below lists them. The lowest and highest edges of a device's
+range belong to one bin only and are not listed.
 
-The figures of nfet_01v8_lvt are given in the table below.
+| Device | Shared L edges (nm) | Shared W edges (nm) |
+|---|---|---|
+| nfet_01v8_lvt | 180, 250, 500, 1000, 2000, 4000, 8000 | 1000, 3000, 5000, 7000 |
+| pfet_01v8 | 180, 250, 500, 1000, 2000, 4000, 8000 | 550, 1000, 3000, 5000, 7000 |
 
-| L (um) | Columns | `tt_027C_0v50` on (nA/um) | on (nA/um2) | off (pA/um) | VTH (V) | `ss_n40C_0v45` on (nA/um) | on (nA/um2) | off (pA/um) | VTH (V) |
+A drawn size is allowed only at 3 nm or more from every shared edge,
+compared in whole nanometres. On the 5 nm grid this keeps every size off the edges themselves.
+`tests/test_bins.py` holds every size the project draws or simulates to this rule.
+
+## 7. Drawn sweeps
+
+Both library devices are swept with their sizes written on each instance line, one instance per
+point, in one operating point per session. The length sweep runs at W = 0.42 um and the width
+sweep at L = 0.15 um, edges that no other bin meets. The on-current is taken at VGS = VDS = VDD
+and the off-current at VGS = 0 and VDS = VDD. Both are the model's own drain current, because
+the source currents of ngspice hold a floor of gmin times VDD (about 0.46 pA at 0.45 V) that
+lies above every off-current at ss. The sessions of the table below each run with the kit's
+compatibility mode (`ngbehavior=hsa`, from the kit's `spinit`) and again without it. The
+combined sessions load a reduced model deck that `seam/models.py` writes from
+`libs.tech/combined`, and the document's set is loaded whole.
+
+| Session | Model set | Section | Library corner |
+|---|---|---|---|
+| `combined_tt` | `libs.tech/combined/sky130.lib.spice` | tt | `tt_027C_0v50` |
+| `combined_ss` | `libs.tech/combined/sky130.lib.spice` | ss | `ss_n40C_0v45` |
+| `document_ss` | `libs.tech/ngspice/sky130.lib.spice` | ss | `ss_n40C_0v45` |
+
+The length sweep of nfet_01v8_lvt at W = 0.42 um, in the kit's mode, is given in the table below.
+
+| L (um) | `combined_tt` on (nA/um) | off (pA/um) | VTH (V) | `combined_ss` on (nA/um) | off (pA/um) | VTH (V) | `document_ss` on (nA/um) | off (pA/um) | VTH (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.15 | 1 | 126.4 | 842.4 | 0.616 | 0.6025 | 0.2952 | 1.968 | 0.000111 | 0.7452 |
-| 0.16 | 1 | 134.7 | 841.7 | 0.497 | 0.6067 | 0.3432 | 2.145 | 9.09e-05 | 0.7451 |
-| 0.17 | 1 | 139.5 | 820.7 | 0.403 | 0.6104 | 0.3895 | 2.291 | 7.52e-05 | 0.7451 |
-| 0.18 | 1 | 143.3 | 796.2 | 0.333 | 0.6133 | 0.4369 | 2.427 | 6.32e-05 | 0.7448 |
-| 0.2 | 2 | 187.8 | 939 | 0.35 | 0.5989 | 0.9267 | 4.633 | 0.000116 | 0.7109 |
-| 0.25 | 2 | 280.1 | 1120 | 0.365 | 0.5744 | 2.284 | 9.138 | 0.000174 | 0.6753 |
-| 0.3 | 2 | 369.8 | 1233 | 0.426 | 0.5536 | 4.25 | 14.17 | 0.000249 | 0.6500 |
-| 0.35 | 2 | 431.2 | 1232 | 0.465 | 0.5393 | 6.285 | 17.96 | 0.000308 | 0.6327 |
-| 0.4 | 2 | 467.1 | 1168 | 0.484 | 0.5291 | 8.142 | 20.35 | 0.000352 | 0.6202 |
-| 0.5 | 2 | 490.2 | 980.4 | 0.487 | 0.5156 | 10.93 | 21.87 | 0.000407 | 0.6032 |
-| 0.6 | 2 | 491.6 | 819.3 | 0.46 | 0.5053 | 12.74 | 21.23 | 0.000421 | 0.5914 |
-| 0.8 | 3 | 459 | 573.8 | 0.403 | 0.4928 | 14.19 | 17.74 | 0.000415 | 0.5770 |
-| 1 | 3 | 416.4 | 416.4 | 0.355 | 0.4853 | 14.23 | 14.23 | 0.000391 | 0.5685 |
+| 0.15 | 118.2 | 0.62 | 0.5939 | 0.2332 | 8.43e-05 | 0.7496 | 0.2308 | 0.000183 | 0.7389 |
+| 0.16 | 136.9 | 0.499 | 0.6037 | 0.28 | 6.31e-05 | 0.7550 | 0.3181 | 0.000159 | 0.7381 |
+| 0.17 | 145 | 0.383 | 0.6134 | 0.3138 | 4.57e-05 | 0.7607 | 0.4044 | 0.000131 | 0.7382 |
+| 0.179 | 146.6 | 0.299 | 0.6215 | 0.3358 | 3.4e-05 | 0.7656 | 0.4823 | 0.000108 | 0.7386 |
+| 0.18 | 146.6 | 0.291 | 0.6223 | 0.4767 | 6.12e-05 | 0.7429 | 0.4911 | 0.000106 | 0.7387 |
+| 0.181 | 149.3 | 0.293 | 0.6212 | 0.4943 | 6.26e-05 | 0.7414 | 0.5032 | 0.000108 | 0.7373 |
+| 0.19 | 174.3 | 0.312 | 0.6121 | 0.6727 | 7.54e-05 | 0.7291 | 0.6192 | 0.000126 | 0.7253 |
+| 0.2 | 202.5 | 0.332 | 0.6030 | 0.9156 | 9.09e-05 | 0.7168 | 0.7606 | 0.000147 | 0.7132 |
+| 0.21 | 230.7 | 0.35 | 0.5949 | 1.208 | 0.000108 | 0.7057 | 0.911 | 0.000168 | 0.7020 |
+| 0.22 | 258.4 | 0.367 | 0.5876 | 1.551 | 0.000125 | 0.6957 | 1.066 | 0.000189 | 0.6919 |
+| 0.23 | 285.4 | 0.382 | 0.5810 | 1.945 | 0.000144 | 0.6867 | 1.221 | 0.000208 | 0.6826 |
+| 0.24 | 311.3 | 0.396 | 0.5751 | 2.389 | 0.000163 | 0.6784 | 1.371 | 0.000226 | 0.6741 |
+| 0.249 | 333.6 | 0.408 | 0.5702 | 2.828 | 0.000181 | 0.6716 | 1.499 | 0.00024 | 0.6671 |
+| 0.25 | 336.1 | 0.409 | 0.5696 | 2.834 | 0.000177 | 0.6715 | 1.513 | 0.000242 | 0.6663 |
+| 0.251 | 338.5 | 0.41 | 0.5691 | 2.881 | 0.000178 | 0.6708 | 1.536 | 0.000244 | 0.6658 |
 
-The figures of pfet_01v8 are given in the table below.
+The width sweep of nfet_01v8_lvt at L = 0.15 um, in the kit's mode, is given in the table below.
 
-| L (um) | Columns | `tt_027C_0v50` on (nA/um) | on (nA/um2) | off (pA/um) | VTH (V) | `ss_n40C_0v45` on (nA/um) | on (nA/um2) | off (pA/um) | VTH (V) |
+| W (um) | `combined_tt` on (nA/um) | off (pA/um) | VTH (V) | `combined_ss` on (nA/um) | off (pA/um) | VTH (V) | `document_ss` on (nA/um) | off (pA/um) | VTH (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.15 | 1 | 51.18 | 341.2 | 10 | 0.6752 | 0.1483 | 0.9889 | 0.000302 | 0.8946 |
-| 0.16 | 1 | 29.7 | 185.6 | 3.15 | 0.7081 | 0.08804 | 0.5503 | 9.49e-05 | 0.9124 |
-| 0.17 | 1 | 18.84 | 110.8 | 1.14 | 0.7338 | 0.05603 | 0.3296 | 3.53e-05 | 0.9260 |
-| 0.18 | 1 | 12.82 | 71.21 | 0.472 | 0.7540 | 0.0378 | 0.21 | 1.51e-05 | 0.9361 |
-| 0.2 | 2 | 6.46 | 32.3 | 0.0566 | 0.7965 | 0.01178 | 0.05888 | 1.28e-06 | 0.9644 |
-| 0.25 | 2 | 1.998 | 7.991 | 0.002 | 0.8448 | 0.001381 | 0.005524 | 5.41e-08 | 0.9849 |
-| 0.3 | 2 | 0.5833 | 1.944 | 0.000367 | 0.8778 | 0.0002178 | 0.000726 | 8.6e-09 | 1.0164 |
-| 0.35 | 2 | 0.2514 | 0.7183 | 0.00013 | 0.8971 | 7.016e-05 | 0.0002005 | 2.67e-09 | 1.0313 |
-| 0.4 | 2 | 0.1342 | 0.3355 | 6.32e-05 | 0.9089 | 3.154e-05 | 7.886e-05 | 1.17e-09 | 1.0402 |
-| 0.5 | 2 | 0.05714 | 0.1143 | 2.49e-05 | 0.9211 | 1.115e-05 | 2.229e-05 | 4.06e-10 | 1.0489 |
-| 0.6 | 2 | 0.03207 | 0.05345 | 1.29e-05 | 0.9364 | 5.65e-06 | 9.416e-06 | 1.91e-10 | 1.0640 |
-| 0.8 | 3 | 0.01613 | 0.02016 | 5.99e-06 | 0.9518 | 2.582e-06 | 3.228e-06 | 8.03e-11 | 1.0779 |
-| 1 | 3 | 0.01034 | 0.01034 | 3.66e-06 | 0.9601 | 1.573e-06 | 1.573e-06 | 4.64e-11 | 1.0856 |
+| 0.42 | 118.2 | 0.62 | 0.5939 | 0.2332 | 8.43e-05 | 0.7496 | 0.2308 | 0.000183 | 0.7389 |
+| 0.45 | 121.6 | 0.619 | 0.5975 | 0.2574 | 9.46e-05 | 0.7478 | 0.2146 | 0.000187 | 0.7427 |
+| 0.5 | 126.4 | 0.616 | 0.6025 | 0.2952 | 0.000111 | 0.7452 | 0.1957 | 0.000194 | 0.7476 |
+| 0.549 | 130 | 0.614 | 0.6063 | 0.3292 | 0.000126 | 0.7431 | 0.183 | 0.000199 | 0.7513 |
+| 0.55 | 130.1 | 0.614 | 0.6064 | 0.3299 | 0.000126 | 0.7431 | 0.1827 | 0.000199 | 0.7514 |
+| 0.551 | 130.2 | 0.614 | 0.6065 | 0.3305 | 0.000126 | 0.7431 | 0.1836 | 0.000201 | 0.7514 |
+| 0.6 | 133.1 | 0.612 | 0.6096 | 0.3615 | 0.00014 | 0.7413 | 0.2254 | 0.000295 | 0.7507 |
+| 0.7 | 137.8 | 0.608 | 0.6144 | 0.4166 | 0.000165 | 0.7385 | 0.2699 | 0.000381 | 0.7488 |
+| 0.8 | 141.2 | 0.605 | 0.6180 | 0.4626 | 0.000185 | 0.7364 | 0.2848 | 0.000379 | 0.7470 |
+| 0.9 | 143.8 | 0.603 | 0.6206 | 0.5015 | 0.000203 | 0.7348 | 0.4353 | 0.000429 | 0.7427 |
+| 0.999 | 145.8 | 0.602 | 0.6227 | 0.5343 | 0.000218 | 0.7335 | 0.7439 | 0.000493 | 0.7376 |
+| 1 | 145.8 | 0.602 | 0.6227 | 0.5253 | 0.000216 | 0.7355 | 0.7475 | 0.000493 | 0.7375 |
+| 1.001 | 145.9 | 0.602 | 0.6226 | 0.5258 | 0.000216 | 0.7355 | 0.7465 | 0.000492 | 0.7375 |
 
-Each device takes, of the lengths whose finger fits one column, the one of most on-current per
-um2 of gate area at `ss_n40C_0v45`, the corner the cells are sized at. Longer fingers double
-the poly pitch, and the drive-1 cells already draw their nfets near the least width the row
-allows, so the extra drive of a long nfet cannot be traded for a narrower device. The choice is
-given in the table below beside the kit's least length.
+The length sweep of pfet_01v8 at W = 0.42 um, in the kit's mode, is given in the table below.
 
-| Device | L (um) | on at L (nA/um2, ss) | on at 0.15 um (nA/um2, ss) | on against 0.15 um, tt | off against 0.15 um, tt |
+| L (um) | `combined_tt` on (nA/um) | off (pA/um) | VTH (V) | `combined_ss` on (nA/um) | off (pA/um) | VTH (V) | `document_ss` on (nA/um) | off (pA/um) | VTH (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.15 | 51.07 | 8.05 | 0.7010 | 0.1481 | 0.000246 | 0.9097 | 0.001389 | 3.57e-08 | 0.9338 |
+| 0.16 | 35.28 | 3.96 | 0.7138 | 0.09528 | 9.64e-05 | 0.9113 | 0.0005881 | 1.15e-08 | 0.9362 |
+| 0.17 | 25.18 | 2.05 | 0.7252 | 0.06276 | 3.92e-05 | 0.9130 | 0.0002617 | 3.99e-09 | 0.9384 |
+| 0.179 | 19.03 | 1.18 | 0.7343 | 0.04384 | 1.8e-05 | 0.9145 | 0.0001317 | 1.64e-09 | 0.9402 |
+| 0.18 | 18.47 | 1.11 | 0.7353 | 0.05065 | 2.84e-05 | 0.9225 | 0.0001223 | 1.49e-09 | 0.9404 |
+| 0.181 | 18 | 1.06 | 0.7367 | 0.04956 | 2.74e-05 | 0.9233 | 0.0001264 | 1.6e-09 | 0.9403 |
+| 0.19 | 14.5 | 0.734 | 0.7491 | 0.04111 | 2.03e-05 | 0.9301 | 0.0001644 | 2.94e-09 | 0.9392 |
+| 0.2 | 11.68 | 0.507 | 0.7612 | 0.03399 | 1.51e-05 | 0.9369 | 0.0002148 | 5.39e-09 | 0.9377 |
+| 0.21 | 9.616 | 0.365 | 0.7718 | 0.02857 | 1.16e-05 | 0.9429 | 0.0002793 | 9.5e-09 | 0.9357 |
+| 0.22 | 8.066 | 0.271 | 0.7812 | 0.02437 | 9.12e-06 | 0.9482 | 0.0003624 | 1.62e-08 | 0.9331 |
+| 0.23 | 6.874 | 0.207 | 0.7896 | 0.02105 | 7.34e-06 | 0.9529 | 0.00047 | 2.68e-08 | 0.9303 |
+| 0.24 | 5.941 | 0.163 | 0.7970 | 0.01839 | 6.02e-06 | 0.9572 | 0.0006106 | 4.36e-08 | 0.9272 |
+| 0.249 | 5.265 | 0.133 | 0.8030 | 0.01642 | 5.12e-06 | 0.9606 | 0.0007773 | 6.67e-08 | 0.9243 |
+| 0.25 | 5.197 | 0.131 | 0.8037 | 0.01549 | 3.99e-06 | 0.9615 | 0.000799 | 6.99e-08 | 0.9240 |
+| 0.251 | 5.136 | 0.125 | 0.8043 | 0.01522 | 3.84e-06 | 0.9619 | 0.0007678 | 6.68e-08 | 0.9248 |
+
+The width sweep of pfet_01v8 at L = 0.15 um, in the kit's mode, is given in the table below.
+
+| W (um) | `combined_tt` on (nA/um) | off (pA/um) | VTH (V) | `combined_ss` on (nA/um) | off (pA/um) | VTH (V) | `document_ss` on (nA/um) | off (pA/um) | VTH (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.42 | 51.07 | 8.05 | 0.7010 | 0.1481 | 0.000246 | 0.9097 | 0.001389 | 3.57e-08 | 0.9338 |
+| 0.45 | 54.39 | 9.57 | 0.6908 | 0.1724 | 0.000371 | 0.9006 | 0.001949 | 5.89e-08 | 0.9202 |
+| 0.5 | 57.75 | 11.4 | 0.6793 | 0.1987 | 0.000574 | 0.8918 | 0.002702 | 1.01e-07 | 0.9050 |
+| 0.549 | 59.06 | 12.5 | 0.6726 | 0.2109 | 0.000731 | 0.8880 | 0.003123 | 1.37e-07 | 0.8960 |
+| 0.55 | 59.07 | 12.5 | 0.6725 | 0.2121 | 0.000866 | 0.8903 | 0.003128 | 1.38e-07 | 0.8958 |
+| 0.551 | 59.11 | 12.6 | 0.6724 | 0.2122 | 0.000866 | 0.8902 | 0.003371 | 1.45e-07 | 0.8957 |
+| 0.6 | 60.42 | 13.1 | 0.6693 | 0.2142 | 0.000823 | 0.8868 | 0.02339 | 1.78e-06 | 0.8904 |
+| 0.7 | 59.79 | 13 | 0.6677 | 0.2021 | 0.00066 | 0.8855 | 0.0159 | 2.27e-06 | 0.8944 |
+| 0.8 | 57.18 | 12.1 | 0.6693 | 0.1829 | 0.000504 | 0.8877 | 0.01184 | 2.5e-07 | 0.9044 |
+| 0.9 | 54.11 | 11 | 0.6721 | 0.1643 | 0.000386 | 0.8911 | 0.008036 | 1.76e-07 | 0.9149 |
+| 0.999 | 51.21 | 10 | 0.6751 | 0.1485 | 0.000303 | 0.8946 | 0.006511 | 2.8e-07 | 0.9245 |
+| 1 | 51.18 | 10 | 0.6752 | 0.1477 | 0.000301 | 0.8934 | 0.006496 | 2.81e-07 | 0.9246 |
+| 1.001 | 51.14 | 10 | 0.6752 | 0.1476 | 0.0003 | 0.8935 | 0.006434 | 2.78e-07 | 0.9248 |
+
+The on-current 1 nm below, at and 1 nm above each shared edge in the swept range is given in the
+table below, with and without the kit's mode. The step is the change from 1 nm below to 1 nm
+above the edge.
+
+| Device | Edge | Session | kit mode below (nA) | at (nA) | above (nA) | step | no mode below (nA) | at (nA) | above (nA) | step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | L = 180 nm | `combined_tt` | 61.58 | 61.57 | 62.71 | +1.8% | 61.58 | 61.57 | 61.53 | -0.1% |
+| nfet_01v8_lvt | L = 180 nm | `combined_ss` | 0.141 | 0.2002 | 0.2076 | +47.2% | 0.141 | 0.1419 | 0.1427 | +1.2% |
+| nfet_01v8_lvt | L = 180 nm | `document_ss` | 0.2026 | 0.2062 | 0.2113 | +4.3% | 0.2026 | 0.2062 | 0.2099 | +3.6% |
+| nfet_01v8_lvt | L = 250 nm | `combined_tt` | 140.1 | 141.1 | 142.2 | +1.4% | 140.1 | 141.1 | 142.2 | +1.4% |
+| nfet_01v8_lvt | L = 250 nm | `combined_ss` | 1.188 | 1.19 | 1.21 | +1.9% | 1.188 | 1.209 | 1.21 | +1.9% |
+| nfet_01v8_lvt | L = 250 nm | `document_ss` | 0.6298 | 0.6355 | 0.6453 | +2.5% | 0.6298 | 0.6355 | 0.6453 | +2.5% |
+| nfet_01v8_lvt | W = 1000 nm | `combined_tt` | 145.6 | 145.8 | 146.1 | +0.3% | 145.6 | 145.8 | 146.1 | +0.3% |
+| nfet_01v8_lvt | W = 1000 nm | `combined_ss` | 0.5337 | 0.5253 | 0.5263 | -1.4% | 0.5337 | 0.5346 | 0.5263 | -1.4% |
+| nfet_01v8_lvt | W = 1000 nm | `document_ss` | 0.7432 | 0.7475 | 0.7473 | +0.5% | 0.7432 | 0.7475 | 0.7473 | +0.5% |
+| pfet_01v8 | L = 180 nm | `combined_tt` | 7.992 | 7.757 | 7.562 | -5.4% | 7.992 | 7.757 | 7.53 | -5.8% |
+| pfet_01v8 | L = 180 nm | `combined_ss` | 0.01841 | 0.02127 | 0.02082 | +13.1% | 0.01841 | 0.01771 | 0.01703 | -7.5% |
+| pfet_01v8 | L = 180 nm | `document_ss` | 5.532e-05 | 5.138e-05 | 5.309e-05 | -4.0% | 5.532e-05 | 5.138e-05 | 4.774e-05 | -13.7% |
+| pfet_01v8 | L = 250 nm | `combined_tt` | 2.211 | 2.183 | 2.157 | -2.4% | 2.211 | 2.183 | 2.157 | -2.4% |
+| pfet_01v8 | L = 250 nm | `combined_ss` | 0.006898 | 0.006505 | 0.006393 | -7.3% | 0.006898 | 0.006815 | 0.006393 | -7.3% |
+| pfet_01v8 | L = 250 nm | `document_ss` | 0.0003265 | 0.0003356 | 0.0003225 | -1.2% | 0.0003265 | 0.0003356 | 0.0003225 | -1.2% |
+| pfet_01v8 | W = 550 nm | `combined_tt` | 32.42 | 32.49 | 32.57 | +0.5% | 32.42 | 32.49 | 32.55 | +0.4% |
+| pfet_01v8 | W = 550 nm | `combined_ss` | 0.1158 | 0.1166 | 0.1169 | +1.0% | 0.1158 | 0.1161 | 0.1164 | +0.5% |
+| pfet_01v8 | W = 550 nm | `document_ss` | 0.001714 | 0.001721 | 0.001857 | +8.3% | 0.001714 | 0.001721 | 0.001727 | +0.7% |
+| pfet_01v8 | W = 1000 nm | `combined_tt` | 51.15 | 51.18 | 51.2 | +0.1% | 51.15 | 51.18 | 51.2 | +0.1% |
+| pfet_01v8 | W = 1000 nm | `combined_ss` | 0.1483 | 0.1477 | 0.1478 | -0.4% | 0.1483 | 0.1483 | 0.1478 | -0.4% |
+| pfet_01v8 | W = 1000 nm | `document_ss` | 0.006504 | 0.006496 | 0.00644 | -1.0% | 0.006504 | 0.006496 | 0.00644 | -1.0% |
+
+## 8. Ring of inverters
+
+The sizes are chosen at the cell level, on a ring of five drive-1 inverters (`devices/ring.sp`).
+Each stage carries diffusion areas and perimeters as the row templates draw them and the wiring
+capacitors of the drawn seam_inv_1 as `signoff extract` gives them. The ring runs in the kit's
+mode on the reduced combined decks at both library corners, and the stage delay and the energy a
+cycle of one stage are taken over two periods after the first. The candidates are every nfet
+length of the sweep that the rule allows, each with the nfet at 0.42 um, and pfet fingers of L =
+0.15 um in the widths of section 9, one or two to a stage. The nfet stays at its least width
+because it is the stronger device at both corners.
+
+The figure ranks the candidates by the three costs of a cell in the row. It is the number of
+placement columns of the stage (the more of a long nfet finger and of the pfet fingers side by
+side) times the geometric mean, over both corners, of stage delay times energy a cycle, in ns fJ.
+The least figure is chosen. The ten best candidates are given in the table below.
+
+| Rank | nfet L (um) | pfet W (um) | Fingers | Columns | `tt_027C_0v50` delay (ns) | energy (fJ) | `ss_n40C_0v45` delay (us) | energy (fJ) | Figure (ns fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.17 | 0.52 | 1 | 1 | 36.02 | 0.5973 | 11.3 | 0.483 | 342.7 |
+| 2 | 0.17 | 0.545 | 1 | 1 | 35.59 | 0.6069 | 11.12 | 0.4901 | 343.1 |
+| 3 | 0.17 | 0.555 | 1 | 1 | 35.42 | 0.6107 | 11.05 | 0.4936 | 343.6 |
+| 4 | 0.17 | 0.5 | 1 | 1 | 36.52 | 0.5896 | 11.53 | 0.4774 | 344.3 |
+| 5 | 0.17 | 0.6 | 1 | 1 | 34.8 | 0.6277 | 10.99 | 0.5063 | 348.7 |
+| 6 | 0.16 | 0.52 | 1 | 1 | 36.59 | 0.5951 | 11.94 | 0.4823 | 354.2 |
+| 7 | 0.16 | 0.545 | 1 | 1 | 36.18 | 0.6047 | 11.78 | 0.4895 | 355.1 |
+| 8 | 0.16 | 0.5 | 1 | 1 | 37.08 | 0.5874 | 12.16 | 0.4767 | 355.4 |
+| 9 | 0.16 | 0.555 | 1 | 1 | 36.02 | 0.6085 | 11.71 | 0.4929 | 355.7 |
+| 10 | 0.17 | 0.45 | 1 | 1 | 38.73 | 0.57 | 12.65 | 0.4639 | 359.9 |
+
+The second candidate's figure is 0.13% above the chosen one's. The leading candidates are
+therefore close to equal, and a change in the wiring of the drawn inverter could reorder them. The
+rule decides between them, and every run from the same inputs repeats the choice.
+
+The best candidate of each nfet length is given in the table below. Above 0.18 um an nfet finger
+takes two placement columns, which doubles the figure of every such candidate.
+
+| nfet L (um) | pfet W (um) | Fingers | Columns | `tt_027C_0v50` delay (ns) | energy (fJ) | `ss_n40C_0v45` delay (us) | energy (fJ) | Figure (ns fJ) |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 0.52 | 1 | 1 | 38.11 | 0.593 | 13.04 | 0.4822 | 376.9 |
+| 0.16 | 0.52 | 1 | 1 | 36.59 | 0.5951 | 11.94 | 0.4823 | 354.2 |
+| 0.17 | 0.52 | 1 | 1 | 36.02 | 0.5973 | 11.3 | 0.483 | 342.7 |
+| 0.19 | 0.5 | 2 | 2 | 26.75 | 0.7282 | 6.662 | 0.5765 | 547.1 |
+| 0.2 | 0.5 | 2 | 2 | 25.11 | 0.7325 | 5.925 | 0.577 | 501.5 |
+| 0.21 | 0.5 | 2 | 2 | 23.91 | 0.7367 | 5.444 | 0.5779 | 470.8 |
+| 0.22 | 0.5 | 2 | 2 | 23.02 | 0.7409 | 5.116 | 0.5791 | 449.5 |
+| 0.23 | 0.52 | 2 | 2 | 22.13 | 0.7587 | 4.751 | 0.5908 | 434.1 |
+| 0.24 | 0.52 | 2 | 2 | 21.6 | 0.7628 | 4.582 | 0.5925 | 422.9 |
+
+The chosen inverter is given in the table below beside seam_inv_1 as it was drawn before this
+study (nfet 0.425 um at L = 0.18 um, pfet 1.0 um at L = 0.15 um), each with and without the kit's
+mode. Both old sizes lie on shared edges.
+
+| Inverter | Setting | `tt_027C_0v50` delay (ns) | energy (fJ) | `ss_n40C_0v45` delay (us) | energy (fJ) |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.18 | 2.427 | 1.968 | 1.134 | 0.540 |
-| pfet_01v8 | 0.15 | 0.9889 | 0.9889 | 1.000 | 1.000 |
+| chosen | kit mode | 36.02 | 0.5973 | 11.3 | 0.483 |
+| chosen | no mode | 36.02 | 0.5973 | 11.3 | 0.483 |
+| before | kit mode | 37.33 | 0.7798 | 11.05 | 0.6243 |
+| before | no mode | 37.33 | 0.7798 | 12.72 | 0.6254 |
 
-The chosen lengths are written to `tech/devices.toml`, which every generator reads.
+The largest time step is a thousandth of the run. The chosen inverter was run again with a step
+four times finer, and its figures moved by 0.064% at most (ss_n40C_0v45 energy_j). The study stops
+when they move by more than 1%.
 
-## 7. Reproduction
+## 9. Choice
+
+The chosen inverter has an nfet_01v8_lvt of W = 0.42 um at L =
+0.17 um and 1 pfet_01v8 finger of W = 0.52 um at L = 0.15 um. Its
+sizes are written to `tech/devices.toml`, which every generator reads. The pfet widths tried are
+0.42, 0.45, 0.5, 0.52, 0.545, 0.555, 0.6, 0.7, 0.8, 0.995 um.
+
+## 10. Reproduction
 
 `make devices` runs `devices/study.py`, which writes this report, `devices.toml`, `results.json`
-and the plots of the sweeps into `build/devices/`, with each session's deck and log in a folder
-of its own. `make views` copies the report to `reports/devices.md` and the lengths to
-`tech/devices.toml`, and signoff's rebuilt check holds both equal to a fresh run. The bench also
-runs by hand with `ngspice -b devices/sweeps.sp`, which gives the `combined_tt` session.
+and the plots of the sweeps into `build/devices/`, with each run's deck and log in a folder of its
+own. `make views` copies the report to `reports/devices.md` and the sizes to `tech/devices.toml`,
+and signoff's rebuilt check holds both equal to a fresh run. The threshold bench also runs by hand
+with `ngspice -b devices/sweeps.sp`, which gives the `combined_tt` session, and the ring bench with
+`ngspice -b devices/ring.sp` from a folder that holds the kit's `spinit` as `.spiceinit`.
