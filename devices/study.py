@@ -387,7 +387,8 @@ def step_check(coarse, fine, limit=0.01):
     differences = {}
     for corner, values in coarse.items():
         for name, value in values.items():
-            differences[f"{corner} {name}"] = abs(value / fine[corner][name] - 1)
+            label = {"stage_delay_s": "stage delay", "energy_j": "energy"}.get(name, name)
+            differences[f"{label} at {corner}"] = abs(value / fine[corner][name] - 1)
     worst_name = max(differences, key=differences.get)
     if differences[worst_name] > limit:
         raise StudyError(f"the ring's {worst_name} moves {differences[worst_name]:.2%} with a four times finer "
@@ -770,7 +771,7 @@ def sizes_report(edges, drawn_results, edge_rows, rings, choice, references, ste
         "",
         "The chosen inverter is given in the table below beside seam_inv_1 as it was drawn before this",
         "study (nfet 0.425 um at L = 0.18 um, pfet 1.0 um at L = 0.15 um), each with and without the kit's",
-        "mode. Both old sizes lie on shared edges.",
+        "mode. The old nfet length and pfet width both lie on shared edges.",
         "",
     ]
     header = ["Inverter", "Setting"]

@@ -156,7 +156,7 @@ def test_step_check_names_the_largest_move():
     coarse = ring_figures(35e-9, 0.5e-15)
     fine = ring_figures(35e-9 * 1.005, 0.5e-15 * 0.998)
     name, difference = study.step_check(coarse, fine)
-    assert name in ("tt_027C_0v50 stage_delay_s", "ss_n40C_0v45 stage_delay_s")
+    assert name in ("stage delay at tt_027C_0v50", "stage delay at ss_n40C_0v45")
     assert difference == pytest.approx(1 - 1 / 1.005, rel=1e-9)
 
 

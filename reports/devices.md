@@ -282,7 +282,7 @@ takes two placement columns, which doubles the figure of every such candidate.
 
 The chosen inverter is given in the table below beside seam_inv_1 as it was drawn before this
 study (nfet 0.425 um at L = 0.18 um, pfet 1.0 um at L = 0.15 um), each with and without the kit's
-mode. Both old sizes lie on shared edges.
+mode. The old nfet length and pfet width both lie on shared edges.
 
 | Inverter | Setting | `tt_027C_0v50` delay (ns) | energy (fJ) | `ss_n40C_0v45` delay (us) | energy (fJ) |
 |---|---|---|---|---|---|
@@ -292,7 +292,7 @@ mode. Both old sizes lie on shared edges.
 | before | no mode | 37.33 | 0.7798 | 12.72 | 0.6254 |
 
 The largest time step is a thousandth of the run. The chosen inverter was run again with a step
-four times finer, and its figures moved by 0.064% at most (ss_n40C_0v45 energy_j). The study stops
+four times finer, and its figures moved by 0.064% at most (energy at ss_n40C_0v45). The study stops
 when they move by more than 1%.
 
 ## 9. Choice
