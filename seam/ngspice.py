@@ -28,11 +28,10 @@ def run_batch(folder, deck, compatibility=True):
     """Run ngspice -b on a deck in folder, log to ngspice.log, return its output."""
     log = Path(folder) / "ngspice.log"
 
-    # The kit's spinit selects HSPICE compatibility, which moves a drawn
-    # nfet_01v8_lvt of exactly 0.18 um from the 0.15 to 0.18 um model bin into
-    # the 0.18 to 0.25 um one, the bin signoff simulates. ngspice reads it as
-    # .spiceinit from the folder it runs in. Runs without it exist only to show
-    # what the setting moves.
+    # The kit's spinit selects HSPICE compatibility, as signoff simulates, and
+    # moves a size on a shared bin edge (nfet_01v8_lvt at L = 0.18 um) into the
+    # upper bin. ngspice reads it as .spiceinit from the folder it runs in.
+    # Runs without it exist only to show what the setting moves.
     init = Path(folder) / ".spiceinit"
     if compatibility:
         shutil.copyfile(model_library(KIT_SPINIT), init)

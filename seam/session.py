@@ -98,10 +98,9 @@ class Session:
         # two spinning threads per session stall both corners on two cores.
         self.command("set num_threads = 1")
 
-        # The kit's spinit for combined asks for HSPICE compatibility, which
-        # puts a drawn nfet_01v8_lvt of exactly 0.18 um in another model bin.
-        # signoff runs with it, and without it the ss fall delays were 8% to
-        # 17% longer than signoff's.
+        # The kit's spinit for combined asks for HSPICE compatibility, and
+        # signoff runs with it. It moves a size on a shared bin edge into the
+        # upper bin, which once made the ss fall delays 8% to 17% differ.
         self.command("set ngbehavior = hsa")
         self.command("set ng_nomodcheck")
 
