@@ -100,7 +100,8 @@ class Session:
 
         # The kit's spinit for combined asks for HSPICE compatibility, and
         # signoff runs with it. It moves a size on a shared bin edge into the
-        # upper bin, which once made the ss fall delays 8% to 17% differ.
+        # upper bin: while the nfets sat at 0.18 um, the ss fall delays came
+        # out 8% to 17% longer than signoff's without it.
         self.command("set ngbehavior = hsa")
         self.command("set ng_nomodcheck")
 
