@@ -71,13 +71,18 @@ below. A section named in the fix column is a section of the plan.
      - Breaks a requirement
      - The flop study adds a latch written only by nfet stacks against weak pfet keepers and
        picks by its figures. With clocked feedback the fault stays a listed miss with its
-       evidence, and the design is not weakened (section 5).
-     - Issue 9. ``studies/flops/study.py`` runs both latches at ss_n40C_0v45 with 30 mismatch
-       samples, and ``reports/flops.md`` gives the figures and chooses the transmission-gate
-       latch. With its feedback upsized x64 the nominal flop and all 30 samples capture every
-       pattern at four times the bench period, so the sedff_1 fault cannot fail a write and stays
-       a listed miss. The nfet-written latch fails its write at x4 at nominal and fails at
-       0.45 V in one sample. ``tests/test_flops.py`` holds the study's search and pick rules, and
+       evidence, and the design is not weakened (section 5). Finding L6 of the design review
+       brings the series-pfet latch back for the rerun at sizes off the model bin edges.
+     - Issue 9, rerun for finding L6. ``studies/flops/study.py`` runs three latches at
+       ss_n40C_0v45 with 30 mismatch samples, at the lengths and inverter widths of
+       ``tech/devices.toml``. The seam scan flop latch study (sections 4 to 6) chooses the
+       transmission-gate latch again. With its feedback upsized x64 the nominal flop and 29 of
+       30 samples capture every pattern at four times the bench period, and the last one at
+       sixteen times it, so the sedff_1 fault cannot fail a write and stays a listed miss. The
+       series-pfet latch now writes at nominal with five 0.52 um fingers per stack device, but
+       it fails above 0.49 V and misses a capture at 0.45 V in 17 of 30 samples. The
+       nfet-written latch fails its write at x4 at nominal, and one sample needs 0.445 V.
+       ``tests/test_flops.py`` holds the study's search, pick and bin-edge rules, and
        ``tests/test_flops_built.py`` holds its lowest VDD and CLK pin capacitance against second
        runs. The flop cells and the sedff_1 fault entry belong to step 5 and are not built yet.
    * - R5
@@ -316,8 +321,8 @@ The work that covers the rows above is listed in the table below with its state.
      - R7
      - Built
    * - Issue 9, mux2_1 and flop study
-     - seam_mux2_1 through the whole sign-off, the latch study at ss with 30 samples, and the
-       minimum-supply search
+     - seam_mux2_1 through the whole sign-off, the latch study of three latches at ss with 30
+       samples at sizes off the model bin edges, and the minimum-supply search
      - R4, R8, R9
      - Built. The sedff_1 fault is a listed miss with the study's evidence.
    * - Step 5, issues 10 and 11

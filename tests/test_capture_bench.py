@@ -23,7 +23,7 @@ CORNERS   = {"tt_027C_0v50": 0.50, "ss_n40C_0v45": 0.45}
 
 # The deck's own rule puts the ss_n40C_0v45 period and ramp at these values.
 SLOW_PERIOD = 800e-6
-SLOW_RAMP   = 23.333e-6
+SLOW_RAMP   = 25e-6
 
 PWL_START = re.compile(r"pwl\(0 (0|\{vdd\})")
 PWL_POINT = re.compile(r"\{([\d.]+)\*period([+-])ramp/2\}\s+(0|\{vdd\})")
@@ -147,7 +147,7 @@ def test_good_output_counts_zero():
 
 
 def test_clock_of_good_output():
-    assert bench.clock(good_output()) == (pytest.approx(SLOW_PERIOD), pytest.approx(2.3333e-05))
+    assert bench.clock(good_output()) == (pytest.approx(SLOW_PERIOD), pytest.approx(2.5e-05))
 
 
 def test_stopped_run_fails_on_its_messages():
@@ -245,8 +245,8 @@ def test_second_clock_fails():
 
 
 @pytest.mark.parametrize("period, ramp, message", [
-    ("nan",     "2.3333E-05", "clock period 'nan'"),
-    ("-0.0008", "2.3333E-05", "clock period '-0.0008'"),
+    ("nan",     "2.5E-05",    "clock period 'nan'"),
+    ("-0.0008", "2.5E-05",    "clock period '-0.0008'"),
     ("0.0008",  "0",          "clock ramp '0'"),
 ])
 def test_garbled_clock_fails(period, ramp, message):
@@ -266,7 +266,7 @@ def forced(body, windows):
     """
     body = replaced(body, "xdut     clk d scd sce 0 0 vpwr vpwr q  seam_sdff_1",
                     "xdut     clk d scd sce 0 0 vpwr vpwr q_cell  seam_sdff_1")
-    body = replaced(body, "cload    q     0  6.1f", "cload    q_cell  0  6.1f")
+    body = replaced(body, "cload    q     0  4.8f", "cload    q_cell  0  4.8f")
     inside = " || ".join(f"(time > {{{start}*period}} && time < {{{end}*period}})"
                          for start, end in windows)
     return body + f"\nbforce  q  0  v = ({inside}) ? {{vdd}} - v(q_cell) : v(q_cell)\n"
@@ -294,7 +294,7 @@ def test_schematic_captures_every_pattern(setting, corner):
         assert period == pytest.approx(SLOW_PERIOD, rel=1e-4)
         assert ramp == pytest.approx(SLOW_RAMP, rel=1e-4)
     else:
-        # tt delays are about 300 times shorter than those at ss
+        # the tt units carry about 260 times the current per volt of the ss ones
         assert SLOW_PERIOD / 350 < period < SLOW_PERIOD / 250
         assert ramp / period == pytest.approx(SLOW_RAMP / SLOW_PERIOD, rel=1e-4)
 

@@ -199,8 +199,8 @@ def test_gate_deck_probes_each_finger_on_the_pin():
     _, devices = candidates.candidate("nfet")
     text, probes = benches.gate_deck(devices, "CLK", "models.spice", "gmin=1e-18", -40, 0.45,
                                      candidates.LENGTH, candidates.fingers)
-    # Inverter (one nfet and one pfet finger) and two stacks of two 0.52 um fingers
-    assert len(probes) == 3 * (2 + 4)
+    # Inverter (one nfet and one pfet finger) and two stacks of three 0.52 um fingers
+    assert len(probes) == 3 * (2 + 6)
     assert "Vgate gate 0 0.225" in text
     with pytest.raises(BenchError, match="no device is gated by SCK"):
         benches.gate_deck(devices, "SCK", "models.spice", "", -40, 0.45,
@@ -393,30 +393,131 @@ def test_width_estimate_of_the_drawn_inverter_and_nand():
 def test_a_wide_device_takes_several_fingers():
     assert candidates.fingers(Device("n", "n", "Y", "A", "VGND", 0.52, "s")) == 1
     assert candidates.fingers(Device("n", "n", "Y", "A", "VGND", 0.53, "s")) == 2
-    assert candidates.fingers(Device("p", "p", "Y", "A", "VPWR", 1.0, "s")) == 1
-    assert candidates.fingers(Device("p", "p", "Y", "A", "VPWR", 1.01, "s")) == 2
+    assert candidates.fingers(Device("p", "p", "Y", "A", "VPWR", 0.995, "s")) == 1
+    assert candidates.fingers(Device("p", "p", "Y", "A", "VPWR", 0.996, "s")) == 2
+    assert candidates.fingers(Device("p", "p", "Y", "A", "VPWR", 1.56, "s", False, 3)) == 3
+    assert candidates.finger_width(Device("p", "p", "Y", "A", "VPWR", 1.56, "s", False, 3)) == 0.52
+
+
+# Shared edges in nm, made up for the checks below; the kit has no pfet edge at 700 nm.
+EDGES = {"nfet_01v8_lvt": {"l": [180, 250], "w": [1000]},
+         "pfet_01v8":     {"l": [180, 250], "w": [550, 700, 1000]}}
 
 
 def test_candidates_refuse_a_finger_below_the_least_width():
     devices = candidates.inverter("inv", "A", "Y", n=0.419)
     with pytest.raises(CandidateError, match="below the least finger"):
-        candidates.check(devices, "cell")
-    candidates.check(candidates.inverter("inv", "A", "Y", n=0.42), "cell")
+        candidates.check(devices, "cell", EDGES)
+    candidates.check(candidates.inverter("inv", "A", "Y", n=0.42), "cell", EDGES)
+
+
+def test_candidates_refuse_a_finger_above_the_largest_width():
+    wide = [Device("p", "p", "Y", "A", "VPWR", 0.996, "s", False, 1)]
+    with pytest.raises(CandidateError, match="above the largest finger of 0.995 um"):
+        candidates.check(wide, "cell", EDGES)
+    candidates.check([Device("p", "p", "Y", "A", "VPWR", 0.995, "s", False, 1)], "cell", EDGES)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True])
+def test_candidates_refuse_a_garbled_finger_count(count):
+    devices = [Device("p", "p", "Y", "A", "VPWR", 1.04, "s", False, count)]
+    with pytest.raises(CandidateError, match="fingers"):
+        candidates.check(devices, "cell", EDGES)
+
+
+@pytest.mark.parametrize("width, clear", [
+    (0.547, True), (0.548, False), (0.55, False), (0.552, False), (0.553, True),
+    (0.697, True), (0.698, False), (0.702, False), (0.703, True),
+])
+def test_candidates_keep_pfet_fingers_three_nanometres_off_a_shared_edge(width, clear):
+    devices = [Device("p", "p", "Y", "A", "VPWR", width * 2, "s", False, 2)]
+    if clear:
+        candidates.check(devices, "cell", EDGES)
+    else:
+        with pytest.raises(CandidateError, match="within 3 nm of an edge two pfet_01v8 bins share"):
+            candidates.check(devices, "cell", EDGES)
+
+
+@pytest.mark.parametrize("length, clear", [(0.177, True), (0.178, False), (0.182, False),
+                                           (0.183, True)])
+def test_candidates_keep_the_nfet_length_three_nanometres_off_a_shared_edge(monkeypatch, length,
+                                                                           clear):
+    monkeypatch.setitem(candidates.LENGTH, "n", length)
+    devices = [Device("n", "n", "Y", "A", "VGND", 0.42, "s")]
+    if clear:
+        candidates.check(devices, "cell", EDGES)
+    else:
+        with pytest.raises(CandidateError, match="of an edge two nfet_01v8_lvt bins share"):
+            candidates.check(devices, "cell", EDGES)
+
+
+def test_candidates_refuse_edges_without_the_device():
+    edges = {"nfet_01v8_lvt": EDGES["nfet_01v8_lvt"]}
+    with pytest.raises(CandidateError, match="pfet_01v8 is not a library device"):
+        candidates.check(candidates.inverter("inv", "A", "Y"), "cell", edges)
 
 
 def test_candidates_refuse_a_stack_of_three():
     devices = [Device("a", "n", "Y", "A", "s1", 0.52, "s"), Device("b", "n", "s1", "B", "s2", 0.52, "s"),
                Device("c", "n", "s2", "C", "VGND", 0.52, "s")]
     with pytest.raises(CandidateError, match="stack of three"):
-        candidates.check(devices, "cell")
+        candidates.check(devices, "cell", EDGES)
 
 
-def test_both_candidates_pass_their_own_checks():
+def test_every_candidate_passes_its_own_checks():
+    assert sorted(candidates.CANDIDATES) == ["nfet", "pfet", "tg"]
     for key in candidates.CANDIDATES:
         for _, sizing in candidates.SIZINGS[key]:
             candidates.candidate(key, sizing)
     with pytest.raises(CandidateError, match="unknown candidate 'nokit'"):
         candidates.candidate("nokit")
+
+
+def test_every_netlist_of_the_study_is_off_the_kit_bin_edges(tmp_path):
+    paths = []
+    for key in candidates.CANDIDATES:
+        for index, (_, sizing) in enumerate(candidates.SIZINGS[key]):
+            name, devices = candidates.candidate(key, sizing)
+            paths.append(tmp_path / f"{name}_{index}.spice")
+            paths[-1].write_text(candidates.subcircuit(name, devices, {"Q": 1e-16}))
+    paths.append(tmp_path / "drive.sp")
+    paths[-1].write_text(benches.drive_deck("models.spice", "gmin=1e-18", -40, 0.45,
+                                            candidates.LENGTH, candidates.INVERTER))
+    assert study.bin_check(paths) == [path.name for path in paths]
+
+
+def test_bin_check_refuses_a_netlist_on_an_edge_or_without_devices(tmp_path):
+    edge = tmp_path / "edge.spice"
+    edge.write_text("X1 y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15\n")
+    with pytest.raises(study.StudyError, match=r"edge.spice: X1: pfet_01v8 W = 1000 nm .* \(1 in all\)"):
+        study.bin_check([edge])
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(study.StudyError, match="no library device found"):
+        study.bin_check([empty])
+    with pytest.raises(study.StudyError, match="cannot be read"):
+        study.bin_check([tmp_path / "absent.spice"])
+
+
+def test_inverters_take_the_drive_1_widths_of_the_device_file():
+    table = tomllib.loads((ROOT / "tech" / "devices.toml").read_text())
+    nfet, pfet = candidates.inverter("inv", "A", "Y")
+    assert nfet.width == table["nfet_01v8_lvt"]["w_um"]
+    assert pfet.width == table["pfet_01v8"]["w_um"]
+    text = benches.drive_deck("models.spice", "gmin=1e-18", -40, 0.45, candidates.LENGTH,
+                              candidates.INVERTER)
+    assert (f"w={table['pfet_01v8']['w_um']:g} l={table['pfet_01v8']['l_um']:g}") in text
+    assert (f"w={table['nfet_01v8_lvt']['w_um']:g} l={table['nfet_01v8_lvt']['l_um']:g}") in text
+
+
+def test_pfet_written_latch_takes_clk_in_the_master_and_clk_b_in_the_slave():
+    _, devices = candidates.candidate("pfet")
+    stacks = [device for device in devices if device.stage[1:] in ("wh", "wl")]
+    assert {device.kind for device in stacks} == {"p"}
+    assert {device.gate for device in stacks if device.stage.startswith("m")} >= {"CLK"}
+    assert {device.gate for device in stacks if device.stage.startswith("s")} >= {"clk_b"}
+    keepers = [device for device in devices if device.feedback]
+    assert [(device.kind, device.width) for device in keepers] == [("n", 0.42)] * 4
 
 
 def test_wiring_estimate_per_node():
@@ -453,8 +554,18 @@ def test_subcircuit_keeps_widths_literal_and_scales_feedback_by_multiplier():
     keeper = [line for line in text.splitlines() if line.startswith("Xmkeepp ")][0]
     assert " w=0.42 " in keeper and "m={1*feedback}" in keeper and "mult={1*feedback}" in keeper
     stack = [line for line in text.splitlines() if line.startswith("Xmwla ")][0]
-    assert " w=0.52 " in stack and " m=2 " in stack
+    assert " w=0.52 " in stack and " m=3 " in stack
     assert "{" not in stack.split(" w=")[1].split()[0]
+
+
+def test_subcircuit_draws_pfet_stacks_in_their_given_fingers():
+    _, devices = candidates.candidate("pfet")
+    text = candidates.subcircuit("flop", devices, {"Q": 1e-16})
+    stack = [line for line in text.splitlines() if line.startswith("Xmwha ")][0]
+    assert stack.split()[1:4] == ["master", "CLK", "mwh_s"]
+    assert " w=0.52 " in stack and " m=5 " in stack and " l=0.15 " in stack
+    keeper = [line for line in text.splitlines() if line.startswith("Xmkeepn ")][0]
+    assert " w=0.42 " in keeper and "m={1*feedback}" in keeper
 
 
 # ----------------------------------------------------------------------------
@@ -473,7 +584,7 @@ def test_results_file_takes_a_lowest_vdd_that_its_search_could_not_give():
 @pytest.mark.parametrize("case, message", [
     ("flops_results_absent.json", "not found"),
     ("flops_results_garbled.json", r"flops_results_garbled.json: "),
-    ("flops_results_unknown_choice.json", r"choice 'pfet' is not a candidate"),
+    ("flops_results_unknown_choice.json", r"choice 'tspc' is not a candidate"),
     ("flops_results_missing_figure.json", r"nfet worst setup_sce is missing"),
     ("flops_results_text_value.json", r"tg nominal lowest_vdd is missing or not a number"),
     ("flops_results_no_width.json", r"candidate tg has no width_sites"),
@@ -482,6 +593,23 @@ def test_results_file_takes_a_lowest_vdd_that_its_search_could_not_give():
 def test_results_file_refuses_missing_or_garbled_input(case, message):
     with pytest.raises(FigureError, match=message):
         figures.read_results(CASES / case)
+
+
+def test_schematic_case_is_the_chosen_candidate_of_the_results_file():
+    results = figures.read_results(study.RESULTS)
+    text = study.chosen_schematic(results, pathlib.Path("tests/cases/sdff_schematic.cdl"))
+    assert (CASES / "sdff_schematic.cdl").read_text() == text
+    assert text.count(" sky130_fd_pr__") == len(results["candidates"][results["choice"]]["devices"])
+
+
+def test_schematic_refuses_devices_it_cannot_read_or_that_sit_on_an_edge():
+    with pytest.raises(study.StudyError, match="candidate tg has no readable devices"):
+        study.chosen_schematic({"choice": "tg", "candidates": {"tg": {"devices": [{"size": 1}]}}},
+                               "schematic.cdl")
+    edge = Device("p", "p", "Q", "A", "VPWR", 0.55, "s", False, 1)
+    with pytest.raises(CandidateError, match="within 3 nm of an edge two pfet_01v8 bins share"):
+        study.chosen_schematic({"choice": "tg", "candidates": {"tg": {"devices": [edge.__dict__]}}},
+                               "schematic.cdl")
 
 
 # ----------------------------------------------------------------------------
@@ -507,12 +635,13 @@ class SetupFlop:
         return Sample(True, 80e-6)
 
 
-@pytest.mark.parametrize("boundary", [60e-6, 100e-6, 101e-6, 150e-6, 300e-6])
+@pytest.mark.parametrize("boundary", [-20e-6, 5e-6, 60e-6, 89e-6, 91e-6, 100e-6, 101e-6, 150e-6,
+                                      300e-6])
 def test_sample_setup_finds_a_boundary_inside_or_outside_the_bracket(boundary):
     flop = SetupFlop(boundary)
     entry = study.sample_setup(flop, SETUP, 5, 100e-6, SEARCH)
     assert entry["failing"] < boundary <= entry["setup"]
-    assert entry["setup"] - entry["failing"] <= max(0.01 * entry["setup"], 50e-12)
+    assert entry["setup"] - entry["failing"] <= max(0.01 * abs(entry["setup"]), 50e-12)
     assert entry["clock_to_q"] == 80e-6
 
 
@@ -520,6 +649,26 @@ def test_sample_setup_takes_no_more_runs_than_a_full_search_inside_the_bracket()
     flop = SetupFlop(104e-6)
     study.sample_setup(flop, SETUP, 5, 100e-6, SEARCH)
     assert len(set(flop.offsets)) <= 9
+
+
+class StoringFlop(SetupFlop):
+    """Never holds the value that the first edge stores."""
+
+    def setup_sample(self, case, offset, seed=None):
+        raise benches.StoreError("Q is 0.45 V before the tested edge, not the stored 0")
+
+
+def test_a_first_edge_that_does_not_store_gives_no_setup_and_says_why():
+    entry = study.nominal_setup(StoringFlop(None), SETUP, SEARCH)
+    assert entry["setup"] is None and entry["clock_to_q"] is None
+    assert entry["error"] == "Q does not hold the value that the first edge stores"
+
+
+def test_a_sample_without_a_nominal_boundary_searches_from_the_long_offset():
+    flop = SetupFlop(150e-6)
+    entry = study.sample_setup(flop, SETUP, 5, None, SEARCH)
+    assert entry["failing"] < 150e-6 <= entry["setup"]
+    assert flop.offsets[:2] == [pytest.approx(320e-6), pytest.approx(-80e-6)]
 
 
 def test_a_sample_that_never_captures_gives_no_setup_and_says_why():
@@ -571,6 +720,81 @@ def test_lowest_vdd_keeps_a_search_without_a_figure_as_a_result(passes, message)
     assert entry["value"] is None and message in entry["error"]
 
 
+def window(low, high):
+    return lambda vdd, seed: low - 1e-9 <= vdd <= high + 1e-9
+
+
+def test_supply_range_keeps_the_lowest_search_where_the_top_passes():
+    entry = study.supply_range(SupplyFlop(window(0.2, 0.6)), [None], exponential_currents(), [])
+    assert (entry["value"], entry["failing"]) == (0.2, 0.195)
+    assert "highest" not in entry
+
+
+def test_supply_range_finds_both_ends_where_the_top_fails():
+    flop = SupplyFlop(window(0.2, 0.475))
+    entry = study.supply_range(flop, [None], exponential_currents(), [])
+    assert (entry["value"], entry["failing"]) == (0.2, 0.195)
+    assert (entry["highest"]["value"], entry["highest"]["failing"]) == (0.475, 0.48)
+    assert entry["top"] == {"vdd": 0.55, "passes": False, "seed": None}
+    vdds = [vdd for _, vdd, _ in flop.runs]
+    assert len(vdds) == len(set(vdds)), "a VDD was run twice"
+
+
+@pytest.mark.parametrize("seeds", [[None, 1, 2], [None, 2, 1]])
+def test_highest_vdd_names_the_sample_that_fails_first_in_either_order(seeds):
+    flop = SupplyFlop(lambda vdd, seed: vdd <= (0.46 if seed == 2 else 0.49) + 1e-9)
+    entry = study.highest(flop, seeds, exponential_currents(), [])
+    assert (entry["value"], entry["failing"], entry["limiting_seed"]) == (0.46, 0.465, 2)
+
+
+def test_highest_vdd_just_below_and_at_the_top():
+    entry = study.highest(SupplyFlop(window(0.2, 0.545)), [None], exponential_currents(), [])
+    assert (entry["value"], entry["failing"]) == (0.545, 0.55)
+    entry = study.highest(SupplyFlop(window(0.2, 0.55)), [None], exponential_currents(), [])
+    assert (entry["value"], entry["failing"]) == (0.55, None)
+
+
+def test_highest_vdd_without_a_pass_at_nominal_says_why():
+    flop = SupplyFlop(lambda vdd, seed: seed != 3 and vdd <= 0.5)
+    entry = study.highest(flop, [None, 1, 3], exponential_currents(), [])
+    assert entry["value"] is None and entry["error"] == "a pattern fails at the nominal 0.45 V"
+    assert entry["limiting_seed"] == 3
+
+
+class CapFlop:
+    """Fails every write below the given period scale, and records the scales run."""
+
+    def __init__(self, least_scale):
+        self.least_scale = least_scale
+        self.scales = []
+
+    def capture(self, seed=None, vdd=None, scale=1.0, feedback=1.0):
+        self.scales.append(scale)
+        return [] if scale >= self.least_scale else [3, 4]
+
+
+@pytest.mark.parametrize("least_scale, first, slower, scales", [
+    (4.0,  True,  None,  [4.0]),
+    (16.0, False, True,  [4.0, 16.0]),
+    (16.1, False, False, [4.0, 16.0]),
+])
+def test_a_sample_failing_at_the_write_cap_runs_again_at_a_longer_period(least_scale, first,
+                                                                         slower, scales):
+    flop = CapFlop(least_scale)
+    entry = study.write_at_cap(flop, 14)
+    assert entry["passes"] is first
+    assert entry.get("slower", {}).get("passes") is slower
+    assert flop.scales == scales
+
+
+def test_a_stopped_run_at_the_write_cap_is_neither_a_pass_nor_a_fail():
+    class Stopping:
+        def capture(self, seed=None, vdd=None, scale=1.0, feedback=1.0):
+            raise study.NgspiceError("Timestep too small")
+    entry = study.write_at_cap(Stopping(), 4)
+    assert entry["passes"] is None and "Timestep too small" in entry["error"]
+
+
 def test_lowest_vdd_stops_on_a_garbled_run():
     flop = SupplyFlop(lambda vdd, seed: None if vdd < 0.3 else True)
     with pytest.raises(study.StudyError, match="missing or garbled simulator output"):
@@ -584,13 +808,18 @@ def test_lengths_come_from_the_device_study():
     table = tomllib.loads((ROOT / "tech" / "devices.toml").read_text())
     assert candidates.lengths() == {"n": table["nfet_01v8_lvt"]["l_um"],
                                     "p": table["pfet_01v8"]["l_um"]}
+    assert candidates.inverter_widths() == {"n": table["nfet_01v8_lvt"]["w_um"],
+                                            "p": table["pfet_01v8"]["w_um"]}
 
 
 @pytest.mark.parametrize("case, message", [
     ("devices_absent.toml", "not found"),
     ("devices_garbled.toml", "no channel length"),
     ("devices_no_pfet.toml", "no channel length"),
+    ("devices_no_width.toml", "no inverter width of pfet_01v8"),
+    ("devices_text_width.toml", r"w_um of nfet_01v8_lvt is '0.42', not a positive number"),
+    ("devices_two_fingers.toml", r"pfet_01v8 has fingers = 2, and only an inverter of one finger"),
 ])
-def test_lengths_refuse_a_missing_or_garbled_device_file(case, message):
+def test_sizes_refuse_a_missing_or_garbled_device_file(case, message):
     with pytest.raises(CandidateError, match=message):
-        candidates.lengths(CASES / case)
+        candidates.device_sizes(CASES / case)

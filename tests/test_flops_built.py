@@ -69,9 +69,12 @@ def test_lowest_vdd_passes_and_one_step_below_fails(chosen, setting):
     # The study's own wiring estimate, so that both runs simulate one circuit
     wiring = figures_of["wiring_capacitance"]
     folder = setting[0]
-    assert counted_errors(folder / "at", name, devices, wiring, setting, vdd, scales[vdd]) == 0
-    assert counted_errors(folder / "below", name, devices, wiring, setting, failing,
-                          scales[failing]) > 0
+    at = counted_errors(folder / "at", name, devices, wiring, setting, vdd, scales[vdd])
+    below = counted_errors(folder / "below", name, devices, wiring, setting, failing,
+                           scales[failing])
+    print(f"\n{key}: {at} errors at {vdd:.3f} V, {below} errors at {failing:.3f} V")
+    assert at == 0
+    assert below > 0
 
 
 def test_clk_capacitance_against_the_gate_capacitance_of_the_model(chosen, setting):
@@ -86,5 +89,40 @@ def test_clk_capacitance_against_the_gate_capacitance_of_the_model(chosen, setti
     wiring = figures_of["wiring_capacitance"]["CLK"]
 
     measured = figures_of["nominal"]["clk_capacitance"]["value"]
+    print(f"\n{key}: CLK {measured * 1e15:.4g} fF from the study, gates {gates * 1e15:.4g} fF "
+          f"and wiring {wiring * 1e15:.4g} fF by hand")
     assert figures.within_factor(measured, gates + wiring, HAND_FACTOR), \
         f"CLK {measured:.4g} F from the study against {gates + wiring:.4g} F by hand"
+
+
+# ----------------------------------------------------------------------------
+# Diffusion of the schematic against the drawn cells
+# ----------------------------------------------------------------------------
+def device_sides(netlist):
+    """(net, area per um of width) of each side of every device in a Magic netlist."""
+    sides = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        width = float(values["w"])
+        sides.append((words[1], words[5], float(values["ad"]) / width))
+        sides.append((words[3], words[5], float(values["as"]) / width))
+    return sides
+
+
+def test_diffusion_depths_are_those_of_the_drawn_cells():
+    extracted = ROOT / "build" / "extracted"
+    inverter = device_sides(extracted / "seam_inv_1.spice")
+    assert len(inverter) == 4
+    for net, _, depth in inverter:
+        assert depth == pytest.approx(candidates.CONTACTED_DEPTH, abs=5e-4), net
+
+    # The nand's pfets share their Y contact, so only its nfet sides are read.
+    nand = [side for side in device_sides(extracted / "seam_nand2_1.spice")
+            if side[1] == candidates.NFET]
+    assert len(nand) == 4
+    for net, _, depth in nand:
+        expected = candidates.STACKED_DEPTH if net == "stack" else candidates.CONTACTED_DEPTH
+        assert depth == pytest.approx(expected, abs=5e-4), net

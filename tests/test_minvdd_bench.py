@@ -130,7 +130,7 @@ def response(lowest, errors=3):
     def run(folder, body, header, netlist, vdd):
         calls.append(vdd)
         wrong = 0 if vdd >= lowest - 1e-12 else errors
-        return wrong, 800e-6, 23.333e-6
+        return wrong, 800e-6, 25e-6
     return run, calls
 
 

@@ -5,21 +5,21 @@ capture_sdff_1  every data and scan pattern of seam_sdff_1
 * minimum-supply search. The control block sets them before the transient.
 
 *-------- conditions -----------------------------------------------------------
-* At ss_n40C_0v45 and 0.45 V the period is 800 us and the ramp 23.333 us, a
-* slew of 14 us from 20% to 80%, the middle slew of that corner's Liberty
-* tables. Elsewhere both are multiplied by CV/I of whichever unit device slows
-* down more, its drain current I taken at VGS = VDS = VDD. The two reference
-* currents are those of the unit devices below at ss_n40C_0v45 and 0.45 V.
+* At ss_n40C_0v45 and 0.45 V the period is 800 us and the ramp 25 us, a slew
+* of 15 us from 20% to 80%, the middle slew of that corner's Liberty tables. Elsewhere both are multiplied by CV/I of whichever unit device slows
+* down more, its drain current I taken at VGS = VDS = VDD. The unit devices
+* are the nfet and pfet of the drive-1 inverter, and the two reference currents
+* are theirs at ss_n40C_0v45 and 0.45 V, as the flop study's drive table gives.
 * In a mismatch sample the unit devices take their own draw, which moves the
 * period by the spread of their current.
 .param    vdd               = 0.45
 .param    period            = 800u
-.param    ramp              = 23.333u
+.param    ramp              = 25u
 .param    reference_vdd     = 0.45
 .param    reference_period  = 800u
-.param    reference_ramp    = 23.333u
-.param    reference_nfet    = 2.0021384e-10
-.param    reference_pfet    = 1.4774780e-10
+.param    reference_ramp    = 25u
+.param    reference_nfet    = 1.3178841e-10
+.param    reference_pfet    = 1.0660609e-10
 .csparam  vdd               = {vdd}
 .csparam  reference_vdd     = {reference_vdd}
 .csparam  reference_period  = {reference_period}
@@ -62,14 +62,14 @@ vsce     sce   0  pwl(0 0
 + {11.9*period-ramp/2} 0      {11.9*period+ramp/2} {vdd})
 
 *-------- flop and load --------------------------------------------------------
-* 6.1 fF is the middle load of the ss_n40C_0v45 Liberty tables.
+* 4.8 fF is the middle load of the ss_n40C_0v45 Liberty tables.
 xdut     clk d scd sce 0 0 vpwr vpwr q  seam_sdff_1
-cload    q     0  6.1f
+cload    q     0  4.8f
 
 *-------- unit devices of the period rule --------------------------------------
 * Gate and drain sit on one rail, so VGS = VDS = VDD for each.
-xunit_nfet  vpwr  vpwr  0     0     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.18
-xunit_pfet  0     0     vpwr  vpwr  sky130_fd_pr__pfet_01v8      w=1     l=0.15
+xunit_nfet  vpwr  vpwr  0     0     sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.17
+xunit_pfet  0     0     vpwr  vpwr  sky130_fd_pr__pfet_01v8      w=0.52  l=0.15
 
 *-------- run and count --------------------------------------------------------
 * Q is read by value 0.35 periods after each rising edge, before CLK falls,

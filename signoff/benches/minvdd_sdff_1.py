@@ -22,7 +22,7 @@ CYCLES = 17
 READS  = tuple(f"{edge}{cycle}" for cycle in range(CYCLES) for edge in ("rise", "fall"))
 
 # Search from 0.55 V in steps of 25 mV and then to 5 mV. The floor lies well
-# below the 0.095 V that the flop study found for this latch at ss, so that
+# below the 0.115 V that the flop study found for this latch at ss, so that
 # the search meets a failure on its way down.
 START      = 0.55
 FLOOR      = 0.05

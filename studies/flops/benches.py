@@ -27,6 +27,10 @@ class BenchError(Exception):
     pass
 
 
+class StoreError(BenchError):
+    """Q does not hold the value that the first edge of a setup run stores."""
+
+
 @dataclass(frozen=True)
 class Timing:
     period: float
@@ -185,8 +189,8 @@ def setup_deck(name, subcircuit, model_deck, options, temperature, timing, vdd):
     return "\n".join(lines) + "\n", SETUP_STOP
 
 
-def drive_deck(model_deck, options, temperature, vdd, lengths):
-    """A unit nfet and pfet, each at VGS = VDS = VDD, for the period scaling."""
+def drive_deck(model_deck, options, temperature, vdd, lengths, widths):
+    """The drive-1 inverter's nfet and pfet, each at VGS = VDS = VDD, for the period scaling."""
     lines = ["unit device drive for the flop study",
              f".include {model_deck}",
              f".options {options}",
@@ -194,8 +198,8 @@ def drive_deck(model_deck, options, temperature, vdd, lengths):
              f".param vdd = {vdd:g}",
              "Vnfet dn 0 {vdd}",
              "Vpfet dp 0 {-vdd}",
-             f"Xnfet dn dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lengths['n']:g}",
-             f"Xpfet dp dp 0 0 sky130_fd_pr__pfet_01v8 w=1 l={lengths['p']:g}",
+             f"Xnfet dn dn 0 0 sky130_fd_pr__nfet_01v8_lvt w={widths['n']:g} l={lengths['n']:g}",
+             f"Xpfet dp dp 0 0 sky130_fd_pr__pfet_01v8 w={widths['p']:g} l={lengths['p']:g}",
              ".end"]
     return "\n".join(lines) + "\n"
 

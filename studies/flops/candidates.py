@@ -1,25 +1,34 @@
 # ----------------------------------------------------------------------------
-# candidates.py  the two scan flop schematics and their estimates
+# candidates.py  the three scan flop schematics and their estimates
 # ----------------------------------------------------------------------------
+import functools
 import math
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[2]
 DEVICES = ROOT / "tech" / "devices.toml"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from seam import bins   # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
+KIND = {"n": "nfet_01v8_lvt", "p": "pfet_01v8"}
 
-# Finger widths a row allows (the seam row document, section 2)
+# Finger widths a row allows (the seam row document, section 2). The pfet's
+# largest finger stops 5 nm short of the row's 1.00 um, because 1.00 um is an
+# edge that two pfet_01v8 model bins share.
 FINGER_LEAST   = {"n": 0.42, "p": 0.42}
-FINGER_LARGEST = {"n": 0.52, "p": 1.00}
+FINGER_LARGEST = {"n": 0.52, "p": 0.995}
 
 # Diffusion of a contacted side, and of the bare side inside a series stack,
 # per um of width, as Magic extracts them from seam_inv_1 and seam_nand2_1.
 CONTACTED_DEPTH = 0.265
-STACKED_DEPTH   = 0.11
+STACKED_DEPTH   = 0.12
 
 PINS     = ("CLK", "D", "SCD", "SCE", "Q")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -29,48 +38,106 @@ class CandidateError(Exception):
     pass
 
 
-def lengths(path=DEVICES):
-    """Channel length of each device kind, as the device study set it."""
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+def device_sizes(path=DEVICES):
+    """Channel length and drive-1 inverter width of each device kind, in um."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
-        return {"n": float(table["nfet_01v8_lvt"]["l_um"]), "p": float(table["pfet_01v8"]["l_um"])}
     except FileNotFoundError:
         raise CandidateError(f"{path} not found") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except tomllib.TOMLDecodeError as error:
         raise CandidateError(f"{path}: no channel length ({error})") from None
 
+    entries = {}
+    for kind, device in KIND.items():
+        entry = table.get(device)
+        if not isinstance(entry, dict) or "l_um" not in entry:
+            raise CandidateError(f"{path}: no channel length of {device}")
+        entries[kind] = entry
 
-LENGTH = lengths()
+    sizes = {}
+    for kind, entry in entries.items():
+        device = KIND[kind]
+        if "w_um" not in entry:
+            raise CandidateError(f"{path}: no inverter width of {device}")
+        values = {}
+        for key in ("l_um", "w_um"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise CandidateError(f"{path}: {key} of {device} is {value!r}, not a positive number")
+            values[key] = float(value)
+
+        # The inverter is read as one finger of w_um, the only layout the
+        # file describes so far.
+        count = entry.get("fingers", 1)
+        if count != 1:
+            raise CandidateError(f"{path}: {device} has fingers = {count!r}, and only an "
+                                 f"inverter of one finger is read")
+        sizes[kind] = (values["l_um"], values["w_um"])
+    return sizes
+
+
+def lengths(path=DEVICES):
+    """Channel length of each device kind, as the device study set it."""
+    return {kind: length for kind, (length, _) in device_sizes(path).items()}
+
+
+def inverter_widths(path=DEVICES):
+    """Width of each device of the drive-1 inverter."""
+    return {kind: width for kind, (_, width) in device_sizes(path).items()}
+
+
+LENGTH   = lengths()
+INVERTER = inverter_widths()
+
+
+@functools.cache
+def kit_edges():
+    """Shared model bin edges of both devices, read once from the kit."""
+    try:
+        return bins.device_edges()
+    except bins.BinError as error:
+        raise CandidateError(str(error)) from None
 
 
 @dataclass(frozen=True)
 class Device:
-    name:     str
-    kind:     str
-    drain:    str
-    gate:     str
-    source:   str
-    width:    float
-    stage:    str
-    feedback: bool = False
+    name:         str
+    kind:         str
+    drain:        str
+    gate:         str
+    source:       str
+    width:        float
+    stage:        str
+    feedback:     bool = False
+    finger_count: int | None = None
 
 
 # ----------------------------------------------------------------------------
 # Shared stages
 # ----------------------------------------------------------------------------
-def inverter(name, node_in, node_out, n=0.42, p=1.0):
+RAIL = {"n": "VGND", "p": "VPWR"}
+
+
+def inverter(name, node_in, node_out, n=None, p=None):
+    """Inverter at the drive-1 sizes of tech/devices.toml unless given."""
+    n = INVERTER["n"] if n is None else n
+    p = INVERTER["p"] if p is None else p
     return [Device(f"{name}n", "n", node_out, node_in, "VGND", n, name),
             Device(f"{name}p", "p", node_out, node_in, "VPWR", p, name)]
 
 
-def tristate(name, node_in, node_out, enable, enable_bar, n=0.52, p=1.0,
+def tristate(name, node_in, node_out, enable, enable_bar, n=0.52, p=None,
              scaled=False):
     """Inverter from node_in to node_out, driving while enable is high.
 
     scaled marks the two devices gated by node_in, the inverter part of the
     tristate, as the feedback devices the write-margin search upsizes.
     """
+    p = INVERTER["p"] if p is None else p
     return [Device(f"{name}na", "n", node_out, node_in, f"{name}_n", n, name, scaled),
             Device(f"{name}nb", "n", f"{name}_n", enable, "VGND", n, name),
             Device(f"{name}pa", "p", node_out, node_in, f"{name}_p", p, name, scaled),
@@ -84,30 +151,44 @@ def scan_mux(output):
             + tristate("muxs", "SCD", output, "SCE", "sce_b"))
 
 
-def transmission_gate(name, node_a, node_b, on, on_bar, n=0.52, p=1.0):
+def transmission_gate(name, node_a, node_b, on, on_bar, n=0.52, p=None):
+    p = INVERTER["p"] if p is None else p
     return [Device(f"{name}n", "n", node_b, on, node_a, n, name),
             Device(f"{name}p", "p", node_b, on_bar, node_a, p, name)]
 
 
-def stack(name, node, first, second, width=0.52):
-    """Two series nfets pulling node low while both gates are high."""
-    return [Device(f"{name}a", "n", node, first, f"{name}_s", width, name),
-            Device(f"{name}b", "n", f"{name}_s", second, "VGND", width, name)]
+def stack(name, node, first, second, width=0.52, kind="n", count=None):
+    """Two series devices joining node to their rail while both are on.
+
+    The device gated by first sits at node. Nfets pull node low while both
+    gates are high, pfets pull it high while both are low.
+    """
+    return [Device(f"{name}a", kind, node, first, f"{name}_s", width, name, False, count),
+            Device(f"{name}b", kind, f"{name}_s", second, RAIL[kind], width, name, False, count)]
 
 
-def keeper_pair(name, node, node_bar, keeper):
-    """Cross-coupled inverters whose pfets are the feedback devices."""
-    return [Device(f"{name}n", "n", node, node_bar, "VGND", 0.42, name),
-            Device(f"{name}p", "p", node, node_bar, "VPWR", keeper, name, True),
-            Device(f"{name}bn", "n", node_bar, node, "VGND", 0.42, f"{name}b"),
-            Device(f"{name}bp", "p", node_bar, node, "VPWR", keeper, f"{name}b", True)]
+def keeper_pair(name, node, node_bar, keeper, kind="p"):
+    """Cross-coupled inverters whose devices of kind are the feedback devices.
+
+    The other device of each inverter takes the drive-1 width.
+    """
+    other = "n" if kind == "p" else "p"
+    devices = []
+    for stage, output, gate in ((name, node, node_bar), (f"{name}b", node_bar, node)):
+        pair = {other: Device(f"{stage}{other}", other, output, gate, RAIL[other],
+                              INVERTER[other], stage),
+                kind:  Device(f"{stage}{kind}", kind, output, gate, RAIL[kind], keeper, stage,
+                              True)}
+        devices += [pair["n"], pair["p"]]
+    return devices
 
 
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-def transmission_gate_flop(gate_n=0.52, gate_p=1.0):
+def transmission_gate_flop(gate_n=0.52, gate_p=None):
     """(a) transmission-gate master and slave with clocked feedback."""
+    gate_p = INVERTER["p"] if gate_p is None else gate_p
     devices = []
 
     # Scan mux and local clocks
@@ -126,11 +207,11 @@ def transmission_gate_flop(gate_n=0.52, gate_p=1.0):
     devices += tristate("sfb", "slave_b", "slave", "clk_b", "clk_p", n=0.42, p=0.42, scaled=True)
 
     # Output
-    devices += inverter("qinv", "slave_b", "Q", n=0.425)
+    devices += inverter("qinv", "slave_b", "Q")
     return devices
 
 
-def nfet_written_flop(keeper=0.42, write=1.04):
+def nfet_written_flop(keeper=0.42, write=1.56):
     """(b) latches written only through nfet stacks against weak pfet keepers.
 
     The slave's stacks take CLK itself, so on the falling edge the slave is
@@ -154,24 +235,59 @@ def nfet_written_flop(keeper=0.42, write=1.04):
     devices += keeper_pair("skeep", "slave", "slave_b", keeper)
 
     # Output
-    devices += inverter("qinv", "slave_b", "Q", n=0.425)
+    devices += inverter("qinv", "slave_b", "Q")
+    return devices
+
+
+def pfet_written_flop(keeper=0.42, write=2.6, write_fingers=5):
+    """(c) latches written only through pfet stacks against weak nfet keepers.
+
+    The master's stacks take CLK itself, so on the rising edge the master is
+    shut before clk_b opens the slave, with one clock inverter in the cell.
+    """
+    devices = []
+
+    # Scan mux, its true output and the slave's clock
+    devices += scan_mux("mux_b")
+    devices += inverter("muxinv", "mux_b", "mux")
+    devices += inverter("clkinv", "CLK", "clk_b")
+
+    # Master, written while CLK is low
+    devices += stack("mwh", "master", "CLK", "mux_b", write, "p", write_fingers)
+    devices += stack("mwl", "master_b", "CLK", "mux", write, "p", write_fingers)
+    devices += keeper_pair("mkeep", "master", "master_b", keeper, "n")
+
+    # Slave, written while CLK is high
+    devices += stack("swh", "slave", "clk_b", "master_b", write, "p", write_fingers)
+    devices += stack("swl", "slave_b", "clk_b", "master", write, "p", write_fingers)
+    devices += keeper_pair("skeep", "slave", "slave_b", keeper, "n")
+
+    # Output
+    devices += inverter("qinv", "slave_b", "Q")
     return devices
 
 
 CANDIDATES = {
     "tg":   ("seam_flop_tg",   transmission_gate_flop),
     "nfet": ("seam_flop_nfet", nfet_written_flop),
+    "pfet": ("seam_flop_pfet", pfet_written_flop),
 }
 
 # Sizings run at nominal before the samples; the first of each is the one
 # the samples take.
 SIZINGS = {
-    "tg":   (("gates 0.52/1.0",             {}),
-             ("gates 0.42/0.42",            {"gate_n": 0.42, "gate_p": 0.42})),
-    "nfet": (("stacks 1.04, keepers 0.42",  {}),
-             ("stacks 0.52, keepers 0.42",  {"write": 0.52}),
-             ("stacks 1.56, keepers 0.42",  {"write": 1.56}),
-             ("stacks 1.04, keepers 0.84",  {"keeper": 0.84})),
+    "tg":   (("gates 0.52 / 0.52",               {}),
+             ("gates 0.52 / 2 x 0.52",           {"gate_p": 1.04}),
+             ("gates 0.52 / 0.995",              {"gate_p": 0.995}),
+             ("gates 0.42 / 0.42",               {"gate_n": 0.42, "gate_p": 0.42})),
+    "nfet": (("stacks 3 x 0.52, keepers 0.42",   {}),
+             ("stacks 0.52, keepers 0.42",       {"write": 0.52}),
+             ("stacks 2 x 0.52, keepers 0.42",   {"write": 1.04}),
+             ("stacks 3 x 0.52, keepers 0.84",   {"keeper": 0.84})),
+    "pfet": (("stacks 5 x 0.52, keepers 0.42",   {}),
+             ("stacks 3 x 0.52, keepers 0.42",   {"write": 1.56, "write_fingers": 3}),
+             ("stacks 4 x 0.52, keepers 0.42",   {"write": 2.08, "write_fingers": 4}),
+             ("stacks 3 x 0.995, keepers 0.42",  {"write": 2.985, "write_fingers": 3})),
 }
 
 
@@ -180,7 +296,7 @@ def candidate(key, sizing=None):
         raise CandidateError(f"unknown candidate {key!r}, not one of {sorted(CANDIDATES)}")
     name, build = CANDIDATES[key]
     devices = build(**(sizing or {}))
-    check(devices, name)
+    check(devices, name, kit_edges())
     return name, devices
 
 
@@ -188,11 +304,18 @@ def candidate(key, sizing=None):
 # Checks
 # ----------------------------------------------------------------------------
 def fingers(device):
+    """Finger count: as given, else as few as the largest finger allows."""
+    if device.finger_count is not None:
+        return device.finger_count
     return math.ceil(round(device.width / FINGER_LARGEST[device.kind], 9))
 
 
-def check(devices, name):
-    """Widths inside the row's range and stacks of two at most."""
+def finger_width(device):
+    return round(device.width / fingers(device), 4)
+
+
+def check(devices, name, edges):
+    """Finger widths inside the row's range and off shared bin edges, stacks of two at most."""
     seen = set()
     for device in devices:
         if device.name in seen:
@@ -200,9 +323,28 @@ def check(devices, name):
         seen.add(device.name)
         if device.kind not in LENGTH:
             raise CandidateError(f"{name}: device {device.name} is of kind {device.kind!r}")
-        if device.width < FINGER_LEAST[device.kind] - 1e-9:
-            raise CandidateError(f"{name}: device {device.name} is {device.width} um wide, "
+        count = fingers(device)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise CandidateError(f"{name}: device {device.name} has {count!r} fingers")
+        width = device.width / count
+        if width < FINGER_LEAST[device.kind] - 1e-9:
+            raise CandidateError(f"{name}: device {device.name} has fingers of {width:.4g} um, "
                                  f"below the least finger of {FINGER_LEAST[device.kind]} um")
+        if width > FINGER_LARGEST[device.kind] + 1e-9:
+            raise CandidateError(f"{name}: device {device.name} has fingers of {width:.4g} um, "
+                                 f"above the largest finger of {FINGER_LARGEST[device.kind]} um")
+
+        # Sizes are compared in whole nanometres, as the model bins are.
+        length_nm, width_nm = round(LENGTH[device.kind] * 1000), round(width * 1000)
+        try:
+            clear = bins.allowed(KIND[device.kind], length_nm, width_nm, edges)
+        except bins.BinError as error:
+            raise CandidateError(f"{name}: {error}") from None
+        if not clear:
+            raise CandidateError(f"{name}: device {device.name} of L = {length_nm} nm and finger "
+                                 f"W = {width_nm} nm lies within {bins.LEAST_DISTANCE_NM} nm of an "
+                                 f"edge two {KIND[device.kind]} bins share")
+
     for node in internal_nodes(devices):
         chain = [d for d in devices if node in (d.drain, d.source)]
         for device in chain:
@@ -348,7 +490,7 @@ def subcircuit(name, devices, capacitance):
         model = NFET if device.kind == "n" else PFET
         body = "VNB" if device.kind == "n" else "VPB"
         count = fingers(device)
-        width = round(device.width / count, 4)
+        width = finger_width(device)
         multiplier = f"{{{count}*feedback}}" if device.feedback else f"{count}"
         drain_area, drain_perimeter = diffusion(width, device.drain, stacked)
         source_area, source_perimeter = diffusion(width, device.source, stacked)
@@ -359,4 +501,54 @@ def subcircuit(name, devices, capacitance):
     for index, (node, value) in enumerate(capacitance.items()):
         lines.append(f"Cw{index} {node} VGND {value:.5g}")
     lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Schematic for tests
+# ----------------------------------------------------------------------------
+# Study nodes under whole-word names; a node not listed keeps its own.
+NET_NAMES = {
+    "sce_b":    "sce_bar",         "mux_b":    "mux_bar",
+    "muxd_n":   "data_pull_down",  "muxd_p":   "data_pull_up",
+    "muxs_n":   "scan_pull_down",  "muxs_p":   "scan_pull_up",
+    "clk_b":    "clock_bar",       "clk_p":    "clock_buffered",
+    "master_b": "master_bar",      "slave_b":  "slave_bar",
+    "mfb_n":    "master_hold_pull_down", "mfb_p": "master_hold_pull_up",
+    "sfb_n":    "slave_hold_pull_down",  "sfb_p": "slave_hold_pull_up",
+    "mwl_s":    "master_low_stack",      "mwh_s": "master_high_stack",
+    "swl_s":    "slave_low_stack",       "swh_s": "slave_high_stack",
+}
+
+
+def schematic(cell, devices, title, origin):
+    """CDL of a candidate as cell, without wiring, for the benches' tests.
+
+    Instances are numbered per device kind in the candidate's order. A device
+    of several fingers keeps the finger width with the multiplier m.
+    """
+    def net(node):
+        return NET_NAMES.get(node, node)
+
+    counters = {"n": 0, "p": 0}
+    rows = []
+    for device in devices:
+        instance = f"X{device.kind.upper()}{counters[device.kind]}"
+        counters[device.kind] += 1
+        model = NFET if device.kind == "n" else PFET
+        body = "VNB" if device.kind == "n" else "VPB"
+        count = fingers(device)
+        sizes = f"w={finger_width(device):g} l={LENGTH[device.kind]:g}"
+        rows.append((instance, net(device.drain), net(device.gate), net(device.source), body,
+                     model, sizes + (f" m={count}" if count > 1 else "")))
+
+    widths = [max(len(row[column]) for row in rows) for column in range(6)]
+    lines = [f"*======== {Path(origin).name}  {title} ========",
+             f"* Written by python studies/flops/study.py --schematic {origin} from the",
+             "* chosen candidate of studies/flops/results.json. Not a drawn cell.",
+             "",
+             f".subckt {cell} CLK D SCD SCE VGND VNB VPB VPWR Q"]
+    for row in rows:
+        lines.append(" ".join(text.ljust(width) for text, width in zip(row, widths)) + " " + row[6])
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"

@@ -59,7 +59,8 @@ class Runner:
             text, _ = benches.setup_deck(*arguments)
         elif kind == "drive":
             text = benches.drive_deck(self.model_deck, self.options, self.temperature,
-                                      self.vdd_nominal, candidates.LENGTH)
+                                      self.vdd_nominal, candidates.LENGTH,
+                                      candidates.INVERTER)
         else:
             raise BenchError(f"unknown bench {kind!r}")
         deck = self.folder / f"{self.name}_{kind}.sp"
@@ -115,7 +116,7 @@ class Runner:
     # Drive currents
     # ------------------------------------------------------------------------
     def drive_currents(self, vdds):
-        """Channel current of a unit nfet and pfet at VGS = VDS = VDD, per VDD.
+        """Channel current of the inverter's nfet and pfet at VGS = VDS = VDD, per VDD.
 
         The model's own drain current is read, because the source branch
         also carries the drain junction's reverse current of about 1e-14 A,
@@ -191,8 +192,8 @@ def setup_reading(waves, timing, vdd, case, label):
         raise BenchError(f"{label}: {error}") from None
     old, new = case.stored_before, case.stored_after
     if not benches.right(before, old, vdd):
-        raise BenchError(f"{label}: Q is {before:.3g} V before the tested edge, "
-                         f"not the stored {old}")
+        raise benches.StoreError(f"{label}: Q is {before:.3g} V before the tested edge, "
+                                 f"not the stored {old}")
     q_right = benches.right(after, new, vdd)
     if not q_right:
         return Sample(False, None)

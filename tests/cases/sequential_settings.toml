@@ -35,7 +35,7 @@ leakage_windows  = 4
 
 # The data of a clock-to-Q run moves long_setup before the edge that captures
 # it. At ss that is over three times the largest setup of the flop study
-# (90.5 us), and at tt over three times that figure divided by 300, about the
+# (80.2 us), and at tt over three times that figure divided by 300, about the
 # ratio of the two corners' clock-to-Q. clock_window is a first guess of
 # clock-to-Q plus the output's slew.
 [corner.tt_027C_0v50]

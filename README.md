@@ -178,19 +178,25 @@ in `reports/libcheck.md`.
 
 ## 9. Flop study
 
-`studies/flops/study.py` compares two latch topologies of the scan flop at `ss_n40C_0v45` on the
-schematic, each as a master-slave flop with the scan mux in front: transmission-gate latches with
-clocked feedback, and latches written only through nfet stacks against weak pfet keepers. It runs
-both candidates side by side, one libngspice session each, with 30 mismatch samples, and writes
+`studies/flops/study.py` compares three latch topologies of the scan flop at `ss_n40C_0v45` on the
+schematic, each as a master-slave flop with the scan mux in front. They are transmission-gate
+latches with clocked feedback, latches written only through nfet stacks against weak pfet keepers,
+and latches written only through pfet stacks against weak nfet keepers. Devices take the lengths
+and the drive-1 inverter widths of `tech/devices.toml`, and wiring capacitance comes from the
+extracted seam_inv_1 and seam_nand2_1. The study refuses a finger within 3 nm of an edge that two
+model bins share, both in its candidates and in every netlist it simulates (`seam/bins.py`). It
+runs the candidates side by side, one libngspice session each, with 30 mismatch samples, and writes
 `studies/flops/results.json`, from which `reports/flops.md` gives the figures, the choice and the
-reason. It is run by hand (`OMP_NUM_THREADS=1 taskset -c 0,1 .venv/bin/python
-studies/flops/study.py`, about 19 minutes on two cores) and not in CI.
+reason. It is run by hand (`OMP_NUM_THREADS=1 taskset -c 5,6,7 .venv/bin/python
+studies/flops/study.py`, about 21 minutes on three cores) and not in CI.
 
+`python studies/flops/study.py --schematic tests/cases/sdff_schematic.cdl` writes the chosen
+candidate, as the study ran it, as the schematic seam_sdff_1 on which the flop benches' tests run.
 Its lowest-supply search is `seam/vdd_search.py`, which the flop benches use too. The study's own
 tests are listed in the table below.
 
 | Test | What it checks |
 |---|---|
 | `tests/test_vdd_search.py` | the minimum-supply search on synthetic responses, and the reading of `errors = N` |
-| `tests/test_flops.py` | the study's pick rules, width estimate, wiring units and results file |
-| `tests/test_flops_built.py` | the lowest VDD of the chosen latch against two batch transients, and its CLK capacitance against the model's gate capacitances |
+| `tests/test_flops.py` | the study's pick rules, supply searches, finger and bin-edge checks, width estimate, wiring units and results file |
+| `tests/test_flops_built.py` | the lowest VDD of the chosen latch against two batch transients, its CLK capacitance against the model's gate capacitances, and the schematic's diffusion against the extracted cells |
