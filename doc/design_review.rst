@@ -326,6 +326,16 @@ given in the table below with their fixes in the project.
      - Issue 16. ``tests/test_bins.py`` reads ``tech/devices.toml``, every CDL, the sizing,
        ring and capture benches, the flop study's netlists and the extracted cells of
        ``signoff/seam.toml``.
+   * - L6
+     - The flop study's evidence was taken with nfets at the bin edge. The series-pfet latch
+       had been set aside because 47 pA met a 68 pA keeper, and at 0.17 to 0.175 um the keeper
+       carries 42 to 45 pA.
+     - Breaks a requirement
+     - The flop study is rerun at the chosen sizes with all three latches before sdff_1 is
+       drawn, and the report, the capture deck and the sedff_1 row follow its figures.
+     - Issue 16. The seam scan flop latch study (sections 4 to 6) chooses the transmission-gate
+       latch again. The series-pfet latch now writes at nominal but misses a capture at 0.45 V
+       in 17 of 30 samples.
    * - L8
      - A band of 0.005 um compared in floating point passes or fails on rounding
        (abs(0.545 - 0.55) is 0.0050000000000000044).
@@ -373,7 +383,7 @@ The work that covers the rows above is listed in the table below with its state.
    * - Issue 16, device sizes off the bin edges
      - Bin edges, drawn sweeps, the inverter ring, the rule test, the three cells redrawn and the
        flop study rerun
-     - L1, L5, L8, L9
+     - L1, L5, L6, L8, L9
      - Built
    * - Issue 9, mux2_1 and flop study
      - seam_mux2_1 through the whole sign-off, the latch study of three latches at ss with 30
