@@ -125,7 +125,7 @@ def search(simulate, label, long_offset, relative, floor, limit,
         if widened == widenings:
             raise ConstraintError(f"{label}: the flop still works at {_picoseconds(failing)} after "
                                   f"{widenings} widenings by {widening:g}")
-        passing, failing = failing, passing - widening * (passing - failing)
+        passing, failing = failing, failing - widening * (passing - failing)
 
     # Bisection
     while passing - failing > allowed_width(passing, relative, floor):

@@ -191,6 +191,16 @@ def test_failing_end_that_never_fails():
     assert len(flop.offsets) == 6
 
 
+def test_each_widening_doubles_the_bracket():
+    flop = Flop(-math.inf)
+    with pytest.raises(ConstraintError):
+        search(flop)
+    ends = flop.offsets[1:]
+    widths = [nearer - farther for nearer, farther in zip([flop.offsets[0]] + ends, ends)]
+    for narrower, wider in zip(widths, widths[1:]):
+        assert wider == pytest.approx(2 * narrower, rel=1e-9, abs=0)
+
+
 def test_failing_end_without_widening():
     flop = Flop(-math.inf)
     with pytest.raises(ConstraintError, match="still works at -30 ps after 0 widenings"):

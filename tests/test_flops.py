@@ -119,7 +119,7 @@ def test_period_scale_refuses_missing_or_garbled_currents(currents, message):
 def test_edge_charge_integrates_a_pulse_of_current():
     time = np.linspace(0, 10e-6, 101)
     current = np.where((time >= 2e-6) & (time <= 4e-6), -1e-9, 0.0)
-    assert figures.edge_charge(time, current, 1e-6, 5e-6) == pytest.approx(-2e-15, rel=0.06)
+    assert figures.edge_charge(time, current, 1e-6, 5e-6) == pytest.approx(-2e-15, rel=0.06, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(-1e-6, 5e-6), (1e-6, 11e-6), (5e-6, 5e-6)])
@@ -141,7 +141,7 @@ def test_edge_charge_refuses_a_garbled_waveform():
 
 @pytest.mark.parametrize("charges", [{"fall": 6e-16, "rise": -7e-16}, {"fall": -7e-16, "rise": 6e-16}])
 def test_pin_capacitance_takes_the_larger_edge_in_either_order(charges):
-    assert figures.pin_capacitance(charges, 0.45) == pytest.approx(7e-16 / 0.45)
+    assert figures.pin_capacitance(charges, 0.45) == pytest.approx(7e-16 / 0.45, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("charges, vdd, message", [
@@ -172,7 +172,7 @@ def test_within_factor_refuses_values_that_are_not_positive(measured, expected):
 def test_gate_capacitance_sums_every_probe():
     text = (CASES / "flops_gate_output.txt").read_text()
     probes = [line.split()[1] for line in text.splitlines() if line.startswith("cap ")]
-    assert benches.read_gate_capacitance(text, probes) == pytest.approx(9.85e-16)
+    assert benches.read_gate_capacitance(text, probes) == pytest.approx(9.85e-16, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -525,16 +525,16 @@ def test_wiring_estimate_per_node():
     _, devices = candidates.candidate("tg")
     wiring = candidates.wiring(devices, unit)
     # master: TG, feedback tristate and inverter input (four diffusion ends, two gates)
-    assert wiring["master"] == pytest.approx(2 * 2e-16 + 1 * 3e-16)
-    assert wiring["mfb_n"] == pytest.approx(1e-17)
-    assert wiring["CLK"] == pytest.approx(3e-16)
+    assert wiring["master"] == pytest.approx(2 * 2e-16 + 1 * 3e-16, rel=1e-6, abs=0)
+    assert wiring["mfb_n"] == pytest.approx(1e-17, rel=1e-6, abs=0)
+    assert wiring["CLK"] == pytest.approx(3e-16, rel=1e-6, abs=0)
     assert "VGND" not in wiring
 
 
 def test_net_capacitance_sums_every_capacitor_on_the_net():
     path = CASES / "flops_extracted_cell.spice"
-    assert candidates.net_capacitance(path, "Y") == pytest.approx(5e-17)
-    assert candidates.net_capacitance(path, "A") == pytest.approx(1.2e-16)
+    assert candidates.net_capacitance(path, "Y") == pytest.approx(5e-17, rel=1e-6, abs=0)
+    assert candidates.net_capacitance(path, "A") == pytest.approx(1.2e-16, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case, net, message", [
