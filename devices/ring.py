@@ -106,13 +106,14 @@ def stage_devices(inverter):
     return lines
 
 
-def render(text, inverter, models, temperature, vdd, run_length):
-    """The bench with one inverter, corner and model deck filled in."""
+def render(text, inverter, models, temperature, vdd, run_length, share=STEP_SHARE):
+    """The bench with one inverter, corner, model deck and largest step filled in."""
     substitutions = [
         (r"^\.lib\s+\S+\s+\w+[ \t]*$",               models),
         (r"^\.temp\s+\S+[ \t]*$",                    f".temp {temperature}"),
         (r"^\.param\s+corner_vdd\s*=.*$",            f".param    corner_vdd    = {vdd}"),
         (r"^\.csparam\s+run_length\s*=.*$",          f".csparam  run_length    = {run_length:g}"),
+        (r"^let step = run_length/\d+[ \t]*$",         f"let step = run_length/{share}"),
         (r"^x[np]\d+\s.*\n(?:x[np]\d+\s.*\n)*",      "\n".join(stage_devices(inverter)) + "\n"),
     ]
     for pattern, replacement in substitutions:

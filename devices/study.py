@@ -371,8 +371,7 @@ def simulate_ring(inverter, corner, setting, corners, reduced, output, share=rin
     folder.mkdir(parents=True, exist_ok=True)
     length = ring.RUN_LENGTH[corner]
     deck = ring.render(ring.BENCH.read_text(), inverter, f".include {reduced[section]}", values["temp"],
-                       values["vdd"], length)
-    deck = deck.replace(f"let step = run_length/{ring.STEP_SHARE}", f"let step = run_length/{share}")
+                       values["vdd"], length, share)
     (folder / "ring.sp").write_text(deck)
     try:
         stdout, stderr = ngspice.run_batch(folder, "ring.sp", compatibility=SETTINGS[setting])

@@ -9,7 +9,6 @@ from devices import ring
 
 EDGES = {"nfet_01v8_lvt": {"l": [180, 250], "w": [1000]},
          "pfet_01v8":     {"l": [180, 250], "w": [550, 1000]}}
-CORNERS = ("tt_027C_0v50", "ss_n40C_0v45")
 OUTPUT = """Note: Compatibility modes selected: hs a
 first               =  1.123840e-04
 ring measured
@@ -62,6 +61,16 @@ def test_render_fills_in_candidate_and_corner():
     assert ".param    corner_vdd    = 0.5" in text and ".csparam  run_length    = 4e-06" in text
     assert text.count("sky130_fd_pr__pfet_01v8 ") == 2 and "l=0.19" in text
     assert "l=0.17" not in text
+    assert "let step = run_length/1000" in text
+    finer = ring.render(ring.BENCH.read_text(), ring.Inverter(190, 420, 150, 600, 2), ".include tt.spice",
+                        27, 0.5, 4e-6, 4000)
+    assert "let step = run_length/4000" in finer and "run_length/1000" not in finer
+
+
+def test_render_refuses_a_bench_without_its_step():
+    text = ring.BENCH.read_text().replace("let step = run_length/1000", "let step = 1e-9")
+    with pytest.raises(ring.RingError, match="0 places"):
+        ring.render(text, ring.Inverter(170, 420, 150, 520, 1), ".include tt.spice", 27, 0.5, 4e-6)
 
 
 def test_render_refuses_a_bench_without_devices():

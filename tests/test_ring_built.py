@@ -45,10 +45,9 @@ def test_chosen_ring_by_a_second_deck(results, corner, tmp_path):
     model_set, section, _ = study.SESSIONS[session]
     values = study.read_corners()[corner]
     text = ring.render(ring.BENCH.read_text(), inverter, f".lib {study.models_path(model_set)} {section}",
-                       values["temp"], values["vdd"], 1.5 * ring.RUN_LENGTH[corner])
+                       values["temp"], values["vdd"], 1.5 * ring.RUN_LENGTH[corner], 3000)
     measure = text.index("let half")
     text = text[:measure] + SECOND_MEASURE.lstrip() + text[text.index(".endc") + len(".endc\n"):]
-    text = text.replace(f"let step = run_length/{ring.STEP_SHARE}", "let step = run_length/3000")
     (tmp_path / "ring.sp").write_text(text)
     stdout, stderr = ngspice.run_batch(tmp_path, "ring.sp")
 
