@@ -13,7 +13,7 @@ GDS            := $(CELLS:%=build/gds/%.gds)
 LEF            := $(CELLS:%=build/lef/%.lef)
 EXTRACTED      := $(CELLS:%=build/extracted/%.spice)
 STUDY          := build/devices/devices.toml build/devices/devices.md build/devices/results.json
-TECH           := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/*.py)
+TECH           := $(wildcard tech/*.py) tech/devices.toml $(wildcard seam/layout/*.py)
 CORNERS        := tt_027C_0v50 ss_n40C_0v45
 LIBERTY        := $(CORNERS:%=build/lib/seam__%.lib)
 VERILOG        := $(CELLS:%=build/verilog/%.v)
@@ -21,8 +21,8 @@ SHEETS         := $(CELLS:%=build/datasheets/%.md)
 BLOCKS         := libcheck
 ROUTED         := $(BLOCKS:%=build/blocks/%/results/6_final.odb)
 PLATFORM_FILES := $(wildcard platform/*.mk platform/*.tcl) build/platform/seam.lyt
-CHARACTER      := seam/characterise.py seam/liberty.py seam/liberty_reader.py seam/measure.py \
-                  seam/session.py seam/models.py seam/logic.py seam/ngspice.py tech/characterisation.toml \
+CHARACTER      := $(wildcard seam/characterise/*.py seam/spice/*.py) seam/settings.py seam/views/liberty.py \
+                  seam/views/liberty_reader.py tech/characterisation.toml \
                   signoff/seam.toml signoff/seam.limits.toml $(CELLS:%=cells/%/cell.toml)
 
 # Time one stage into $(STAGES) and keep its exit status.
@@ -53,7 +53,7 @@ $(VENV)/.installed: requirements.txt
 devices: $(STUDY)
 
 $(STUDY) &: devices/study.py devices/drawn.py devices/ring.py devices/sweeps.sp devices/ring.sp \
-		devices/document.toml signoff/seam.limits.toml seam/ngspice.py seam/models.py seam/bins.py \
+		devices/document.toml signoff/seam.limits.toml seam/spice/ngspice.py seam/spice/models.py seam/spice/bins.py \
 		tech/templates.py tech/rules.py | venv
 	$(PYTHON) devices/study.py --out build/devices
 
@@ -68,9 +68,9 @@ build/gds/%.gds: cells/%/layout.py $(TECH) | venv
 lef: $(LEF)
 
 .SECONDEXPANSION:
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.func.v seam/lef.tcl
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.func.v seam/layout/lef.tcl
 	@mkdir -p build/lef build/logs
-	$(MAGIC) seam/lef.tcl $* $< $@ > build/logs/lef_$*.log 2>&1 || (tail -20 build/logs/lef_$*.log; exit 1)
+	$(MAGIC) seam/layout/lef.tcl $* $< $@ > build/logs/lef_$*.log 2>&1 || (tail -20 build/logs/lef_$*.log; exit 1)
 	@test -s $@ || (echo "$@ was not written"; exit 1)
 
 extract: $(EXTRACTED)
@@ -107,7 +107,7 @@ build/blocks/%/results/6_final.odb: blocks/%/config.mk $$(wildcard blocks/$$*/*.
 	echo "cores = $$(nproc)" >> build/blocks/$*/runtime.txt
 	@test -s build/blocks/$*/results/6_final.gds || (echo "$* has no final GDS"; exit 1)
 
-build/blocks/%/report.md: build/blocks/%/results/6_final.odb seam/blocks.py | venv
+build/blocks/%/report.md: build/blocks/%/results/6_final.odb seam/blocks/routed.py | venv
 	$(PYTHON) -m seam.blocks taps --def build/blocks/$*/results/6_final.def
 	$(PYTHON) -m seam.blocks report --block build/blocks/$* --out $@
 
@@ -121,20 +121,20 @@ $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTER) | venv
 
 models: $(VERILOG) $(SHEETS)
 
-build/verilog/%.v: build/lib/seam__tt_027C_0v50.lib cells/$$*/$$*.func.v seam/verilog.py seam/liberty_reader.py | venv
+build/verilog/%.v: build/lib/seam__tt_027C_0v50.lib cells/$$*/$$*.func.v seam/views/verilog.py seam/views/liberty_reader.py | venv
 	@mkdir -p build/verilog
-	$(PYTHON) -m seam.verilog --lib $< --cell $* --func cells/$*/$*.func.v --out $@
+	$(PYTHON) -m seam.views.verilog --lib $< --cell $* --func cells/$*/$*.func.v --out $@
 
-build/datasheets/%.md: $(LIBERTY) cells/$$*/cell.toml seam/datasheet.py seam/liberty_reader.py | venv
+build/datasheets/%.md: $(LIBERTY) cells/$$*/cell.toml seam/views/datasheet.py seam/views/liberty_reader.py | venv
 	@mkdir -p build/datasheets
-	$(PYTHON) -m seam.datasheet --cell $* $(LIBERTY:%=--lib %) --out $@
+	$(PYTHON) -m seam.views.datasheet --cell $* $(LIBERTY:%=--lib %) --out $@
 
 # ----------------------------------------------------------------------------
 # Row pairs
 # ----------------------------------------------------------------------------
 # Flipped row pairs of every cell at every site offset, for drc alone.
 pairs: $(GDS)
-	$(PYTHON) seam/row_pairs.py
+	$(PYTHON) seam/layout/row_pairs.py
 	signoff run signoff/row_pairs.toml --only drc
 
 # Committed generated files, each held equal to its rebuilt copy by signoff.
@@ -154,8 +154,10 @@ views: $(LEF) $(STUDY) $(LIBERTY) $(VERILOG) $(SHEETS) build/blocks/libcheck/rep
 unit: venv
 	$(PYTHON) -m pytest -q -m "not built"
 
+# Two workers, one per core of CI. The minimum-supply search is one group,
+# so that its module fixture runs once.
 built: venv
-	$(PYTHON) -m pytest -q -m built
+	$(PYTHON) -m pytest -q -m built -n 2 --dist loadgroup --durations=10
 
 signoff:
 	signoff run $(CONFIG)

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from seam import ngspice  # noqa: E402
+from seam.spice import ngspice  # noqa: E402
 
 OUTPUT  = ROOT / "build" / "sizing"
 MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -4,7 +4,7 @@
 import math
 import re
 
-from seam import bins
+from seam.spice import bins
 
 DEVICES = {
     # device           on: drain gate source bulk      off: drain gate source bulk

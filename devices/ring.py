@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from seam import bins
+from seam.spice import bins
 from tech import rules, templates
 
 BENCH  = Path(__file__).with_name("ring.sp")

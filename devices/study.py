@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from devices import drawn, ring  # noqa: E402
-from seam import bins, models, ngspice  # noqa: E402
+from seam.spice import bins, models, ngspice  # noqa: E402
 
 BENCH    = ROOT / "devices" / "sweeps.sp"
 DOCUMENT = ROOT / "devices" / "document.toml"
@@ -645,7 +645,7 @@ def sizes_report(edges, drawn_results, edge_rows, rings, choice, references, ste
         "",
         "The models of both library devices are binned in drawn length and finger width. A bin's",
         "parameters need not meet its neighbour's where two bins share an edge, so the current there can",
-        "jump and can depend on the simulator's compatibility mode. `seam/bins.py` reads every bin's",
+        "jump and can depend on the simulator's compatibility mode. `seam/spice/bins.py` reads every bin's",
         "`lmin`, `lmax`, `wmin` and `wmax` from the model file of `libs.tech/combined` and gives the edges",
         "that two bins share, as the table below lists them. The lowest and highest edges of a device's",
         "range belong to one bin only and are not listed.",
@@ -669,7 +669,7 @@ def sizes_report(edges, drawn_results, edge_rows, rings, choice, references, ste
         "the source currents of ngspice hold a floor of gmin times VDD (about 0.46 pA at 0.45 V) that",
         "lies above every off-current at ss. The sessions of the table below each run with the kit's",
         "compatibility mode (`ngbehavior=hsa`, from the kit's `spinit`) and again without it. The",
-        "combined sessions load a reduced model deck that `seam/models.py` writes from",
+        "combined sessions load a reduced model deck that `seam/spice/models.py` writes from",
         "`libs.tech/combined`, and the document's set is loaded whole.",
         "",
     ]

@@ -40,7 +40,7 @@ below. A section named in the fix column is a section of the plan.
      - Every cell has its own circuit. A corner's session sources one cell deck at a time after
        ``remcirc``, with a reduced model deck that a reference bench holds equal to the full
        library. Budgets count transients (section 6).
-     - Issue 4. ``seam/models.py`` writes the reduced deck, and a built test in
+     - Issue 4. ``seam/spice/models.py`` writes the reduced deck, and a built test in
        ``tests/test_models.py`` gives an inverter's delays equal with it and with the full
        library at both corners. ``make lib`` runs one libngspice session per corner, and
        ``reports/characterisation.md`` gives the transient counts and times.
@@ -93,7 +93,7 @@ below. A section named in the fix column is a section of the plan.
      - No margin is added. The edge is where clock-to-Q rises 10% above its long-setup value.
        Bisection stops at a relative resolution with a floor per corner, and a value within the
        floor of zero goes under ``models.differs`` with its reason (section 6).
-     - Issue 4. ``seam/constraint.py`` holds the bisection, and ``tests/test_constraint.py``
+     - Issue 4. ``seam/characterise/constraint.py`` holds the bisection, and ``tests/test_constraint.py``
        runs it on synthetic boundaries. Its use on a flop is issue 11, not built yet.
    * - R6
      - Yosys maps only plain and enable flops, so a behavioural scan register becomes 8 edff_1
@@ -127,7 +127,7 @@ below. A section named in the fix column is a section of the plan.
      - Issue 4. The characteriser's edge measure returns no figure for a run that does not
        switch, and outside a search that is an error naming the cell, arc and point
        (``tests/test_measure.py``). Issue 9 adds the minimum-supply search of
-       ``seam/vdd_search.py``, which starts at 0.55 V, refuses a top that already fails and a
+       ``seam/characterise/vdd_search.py``, which starts at 0.55 V, refuses a top that already fails and a
        response that passes below a failure, and is tested on synthetic responses in
        ``tests/test_vdd_search.py`` (a dip inside one coarse step is a listed miss). The minvdd
        benches of the flops belong to issue 10 and the kit comparison to step 7. Not built yet.
@@ -314,7 +314,7 @@ given in the table below with their fixes in the project.
        sizes with and without the mode and chooses the sizes from a ring of inverters at both
        corners (nfet_01v8_lvt 0.42 by 0.17 um, pfet_01v8 0.52 by 0.15 um). The cells are
        redrawn at them.
-     - Issue 16. ``seam/bins.py`` reads the edges. The seam device study gives the edge table
+     - Issue 16. ``seam/spice/bins.py`` reads the edges. The seam device study gives the edge table
        and the ring figures, and the chosen ring gives the same figures with and without the
        mode. ``tests/test_document.py`` runs one drawn point again on the whole library.
    * - L5

@@ -6,7 +6,7 @@ The seam row
 1. Design
 =========
 
-Every seam row cell is drawn by ``seam/row.py`` on the ``unithd`` site of sky130_fd_sc_hd, so that
+Every seam row cell is drawn by ``seam/layout/row.py`` on the ``unithd`` site of sky130_fd_sc_hd, so that
 it abuts the kit's cells, taps and fills. A cell is a whole number of 0.46 um sites wide and
 2.72 um high. VGND and VPWR run as 0.48 um met1 rails centred on the bottom and top edges, each
 over a 0.17 um li1 rail joined to it by an mcon on every site. The n-well spans the upper part of
@@ -86,7 +86,7 @@ nfet_01v8_lvt and 0.15 um for pfet_01v8. The widths the row allows are given in 
 
 The models of both devices are binned in L and W, and a bin's parameters need not meet those of
 its neighbour at an edge they share. No drawn L or W lies within 3 nm of such an edge, compared in
-whole nanometres, and ``python -m seam.bins`` lists the edges from the model file and checks a
+whole nanometres, and ``python -m seam.spice.bins`` lists the edges from the model file and checks a
 netlist against them. The shared length edges nearest the cells are 0.18 and 0.25 um for both
 devices. Within the widths of the table above the rule excludes 0.55 and 1.00 um of pfet_01v8, so
 the widest pfet the row can draw is 0.995 um.

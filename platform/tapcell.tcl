@@ -8,7 +8,7 @@
 # well, so a point is served by taps in its own row and in the row beside
 # that well. At 14 the end of a row came out 14.03 um from the centre of its
 # first tap, so the distance given is 13 (12.88 um on the site grid). The
-# worst distance of a placed block is measured by seam/blocks.py.
+# worst distance of a placed block is measured by seam/blocks/routed.py.
 tapcell \
     -distance        13 \
     -tapcell_master  $::env(TAP_CELL_NAME)

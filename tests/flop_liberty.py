@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # flop_liberty.py  scan flop Liberty as the characteriser writes it
 # ----------------------------------------------------------------------------
-from seam import liberty
-from tests.test_sequential import SETTINGS, flop_results
+from seam.views import liberty
+from tests.test_sequential import WRITER_SETTINGS, flop_results
 
 CELL  = "seam_sdff_1"
 WIDTH = 16.1
@@ -14,5 +14,5 @@ def write(folder, corner):
     results["corner"]["name"] = corner
     results["cells"][0]["cell"] = CELL
     path = folder / f"seam__{corner}.lib"
-    path.write_text(liberty.text(results, SETTINGS, {CELL: WIDTH}))
+    path.write_text(liberty.text(results, WRITER_SETTINGS, {CELL: WIDTH}))
     return path

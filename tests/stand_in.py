@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy
 
-from seam import characterise
+from seam.spice.ngspice import NgspiceError
 
 
 class StandIn:
@@ -30,5 +30,5 @@ class StandIn:
 
     def vector(self, name):
         if name not in self.vectors:
-            raise characterise.NgspiceError(f"no vector {name}")
+            raise NgspiceError(f"no vector {name}")
         return numpy.array(self.vectors[name], dtype=float)

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from seam import abstract
+from seam.views import abstract
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

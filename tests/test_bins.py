@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from seam import bins
+from seam.spice import bins
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 CASES  = pathlib.Path(__file__).parent / "cases"

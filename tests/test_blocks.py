@@ -6,8 +6,8 @@ import shutil
 
 import pytest
 
-from seam import blocks
-from seam.blocks import BlockError
+from seam.blocks import routed
+from seam.blocks.routed import BlockError
 
 CASES    = pathlib.Path(__file__).parent / "cases"
 TAPS     = CASES / "blocks_taps"
@@ -27,14 +27,14 @@ def test_farthest_lies_where_two_taps_are_equally_near():
     # x = (100 + 7.3984 - 1.8496) / 20 = 5.27744 and
     # d = sqrt(5.27744^2 + 1.8496) = sqrt(29.7010) = 5.4499.
     # The ends give 1.36 at x = 0 and 2.72 at x = 10.
-    distance, x = blocks.farthest([(0.0, 1.36), (10.0, 2.72)], 0.0, 10.0)
+    distance, x = routed.farthest([(0.0, 1.36), (10.0, 2.72)], 0.0, 10.0)
     assert x == pytest.approx(5.27744, abs=1e-5)
     assert distance == pytest.approx(5.4499, abs=1e-4)
 
 
 def test_farthest_lies_at_a_row_end():
     # One tap at 2 (1.36 up) on 0 to 10: x = 10 gives sqrt(64 + 1.8496) = 8.1148.
-    distance, x = blocks.farthest([(2.0, 1.36)], 0.0, 10.0)
+    distance, x = routed.farthest([(2.0, 1.36)], 0.0, 10.0)
     assert (distance, x) == (pytest.approx(8.1148, abs=1e-4), 10.0)
 
 
@@ -52,61 +52,61 @@ def test_hand_case():
     #   d = sqrt(4.05256^2 + 7.3984) = sqrt(23.8216) = 4.8807 um.
     # The ends give 2.73 (x = 0) and 1.38 (x = 9.2). The next worst half is
     # ROW_0's pwell, sqrt(4.37^2 + 1.36^2) = 4.5767 um at x = 4.6.
-    worst = blocks.worst_tap_distance(TAPS / "hand.def")
+    worst = routed.worst_tap_distance(TAPS / "hand.def")
     assert worst.distance == pytest.approx(4.8807, abs=0.005)
     assert (worst.row, worst.well) == ("ROW_1", "nwell")
     assert worst.x == pytest.approx(4.2826, abs=0.005)
 
     halves = {(result.row, result.well): result.distance
-              for result in blocks.tap_distances(TAPS / "hand.def")}
+              for result in routed.tap_distances(TAPS / "hand.def")}
     assert len(halves) == 6
     assert halves[("ROW_0", "pwell")] == pytest.approx(4.5767, abs=0.005)
 
 
 def test_just_under_the_limit_passes():
     # Centres 0.23 and 28.077, midpoint 14.1535: sqrt(13.9235^2 + 1.36^2) = 13.9898 um.
-    worst = blocks.check_taps(TAPS / "under.def", limit=14.0)
+    worst = routed.check_taps(TAPS / "under.def", limit=14.0)
     assert worst.distance == pytest.approx(13.9898, abs=0.001)
     assert worst.x == pytest.approx(14.1535, abs=0.001)
 
 
 def test_just_past_the_limit_fails():
     # Centres 0.23 and 28.118, midpoint 14.174: sqrt(13.944^2 + 1.36^2) = 14.0102 um.
-    assert blocks.worst_tap_distance(TAPS / "past.def").distance == pytest.approx(14.0102, abs=0.001)
+    assert routed.worst_tap_distance(TAPS / "past.def").distance == pytest.approx(14.0102, abs=0.001)
     with pytest.raises(BlockError, match=r"past\.def.*ROW_0.*14\.01 um"):
-        blocks.check_taps(TAPS / "past.def", limit=14.0)
+        routed.check_taps(TAPS / "past.def", limit=14.0)
 
 
 def test_worst_row_first():
     # ROW_0 taps 8.74 um apart give 4.5767 um, ROW_1 taps 7.82 apart give 4.1398 um.
-    worst = blocks.worst_tap_distance(TAPS / "worst_first.def")
+    worst = routed.worst_tap_distance(TAPS / "worst_first.def")
     assert (worst.row, round(worst.distance, 4)) == ("ROW_0", 4.5767)
 
 
 def test_worst_row_last():
-    worst = blocks.worst_tap_distance(TAPS / "worst_last.def")
+    worst = routed.worst_tap_distance(TAPS / "worst_last.def")
     assert (worst.row, round(worst.distance, 4)) == ("ROW_1", 4.5767)
 
 
 def test_equal_distances_go_to_the_first_row_and_nwell():
-    worst = blocks.worst_tap_distance(TAPS / "equal.def")
+    worst = routed.worst_tap_distance(TAPS / "equal.def")
     assert (worst.row, worst.well) == ("ROW_0", "nwell")
     assert worst.x == pytest.approx(4.6)
 
 
 def test_row_half_with_no_candidate_tap():
     with pytest.raises(BlockError, match=r"no_candidate\.def:5: row ROW_1 pwell half has no tap"):
-        blocks.worst_tap_distance(TAPS / "no_candidate.def")
+        routed.worst_tap_distance(TAPS / "no_candidate.def")
 
 
 def test_abutting_rows_with_mismatched_wells():
     with pytest.raises(BlockError, match=r"mismatch\.def:5: rows ROW_0 \(N\) and ROW_1 \(N\)"):
-        blocks.worst_tap_distance(TAPS / "mismatch.def")
+        routed.worst_tap_distance(TAPS / "mismatch.def")
 
 
 def test_unknown_row_orientation():
     with pytest.raises(BlockError, match=r"orientation\.def:5: row ROW_1 has orientation S"):
-        blocks.worst_tap_distance(TAPS / "orientation.def")
+        routed.worst_tap_distance(TAPS / "orientation.def")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -119,12 +119,12 @@ def test_unknown_row_orientation():
 ])
 def test_garbled_or_missing_def(case, message):
     with pytest.raises(BlockError, match=message):
-        blocks.worst_tap_distance(TAPS / case)
+        routed.worst_tap_distance(TAPS / case)
 
 
 def test_taps_command_fails_past_the_limit(capsys):
-    assert blocks.main(["taps", "--def", str(TAPS / "under.def")]) == 0
-    assert blocks.main(["taps", "--def", str(TAPS / "past.def")]) == 1
+    assert routed.main(["taps", "--def", str(TAPS / "under.def")]) == 0
+    assert routed.main(["taps", "--def", str(TAPS / "past.def")]) == 1
     assert "14.01 um" in capsys.readouterr().err
 
 
@@ -133,7 +133,7 @@ def test_taps_command_fails_past_the_limit(capsys):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("case", ["least_first.rpt", "least_last.rpt"])
 def test_least_slack_over_groups(case):
-    slacks = blocks.read_corner_slacks(CORNERS / case, NAMES)
+    slacks = routed.read_corner_slacks(CORNERS / case, NAMES)
     assert slacks == {("ss_n40C_0v45", "setup"): 120.50, ("ss_n40C_0v45", "hold"): 12.00,
                       ("tt_027C_0v50", "setup"): 400.00, ("tt_027C_0v50", "hold"): -1.25}
 
@@ -147,11 +147,11 @@ def test_least_slack_over_groups(case):
 ])
 def test_corner_report_faults(case, message):
     with pytest.raises(BlockError, match=message):
-        blocks.read_corner_slacks(CORNERS / case, NAMES)
+        routed.read_corner_slacks(CORNERS / case, NAMES)
 
 
 def test_platform_corners():
-    assert blocks.read_corners(PLATFORM) == NAMES
+    assert routed.read_corners(PLATFORM) == NAMES
 
 
 # ----------------------------------------------------------------------------
@@ -165,7 +165,7 @@ def block(tmp_path):
 
 
 def write_report(block, tmp_path):
-    return blocks.report(block, tmp_path / "report.md", PLATFORM)
+    return routed.report(block, tmp_path / "report.md", PLATFORM)
 
 
 def test_report_of_the_trimmed_block(block, tmp_path):
@@ -236,7 +236,7 @@ def test_report_with_a_garbled_runtime_file(block, tmp_path):
 
 def test_report_command_names_itself(block, tmp_path):
     out = tmp_path / "named.md"
-    assert blocks.main(["report", "--block", str(block), "--out", str(out),
+    assert routed.main(["report", "--block", str(block), "--out", str(out),
                         "--platform-config", str(PLATFORM)]) == 0
     assert f"`python -m seam.blocks report --block {block} --out {out} " \
            f"--platform-config {PLATFORM}`" in out.read_text()

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from seam import blocks
+from seam.blocks import routed
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build" / "blocks" / "libcheck"
@@ -21,10 +21,10 @@ def built(path):
 
 
 def test_libcheck_taps_within_latch_up_distance():
-    worst = blocks.check_taps(built(FINAL), limit=14.0)
+    worst = routed.check_taps(built(FINAL), limit=14.0)
     assert 0 < worst.distance <= 14.0
 
 
 def test_libcheck_report(tmp_path):
-    text = blocks.report(built(BLOCK), tmp_path / "libcheck.md", ROOT / blocks.PLATFORM_MK)
+    text = routed.report(built(BLOCK), tmp_path / "libcheck.md", ROOT / routed.PLATFORM_MK)
     assert "## 5. Well taps" in text

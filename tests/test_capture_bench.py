@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "studies" / "flops"))
 import benches                                  # noqa: E402
 import minvdd_sdff_1 as bench                   # noqa: E402
 from minvdd_sdff_1 import BenchError            # noqa: E402
-from seam import vdd_search                     # noqa: E402
+from seam.characterise import vdd_search                     # noqa: E402
 from tests import flop_netlist                  # noqa: E402
 
 DECK    = ROOT / "signoff" / "benches" / "capture_sdff_1.sp"

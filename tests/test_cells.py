@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from seam import abstract
+from seam.views import abstract
 from tech import rules
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

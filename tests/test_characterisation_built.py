@@ -8,7 +8,10 @@ import re
 
 import pytest
 
-from seam import characterise, liberty_reader, ngspice
+from seam.characterise.cell import describe, ports
+from seam.settings import CONFIG, LIMITS, corners, read_toml, spice_options
+from seam.spice import ngspice
+from seam.views import liberty_reader
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 LIB       = ROOT / "build" / "lib"
@@ -22,12 +25,12 @@ pytestmark = pytest.mark.built
 # ----------------------------------------------------------------------------
 # Built files
 # ----------------------------------------------------------------------------
-def corners():
-    return characterise.corners(characterise.read_toml(characterise.LIMITS))
+def corner_table():
+    return corners(read_toml(LIMITS))
 
 
 def options():
-    return characterise.spice_options(characterise.read_toml(characterise.CONFIG))
+    return spice_options(read_toml(CONFIG))
 
 
 def built(path):
@@ -61,7 +64,7 @@ def devices(cell):
 
 def head(title, corner, cell):
     """Deck lines shared by every run: models, netlist, options and supplies."""
-    setting = corners()[corner]
+    setting = corner_table()[corner]
     model_deck = built(LIB / "models" / f"{setting['process']}.spice")
     return [title,
             f".include {model_deck}",
@@ -93,7 +96,7 @@ def simulate(folder, lines, control, names):
 
 
 def pin_order(cell):
-    return characterise.ports(built(EXTRACTED / f"{cell}.spice"), cell)
+    return ports(built(EXTRACTED / f"{cell}.spice"), cell)
 
 
 def instance(cell):
@@ -129,7 +132,7 @@ CAPACITANCE_SHARE   = 0.20
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 def test_input_capacitance_against_a_resistor_step(corner, tmp_path):
-    cell, setting, index = "seam_inv_1", corners()[corner], results(corner)["index"]
+    cell, setting, index = "seam_inv_1", corner_table()[corner], results(corner)["index"]
     vdd = setting["vdd"]
     listed = pin_capacitance(library(corner), cell, "A")
 
@@ -179,7 +182,7 @@ STACK_SHARE   = 0.10
     (SLOW,    "!A", 0, "nfet"),
 ])
 def test_inverter_leakage_against_the_model_current(tmp_path, corner, when, level, off):
-    cell, vdd = "seam_inv_1", corners()[corner]["vdd"]
+    cell, vdd = "seam_inv_1", corner_table()[corner]["vdd"]
     listed = leakage(library(corner), cell, when)
 
     chosen = [device for device in devices(cell) if off in device["model"]]
@@ -198,7 +201,7 @@ def test_inverter_leakage_against_the_model_current(tmp_path, corner, when, leve
 
 def test_nand2_stack_leakage_against_the_model_current(tmp_path):
     cell, corner = "seam_nand2_1", SLOW
-    vdd = corners()[corner]["vdd"]
+    vdd = corner_table()[corner]["vdd"]
     listed = leakage(library(corner), cell, "!A&!B")
 
     bottom = [device for device in devices(cell)
@@ -228,7 +231,7 @@ ENERGY_SHARE = 0.35
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 def test_inverter_cycle_energy_by_hand(corner):
-    cell, vdd = "seam_inv_1", corners()[corner]["vdd"]
+    cell, vdd = "seam_inv_1", corner_table()[corner]["vdd"]
     library_group = library(corner)
     units = liberty_reader.units(library_group)
     own = pin_capacitance(library_group, cell, "A")
@@ -277,7 +280,7 @@ def points(count_1, count_2):
 
 def point_run(folder, corner, cell, arc, side, slew, load, expected, levels):
     """Delays and slews of both output edges: the input rises, then falls."""
-    vdd = corners()[corner]["vdd"]
+    vdd = corner_table()[corner]["vdd"]
     delay_level, lower, upper = levels
     ramp = slew / (upper - lower)
     step = min(ramp, min(expected["cell_rise"], expected["cell_fall"])) / STEPS
@@ -287,7 +290,7 @@ def point_run(folder, corner, cell, arc, side, slew, load, expected, levels):
     first, second = ramp, ramp + half
 
     lines = head(f"{cell} {arc.input} at slew {slew:.4g}, load {load:.4g}", corner, cell)
-    for pin in characterise.describe(cell)["inputs"]:
+    for pin in describe(cell)["inputs"]:
         node = pin.lower()
         if pin == arc.input:
             lines.append(f"V{node} {node} 0 pwl(0 0 {first:.9g} 0 {first + ramp:.9g} {vdd:g} "
@@ -322,7 +325,7 @@ def test_table_points_simulated_again(corner, cell, tmp_path):
     names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
     rows, misses = [], []
-    for arc in characterise.describe(cell)["arcs"]:
+    for arc in describe(cell)["arcs"]:
         if len(arc.side_states) != 1:
             pytest.fail(f"{cell} {arc.input} has {len(arc.side_states)} side states; "
                         f"this check drives one")

@@ -7,9 +7,15 @@ import pathlib
 
 import pytest
 
-from seam import characterise, liberty, liberty_reader
-from seam.characterise import CharacteriseError
-from seam.liberty import LibertyError
+from seam.characterise import logic
+from seam.characterise.cell import deck_text, describe, ports
+from seam.characterise.corner import geometric, midpoints, significant
+from seam.characterise.run import Corner
+from seam.characterise.sequential import nodesets
+from seam.settings import SETTINGS, SettingsError, corners, read_toml, spice_options
+from seam.views import liberty, liberty_reader
+from seam.characterise.cell import CharacteriseError
+from seam.views.liberty import LibertyError
 from tests.stand_in import StandIn
 
 CASES  = pathlib.Path(__file__).parent / "cases"
@@ -32,37 +38,37 @@ CORNER = {"name": "tt_027C_0v50", "vdd": 0.5, "temp": 27.0}
     (3.0,        3.0),
 ])
 def test_significant_either_side_of_a_boundary(value, expected):
-    assert characterise.significant(value) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert significant(value) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_significant_to_three_figures():
-    assert characterise.significant(1.41421e-15, 3) == pytest.approx(1.41e-15, rel=1e-12, abs=0)
-    assert characterise.significant(1.41551e-15, 3) == pytest.approx(1.42e-15, rel=1e-12, abs=0)
+    assert significant(1.41421e-15, 3) == pytest.approx(1.41e-15, rel=1e-12, abs=0)
+    assert significant(1.41551e-15, 3) == pytest.approx(1.42e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf])
 def test_significant_refuses_a_value_that_is_not_a_positive_number(value):
     with pytest.raises(CharacteriseError, match=f"index value {value} is not a positive number"):
-        characterise.significant(value)
+        significant(value)
 
 
 def test_geometric_index():
-    assert characterise.geometric(1e-9, 1e-7, 3) == pytest.approx([1e-9, 1e-8, 1e-7], rel=1e-12, abs=0)
+    assert geometric(1e-9, 1e-7, 3) == pytest.approx([1e-9, 1e-8, 1e-7], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("low, high", [(2e-9, 1e-9), (1e-9, 1e-9), (0.0, 1e-9), (-1e-9, 1e-9)])
 def test_geometric_range_that_does_not_rise_fails(low, high):
     with pytest.raises(CharacteriseError, match="does not rise"):
-        characterise.geometric(low, high, 5)
+        geometric(low, high, 5)
 
 
 def test_midpoints_either_side_of_a_bend():
-    found = sorted(characterise.midpoints([1e-15, 2e-15, 8e-15], 1))
+    found = sorted(midpoints([1e-15, 2e-15, 8e-15], 1))
     assert found == pytest.approx([1.41e-15, 4e-15], rel=1e-12, abs=0)
 
 
 def test_midpoints_at_an_inner_point_of_a_longer_index():
-    found = sorted(characterise.midpoints([1.0, 4.0, 9.0, 16.0, 25.0], 2))
+    found = sorted(midpoints([1.0, 4.0, 9.0, 16.0, 25.0], 2))
     assert found == pytest.approx([6.0, 12.0], rel=1e-12)
 
 
@@ -70,30 +76,30 @@ def test_midpoints_at_an_inner_point_of_a_longer_index():
 # Corners and options
 # ----------------------------------------------------------------------------
 def test_corners_of_a_good_limits_file():
-    table = characterise.corners(characterise.read_toml(CASES / "limits_corner_good.toml"))
+    table = corners(read_toml(CASES / "limits_corner_good.toml"))
     assert table == {"tt_027C_0v50": {"process": "tt", "vdd": 0.5, "temp": 27.0},
                      "ss_n40C_0v45": {"process": "ss", "vdd": 0.45, "temp": -40.0}}
 
 
 def test_corner_without_vdd_is_named():
-    limits = characterise.read_toml(CASES / "limits_corner_no_vdd.toml")
-    with pytest.raises(CharacteriseError, match="ss_n40C_0v45.*lacks or garbles 'vdd'"):
-        characterise.corners(limits)
+    limits = read_toml(CASES / "limits_corner_no_vdd.toml")
+    with pytest.raises(SettingsError, match="ss_n40C_0v45.*lacks or garbles 'vdd'"):
+        corners(limits)
 
 
 def test_limits_without_a_corner_fail():
-    limits = characterise.read_toml(CASES / "limits_corner_none.toml")
-    with pytest.raises(CharacteriseError, match="names no corner"):
-        characterise.corners(limits)
+    limits = read_toml(CASES / "limits_corner_none.toml")
+    with pytest.raises(SettingsError, match="names no corner"):
+        corners(limits)
 
 
 def test_missing_limits_file_is_named():
-    with pytest.raises(CharacteriseError, match="limits_corner_absent.toml not found"):
-        characterise.read_toml(CASES / "limits_corner_absent.toml")
+    with pytest.raises(SettingsError, match="limits_corner_absent.toml not found"):
+        read_toml(CASES / "limits_corner_absent.toml")
 
 
 def test_spice_options_are_stripped():
-    assert characterise.spice_options({"spice": {"options": " gmin=1e-18 "}}) == "gmin=1e-18"
+    assert spice_options({"spice": {"options": " gmin=1e-18 "}}) == "gmin=1e-18"
 
 
 @pytest.mark.parametrize("config", [
@@ -104,15 +110,15 @@ def test_spice_options_are_stripped():
     {"spice": {"options": 1}},
 ])
 def test_missing_or_empty_spice_options_fail(config):
-    with pytest.raises(CharacteriseError, match=r"no \[spice\] options"):
-        characterise.spice_options(config)
+    with pytest.raises(SettingsError, match=r"no \[spice\] options"):
+        spice_options(config)
 
 
 # ----------------------------------------------------------------------------
 # Cell descriptions
 # ----------------------------------------------------------------------------
 def test_describe_a_nand2():
-    description = characterise.describe("case_nand2", folder=CELLS)
+    description = describe("case_nand2", folder=CELLS)
     assert description["inputs"] == ["A", "B"]
     assert description["outputs"] == {"Y": "!(A & B)"}
     assert description["kit_cell"] == "sky130_fd_sc_hd__nand2_1"
@@ -131,37 +137,37 @@ def test_describe_a_nand2():
 ])
 def test_bad_cell_description_fails_naming_the_cell(cell, message):
     with pytest.raises(CharacteriseError, match=message):
-        characterise.describe(cell, folder=CELLS)
+        describe(cell, folder=CELLS)
 
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 def test_ports_in_netlist_order():
-    assert characterise.ports(NAND2, "case_nand2") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert ports(NAND2, "case_nand2") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def test_missing_netlist_fails():
     with pytest.raises(CharacteriseError, match="case_nand2: extracted netlist .*absent.spice not found"):
-        characterise.ports(CASES / "characterise_netlist_absent.spice", "case_nand2")
+        ports(CASES / "characterise_netlist_absent.spice", "case_nand2")
 
 
 def test_netlist_without_the_subcircuit_fails():
     with pytest.raises(CharacteriseError, match="case_nand2: no .subckt case_nand2 in"):
-        characterise.ports(OTHER, "case_nand2")
+        ports(OTHER, "case_nand2")
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 def nand2_deck(order):
-    description = characterise.describe("case_nand2", folder=CELLS)
-    return characterise.deck_text("case_nand2", CORNER, NAND2, "models/tt.spice",
-                                  "gmin=1e-18", description, order)
+    description = describe("case_nand2", folder=CELLS)
+    return deck_text("case_nand2", CORNER, NAND2, "models/tt.spice",
+                     "gmin=1e-18", description, order)
 
 
 def test_deck_lines():
-    lines = nand2_deck(characterise.ports(NAND2, "case_nand2")).splitlines()
+    lines = nand2_deck(ports(NAND2, "case_nand2")).splitlines()
     assert lines[:4] == ["case_nand2 characterisation at tt_027C_0v50",
                          ".include models/tt.spice",
                          f".include {NAND2}",
@@ -210,7 +216,7 @@ def test_bad_lef_fails_naming_the_cell(cell, message):
 # ----------------------------------------------------------------------------
 # Liberty: text of a made-up inverter
 # ----------------------------------------------------------------------------
-SETTINGS = {"delay_level": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+WRITER_SETTINGS = {"delay_level": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 
 
 def inverter_results():
@@ -241,7 +247,7 @@ def inverter_results():
 @pytest.fixture
 def written(tmp_path):
     path = tmp_path / "case.lib"
-    path.write_text(liberty.text(inverter_results(), SETTINGS, {"case_good": 1.38}))
+    path.write_text(liberty.text(inverter_results(), WRITER_SETTINGS, {"case_good": 1.38}))
     return liberty_reader.read(path)
 
 
@@ -292,14 +298,14 @@ def test_input_without_capacitance_fails(capacitance):
     results = copy.deepcopy(inverter_results())
     results["cells"][0]["capacitance"] = {"A": capacitance} if capacitance else {}
     with pytest.raises(LibertyError, match="case_good: pin A has no capacitance"):
-        liberty.text(results, SETTINGS, {"case_good": 1.38})
+        liberty.text(results, WRITER_SETTINGS, {"case_good": 1.38})
 
 
 def test_cell_without_leakage_fails():
     results = copy.deepcopy(inverter_results())
     results["cells"][0]["leakage"] = []
     with pytest.raises(LibertyError, match="case_good: no leakage state"):
-        liberty.text(results, SETTINGS, {"case_good": 1.38})
+        liberty.text(results, WRITER_SETTINGS, {"case_good": 1.38})
 
 
 # ----------------------------------------------------------------------------
@@ -338,14 +344,14 @@ class StandInSession(StandIn):
 
 
 def edge_runner(session):
-    settings = characterise.read_toml(characterise.SETTINGS)
-    runner = characterise.Corner("tt_027C_0v50", CORNER, settings, "gmin=1e-18", CASES, session)
+    settings = read_toml(SETTINGS)
+    runner = Corner("tt_027C_0v50", CORNER, settings, "gmin=1e-18", CASES, session)
     runner.cell = "seam_inv_1"
     runner.description = {"inputs": ["A"], "outputs": {"Y": "!A"}}
     return runner
 
 
-INVERTER_ARC = characterise.logic.Arc("Y", "A", "negative_unate", [{}])
+INVERTER_ARC = logic.Arc("Y", "A", "negative_unate", [{}])
 
 
 def test_edge_pair_on_an_ideal_inverter():
@@ -375,7 +381,7 @@ def test_output_that_never_switches_fails_after_the_window_tries():
 # Node files of the flop leakage
 # ----------------------------------------------------------------------------
 def test_node_file_gives_every_node_in_order():
-    seeds = characterise.nodesets((CASES / "characterise_nodes_good.txt").read_text())
+    seeds = nodesets((CASES / "characterise_nodes_good.txt").read_text())
     assert seeds == [("vpwr", 0.45), ("clk", 0.0), ("xdut.slave", 0.45),
                      ("xdut.master_hold_pull_down", 4.14358e-07), ("q", 1.41414e-07)]
 
@@ -388,4 +394,4 @@ def test_node_file_gives_every_node_in_order():
 ])
 def test_garbled_node_file_fails(case, message):
     with pytest.raises(CharacteriseError, match=message):
-        characterise.nodesets((CASES / case).read_text())
+        nodesets((CASES / case).read_text())

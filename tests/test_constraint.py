@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from seam import constraint
-from seam.constraint import ConstraintError, Sample
+from seam.characterise import constraint
+from seam.characterise.constraint import ConstraintError, Sample
 
 PS = 1e-12
 LABEL = "seam_sdff_1 D setup_rising 0.10ns/0.20ns"

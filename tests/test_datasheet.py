@@ -6,8 +6,8 @@ import pathlib
 
 import pytest
 
-from seam import datasheet, liberty_reader
-from seam.datasheet import DatasheetError
+from seam.views import datasheet, liberty_reader
+from seam.views.datasheet import DatasheetError
 from tests import flop_liberty
 from tests.test_liberty import refined_results, written
 
@@ -285,7 +285,7 @@ def test_command(tmp_path, kit_lef, capsys):
     arguments = ["--cell", "seam_inv_1", "--lib", str(TYPICAL), "--lib", str(SLOW), "--out", str(out),
                  "--config", str(config), "--kit-lef", str(kit_lef)]
     assert datasheet.main(arguments) == 0
-    assert f"`python -m seam.datasheet {' '.join(arguments)}`" in out.read_text()
+    assert f"`python -m seam.views.datasheet {' '.join(arguments)}`" in out.read_text()
     assert datasheet.main([*arguments[:5], str(tmp_path / "none.lib"), *arguments[6:]]) == 1
     assert "none.lib: cannot be read" in capsys.readouterr().err
 

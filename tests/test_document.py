@@ -9,7 +9,7 @@ import re
 import pytest
 
 from devices import study
-from seam import ngspice
+from seam.spice import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"

@@ -7,7 +7,7 @@ import pytest
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
-from seam import gds
+from seam.layout import gds
 
 
 def read_back(path):

@@ -21,7 +21,7 @@ import study                                    # noqa: E402
 from benches import BenchError                  # noqa: E402
 from candidates import CandidateError, Device   # noqa: E402
 from figures import FigureError                 # noqa: E402
-from seam.constraint import Sample              # noqa: E402
+from seam.characterise.constraint import Sample              # noqa: E402
 
 
 # ----------------------------------------------------------------------------

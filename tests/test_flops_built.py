@@ -13,7 +13,9 @@ import benches                                  # noqa: E402
 import candidates                               # noqa: E402
 import figures                                  # noqa: E402
 import study                                    # noqa: E402
-from seam import characterise, models, ngspice, vdd_search   # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options   # noqa: E402
+from seam.characterise import vdd_search
+from seam.spice import models, ngspice
 
 pytestmark = pytest.mark.built
 
@@ -37,10 +39,10 @@ def chosen():
 @pytest.fixture(scope="module")
 def setting(tmp_path_factory):
     folder = tmp_path_factory.mktemp("flops")
-    corner = characterise.corners(characterise.read_toml(characterise.LIMITS))[study.CORNER]
-    options = characterise.spice_options(characterise.read_toml(characterise.CONFIG))
+    corner = corners(read_toml(LIMITS))[study.CORNER]
+    options = spice_options(read_toml(CONFIG))
     model_deck = folder / "models_ss.spice"
-    models.write_reduced(corner["process"], characterise.read_toml(characterise.SETTINGS)["devices"],
+    models.write_reduced(corner["process"], read_toml(SETTINGS)["devices"],
                          model_deck)
     return folder, corner, options, model_deck
 

@@ -7,15 +7,15 @@ import subprocess
 
 import pytest
 
-from seam import libcheck
-from seam.libcheck import LibcheckError
+from seam.blocks import libcheck
+from seam.blocks.libcheck import LibcheckError
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 CASES     = pathlib.Path(__file__).parent / "cases"
 LISTS     = CASES / "libcheck_lists"
 CELLS     = CASES / "libcheck_cells"
 COMMITTED = ROOT / "blocks/libcheck/libcheck.v"
-COMMAND   = ("python -m seam.libcheck --config signoff/seam.toml --cells cells "
+COMMAND   = ("python -m seam.blocks.libcheck --config signoff/seam.toml --cells cells "
              "--repeat 4 --out blocks/libcheck/libcheck.v")
 
 
@@ -127,7 +127,7 @@ def test_header_names_every_option(tmp_path):
     out = tmp_path / "libcheck.v"
     assert libcheck.main(["--config", str(LISTS / "one.toml"), "--cells", str(CELLS), "--out", str(out)]) == 0
     made = [line for line in out.read_text().splitlines() if line.startswith("// Made by")]
-    assert made == [f"// Made by python -m seam.libcheck --config {LISTS / 'one.toml'} --cells {CELLS} "
+    assert made == [f"// Made by python -m seam.blocks.libcheck --config {LISTS / 'one.toml'} --cells {CELLS} "
                     f"--repeat 4 --out {out}"]
 
 
@@ -281,7 +281,7 @@ def timed(tmp_path, name):
     script = tmp_path / "probe.tcl"
     script.write_text(PROBE.format(library=LIBRARY, netlist=netlist, sdc=SDC))
     finished = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True)
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert finished.returncode == 0 and "Error" not in finished.stdout, finished.stdout + finished.stderr
     return dict(line.split(" ", 1) for line in finished.stdout.splitlines() if " " in line)
 

@@ -7,9 +7,9 @@ import pathlib
 
 import pytest
 
-from seam import liberty, liberty_reader
-from seam.liberty import LibertyError
-from tests.test_characterise import LEF, SETTINGS, inverter_results
+from seam.views import liberty, liberty_reader
+from seam.views.liberty import LibertyError
+from tests.test_characterise import LEF, WRITER_SETTINGS, inverter_results
 from tests.test_sequential import flop_results
 
 ROOT     = pathlib.Path(__file__).resolve().parents[1]
@@ -40,7 +40,7 @@ def refined_results():
 def written(tmp_path, results):
     widths = {cell["cell"]: 1.38 for cell in results["cells"]}
     path = tmp_path / "case.lib"
-    path.write_text(liberty.text(results, SETTINGS, widths))
+    path.write_text(liberty.text(results, WRITER_SETTINGS, widths))
     return path
 
 
@@ -94,7 +94,7 @@ def test_table_of_the_wrong_shape_fails():
     results = inverter_results()
     results["cells"][0]["arcs"][0]["tables"]["cell_fall"] = [[1e-9, 2e-9]]
     with pytest.raises(LibertyError, match="case_good: A to Y: cell_fall values are not 2 rows of 2"):
-        liberty.text(results, SETTINGS, {"case_good": 1.38})
+        liberty.text(results, WRITER_SETTINGS, {"case_good": 1.38})
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,8 @@ import re
 
 import pytest
 
-from seam import liberty_reader
-from seam.liberty_reader import LibertyError
+from seam.views import liberty_reader
+from seam.views.liberty_reader import LibertyError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SAMPLE = CASES / "liberty_sample_tt.lib"

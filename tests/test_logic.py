@@ -5,8 +5,8 @@ import itertools
 
 import pytest
 
-from seam import logic
-from seam.logic import Arc
+from seam.characterise import logic
+from seam.characterise.logic import Arc
 
 
 def table(expression, pins):

@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from seam import liberty_reader
+from seam.views import liberty_reader
 
 ROOT     = pathlib.Path(__file__).resolve().parents[1]
 CASE     = pathlib.Path(__file__).parent / "cases" / "mapping_case.v"
@@ -74,7 +74,7 @@ def mapped(folder, liberty):
     # Yosys keeps ABC's converted library under TMPDIR, which is the test's.
     environment = dict(os.environ, TMPDIR=str(folder))
     finished = subprocess.run(["yosys", "-s", str(script)], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = finished.stdout + finished.stderr
     if finished.returncode != 0:
         errors = [line for line in log.splitlines() if line.startswith("ERROR")]
@@ -168,7 +168,8 @@ def simulate(folder, netlist, define):
     assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), \
         f"iverilog {'with' if define else 'without'} USE_POWER_PINS:\n{compiled.stdout}{compiled.stderr}"
 
-    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     lines = [line.split() for line in ran.stdout.splitlines() if re.fullmatch(r"[01xz]+ [01xz]+", line)]
     assert len(lines) == len(patterns), f"{len(lines)} results for {len(patterns)} vectors:\n{ran.stdout}"

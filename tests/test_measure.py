@@ -6,8 +6,8 @@ import math
 import numpy
 import pytest
 
-from seam import measure
-from seam.measure import MeasureError
+from seam.spice import measure
+from seam.spice.measure import MeasureError
 
 TIME  = [0.0, 1.0, 2.0, 3.0]
 RISE  = [0.0, 0.25, 0.75, 1.0]

@@ -262,6 +262,7 @@ def slow_search(tmp_path_factory):
 
 
 @pytest.mark.built
+@pytest.mark.xdist_group("minvdd_search")
 def test_search_ends_one_resolution_step_apart(slow_search):
     _, _, record = slow_search
     assert record["failing"] == pytest.approx(record["vdd_min"] - bench.RESOLUTION, abs=1e-9)
@@ -271,6 +272,7 @@ def test_search_ends_one_resolution_step_apart(slow_search):
 
 
 @pytest.mark.built
+@pytest.mark.xdist_group("minvdd_search")
 def test_figure_holds_against_two_plain_transients(slow_search):
     folder, netlist, record = slow_search
     plain = folder.parent / "plain"

@@ -18,20 +18,21 @@ pytestmark = pytest.mark.built
 SCRIPT = r"""
 import json, sys
 from pathlib import Path
-from seam import characterise, models
-from seam.session import Session
+from seam.characterise.run import Corner
+from seam.settings import CONFIG, LIMITS, ROOT, SETTINGS, corners, read_toml, spice_options
+from seam.spice import models
+from seam.spice.session import Session
 
 folder = Path(sys.argv[1])
 seed = None if sys.argv[2] == "none" else int(sys.argv[2])
-settings = characterise.read_toml(characterise.SETTINGS)
-corner = characterise.corners(characterise.read_toml(characterise.LIMITS))["tt_027C_0v50"]
+settings = read_toml(SETTINGS)
+corner = corners(read_toml(LIMITS))["tt_027C_0v50"]
 model_deck = folder / "tt.spice"
 models.write_reduced("tt", settings["devices"], model_deck)
 session = Session(folder / "ngspice.log")
-runner = characterise.Corner("tt_027C_0v50", corner, settings,
-                             characterise.spice_options(characterise.read_toml(characterise.CONFIG)),
-                             folder, session, seed=seed)
-netlist = (characterise.ROOT / "build" / "extracted" / "seam_inv_1.spice").resolve()
+runner = Corner("tt_027C_0v50", corner, settings, spice_options(read_toml(CONFIG)),
+                folder, session, seed=seed)
+netlist = (ROOT / "build" / "extracted" / "seam_inv_1.spice").resolve()
 runner.load("seam_inv_1", netlist, model_deck)
 if seed is None:
     session.command("alterparam mc_mm_switch = 1")

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from seam import models, ngspice
+from seam.spice import models, ngspice
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 KIT     = pathlib.Path(__file__).parent / "cases" / "models_library"
@@ -228,7 +228,7 @@ def test_command_line_error_exits_non_zero(kit, tmp_path, capsys):
 
 
 def test_module_run_exits_non_zero(kit, tmp_path):
-    result = subprocess.run([sys.executable, "-m", "seam.models", "--process", "tt", "--device", "nodevice",
+    result = subprocess.run([sys.executable, "-m", "seam.spice.models", "--process", "tt", "--device", "nodevice",
                              "--out", str(tmp_path / "tt.spice")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1

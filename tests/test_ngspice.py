@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_ngspice.py  batch runner on missing and broken decks
 # ----------------------------------------------------------------------------
+import subprocess
+
 import pytest
 
-from seam import ngspice
+from seam.spice import ngspice
 
 
 def test_missing_deck_fails(tmp_path):
@@ -40,3 +42,32 @@ def test_model_library_without_a_kit_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT is not set"):
         ngspice.model_library("sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+# ----------------------------------------------------------------------------
+# Settings of every run
+# ----------------------------------------------------------------------------
+SETTINGS_DECK = ("settings deck\nv1 a 0 1\nr1 a 0 1k\n.control\n"
+                 "op\necho threads $num_threads\necho behaviour $ngbehavior\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("compatibility, behaviour", [(True, "hsa"), (False, None)])
+def test_run_takes_one_thread_with_or_without_the_kit_mode(tmp_path, compatibility, behaviour):
+    (tmp_path / "settings.sp").write_text(SETTINGS_DECK)
+    stdout, _ = ngspice.run_batch(tmp_path, "settings.sp", compatibility)
+    lines = stdout.splitlines()
+    assert "threads 1" in lines
+    assert (f"behaviour {behaviour}" in lines) == (behaviour is not None)
+
+
+def test_run_closes_standard_input(tmp_path, monkeypatch):
+    """ngspice -b waits at the end of a run until an open pipe on its input closes."""
+    seen = {}
+
+    def recorded(command, **options):
+        seen.update(options)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", recorded)
+    ngspice.run_batch(tmp_path, "any.sp")
+    assert seen["stdin"] is subprocess.DEVNULL

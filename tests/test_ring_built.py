@@ -8,7 +8,7 @@ import re
 import pytest
 
 from devices import ring, study
-from seam import ngspice
+from seam.spice import ngspice
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build" / "devices" / "results.json"

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from seam.gds import shapes_of
-from seam.row import RowCell
+from seam.layout.gds import shapes_of
+from seam.layout.row import RowCell
 from tech import grids, rules
 from tech.layers import gds_number
 

@@ -4,7 +4,7 @@
 import gdstk
 import pytest
 
-from seam import row_pairs
+from seam.layout import row_pairs
 from tech.layers import LAYERS
 
 AREA_ID = LAYERS["areaid.sc"]["identifier"]

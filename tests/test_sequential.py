@@ -8,23 +8,29 @@ import pathlib
 
 import pytest
 
-from seam import characterise, liberty, liberty_reader, logic, ngspice
-from seam.characterise import CharacteriseError
-from seam.liberty import LibertyError
+from seam.characterise.cell import deck_text, describe, ports
+from seam.characterise.run import Corner
+from seam.characterise.sequential import pair_name
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
+from seam.characterise import logic
+from seam.spice import ngspice
+from seam.views import liberty, liberty_reader
+from seam.characterise.cell import CharacteriseError
+from seam.views.liberty import LibertyError
 from tests.stand_in import StandIn
 
 CASES     = pathlib.Path(__file__).parent / "cases"
 CELLS     = CASES / "sequential_cells"
 COMMITTED = pathlib.Path(__file__).resolve().parents[1] / "cells/seam_sdff_1/seam_sdff_1.cdl"
 CORNER    = {"name": "tt_027C_0v50", "vdd": 0.5, "temp": 27.0}
-SETTINGS  = {"delay_level": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+WRITER_SETTINGS = {"delay_level": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 
 
 # ----------------------------------------------------------------------------
 # Cell descriptions
 # ----------------------------------------------------------------------------
 def test_describe_the_scan_flop():
-    description = characterise.describe("seam_sdff_1", folder=CELLS)
+    description = describe("seam_sdff_1", folder=CELLS)
     assert description["clock"] == "CLK"
     assert description["data"] == ["D", "SCD", "SCE"]
     assert description["next_state"] == "(D & !SCE) | (SCD & SCE)"
@@ -45,19 +51,19 @@ def test_describe_the_scan_flop():
 
 
 def test_committed_scan_flop_matches_the_test_case():
-    committed = characterise.describe("seam_sdff_1")
-    case = characterise.describe("seam_sdff_1", folder=CELLS)
+    committed = describe("seam_sdff_1")
+    case = describe("seam_sdff_1", folder=CELLS)
     for key in ("inputs", "outputs", "clock", "data", "next_state", "kit_cell"):
         assert committed[key] == case[key]
     assert [arc.side_states for arc in committed["arcs"]] == [arc.side_states for arc in case["arcs"]]
 
     # The deck takes the port order of the hand schematic.
-    order = characterise.ports(COMMITTED, "seam_sdff_1")
+    order = ports(COMMITTED, "seam_sdff_1")
     assert "Xdut clk d scd sce vgnd vnb vpwr vpwr q seam_sdff_1" in flop_deck(committed, order)
 
 
 def test_inverted_output_rises_from_a_stored_one():
-    (arc,) = characterise.describe("case_inverted", folder=CELLS)["arcs"]
+    (arc,) = describe("case_inverted", folder=CELLS)["arcs"]
     assert arc.output == "QN"
     assert arc.side_states == [({"D": 1}, {"D": 0})]
 
@@ -75,11 +81,11 @@ def test_inverted_output_rises_from_a_stored_one():
 ])
 def test_bad_flop_description_fails_naming_the_cell(cell, message):
     with pytest.raises(CharacteriseError, match=message):
-        characterise.describe(cell, folder=CELLS)
+        describe(cell, folder=CELLS)
 
 
 def test_flop_deck_drives_the_clock_with_a_pulse():
-    description = characterise.describe("seam_sdff_1", folder=CELLS)
+    description = describe("seam_sdff_1", folder=CELLS)
     order = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
     lines = flop_deck(description, order).splitlines()
     assert ("Vclk clk 0 pulse(0 {vdd} {clock_delay} {ramp} {ramp} {clock_width} "
@@ -90,8 +96,8 @@ def test_flop_deck_drives_the_clock_with_a_pulse():
 
 
 def flop_deck(description, order):
-    return characterise.deck_text("seam_sdff_1", CORNER, CASES / "sdff_schematic.cdl",
-                                  "models/tt.spice", "gmin=1e-18", description, order)
+    return deck_text("seam_sdff_1", CORNER, CASES / "sdff_schematic.cdl",
+                     "models/tt.spice", "gmin=1e-18", description, order)
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +138,7 @@ def flop_results():
 @pytest.fixture
 def flop_library(tmp_path):
     path = tmp_path / "flop.lib"
-    path.write_text(liberty.text(flop_results(), SETTINGS, {"case_flop": 16.1}))
+    path.write_text(liberty.text(flop_results(), WRITER_SETTINGS, {"case_flop": 16.1}))
     return liberty_reader.read(path)
 
 
@@ -188,10 +194,10 @@ def test_one_axis_template_only_with_a_flop():
     cell = combinational["cells"][0]
     for key in ("clock", "next_state", "clock_power"):
         del cell[key]
-    text = liberty.text(combinational, SETTINGS, {"case_flop": 16.1})
+    text = liberty.text(combinational, WRITER_SETTINGS, {"case_flop": 16.1})
     assert "power_lut_template (energy_2)" not in text
-    assert "power_lut_template (energy_2)" in liberty.text(flop_results(), SETTINGS,
-                                                          {"case_flop": 16.1})
+    assert "power_lut_template (energy_2)" in liberty.text(flop_results(), WRITER_SETTINGS,
+                                                           {"case_flop": 16.1})
 
 
 @pytest.mark.parametrize("change, message", [
@@ -204,7 +210,7 @@ def test_flop_with_missing_or_garbled_figures_fails(change, message):
     results = flop_results()
     results["cells"][0].update(change)
     with pytest.raises(LibertyError, match=message):
-        liberty.text(results, SETTINGS, {"case_flop": 16.1})
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
 
 
 # ----------------------------------------------------------------------------
@@ -218,8 +224,8 @@ def figures(rise, fall, clock_rise=1e-15):
 
 
 def bare_runner(session=None):
-    settings = characterise.read_toml(characterise.SETTINGS)
-    return characterise.Corner("tt_027C_0v50", CORNER, settings, "gmin=1e-18", CASES, session)
+    settings = read_toml(SETTINGS)
+    return Corner("tt_027C_0v50", CORNER, settings, "gmin=1e-18", CASES, session)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -228,15 +234,15 @@ def test_picker_takes_the_slower_pair_per_edge(order):
     answers = [figures(rise=300e-9, fall=100e-9, clock_rise=2e-15),
                figures(rise=200e-9, fall=150e-9, clock_rise=1e-15)]
     states = [pairs[k] for k in order]
-    lookup = {characterise.pair_name(pairs[k]): answers[k] for k in (0, 1)}
+    lookup = {pair_name(pairs[k]): answers[k] for k in (0, 1)}
 
     def run(arc, pair, slew, load, label):
-        return lookup[characterise.pair_name(pair)]
+        return lookup[pair_name(pair)]
 
     arc = logic.Arc("Q", "CLK", "non_unate", states)
     index = {"slew": [1e-8, 1e-7], "load": [1e-15, 1e-14]}
     entry, _ = bare_runner().arc_tables("case_flop", arc, states, index, 1e-9, run=run,
-                                        name=characterise.pair_name)
+                                        name=pair_name)
     assert entry["tables"]["cell_rise"] == [[300e-9, 300e-9], [300e-9, 300e-9]]
     assert entry["tables"]["cell_fall"] == [[150e-9, 150e-9], [150e-9, 150e-9]]
     assert entry["tables"]["rise_transition"] == [[30e-9, 30e-9], [30e-9, 30e-9]]
@@ -256,7 +262,7 @@ def test_picker_fails_naming_the_point_when_a_pair_does_not_switch():
     with pytest.raises(CharacteriseError, match="case_flop CLK to Q at slew 10, load 1 fF: "
                                                 "side state !D then D does not switch"):
         bare_runner().arc_tables("case_flop", arc, pairs, index, 1e-9, run=run,
-                                 name=characterise.pair_name)
+                                 name=pair_name)
 
 
 # ----------------------------------------------------------------------------
@@ -313,7 +319,7 @@ class FlopStandIn(StandIn):
 def flop_runner(session):
     runner = bare_runner(session)
     runner.cell = "case_flop"
-    runner.description = characterise.describe("case_inverted", folder=CELLS)
+    runner.description = describe("case_inverted", folder=CELLS)
     runner.description["outputs"] = {"Q": "IQ"}
     runner.description["parsed"] = {"Q": logic.parse("IQ")}
     return runner
@@ -375,11 +381,11 @@ def drawn_run():
 def second_deck(folder, model_deck, setting, before, after, slew, load):
     """Clock-to-Q of a capture of after, from a stored before, in a batch run."""
     vdd = setting["vdd"]
-    ramp = slew / (SETTINGS["slew_upper"] - SETTINGS["slew_lower"])
+    ramp = slew / (WRITER_SETTINGS["slew_upper"] - WRITER_SETTINGS["slew_lower"])
     edge, fall, move, capture = 0.5e-6, 2e-6, 2.5e-6, 4e-6
     stop = capture + ramp + 2e-6
     step, largest = ramp / 50, ramp / 10
-    options = characterise.spice_options(characterise.read_toml(characterise.CONFIG))
+    options = spice_options(read_toml(CONFIG))
 
     lines = [f"second run of seam_sdff_1 at slew {slew:.4g}, load {load:.4g}",
              f".include {model_deck}",
@@ -436,12 +442,12 @@ def test_drawn_flop_liberty(drawn_run):
 @pytest.mark.built
 def test_drawn_clock_to_q_simulated_again(drawn_run, tmp_path):
     figures, _ = drawn_run
-    setting = characterise.corners(characterise.read_toml(characterise.LIMITS))[TYPICAL]
+    setting = corners(read_toml(LIMITS))[TYPICAL]
     model_deck = BUILT / "models" / f"{setting['process']}.spice"
     arc = figures["arcs"][0]
     slew, load = arc["slews"][0], arc["loads"][0]
 
-    (clock_arc,) = characterise.describe("seam_sdff_1")["arcs"]
+    (clock_arc,) = describe("seam_sdff_1")["arcs"]
     found = {"rise": [], "fall": []}
     for number, (before, after) in enumerate(clock_arc.side_states):
         for old, new in ((before, after), (after, before)):

@@ -19,8 +19,8 @@ pytestmark = pytest.mark.built
 # circuit state per process, and prints one JSON line as its last line.
 PREAMBLE = """
 import json
-from seam.session import Session
-from seam.ngspice import NgspiceError
+from seam.spice.session import Session
+from seam.spice.ngspice import NgspiceError
 
 def report(**figures):
     print(json.dumps(figures))
@@ -109,7 +109,7 @@ def test_rc_time_constant_from_the_vectors(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK)
     figures = run_script(tmp_path, """
         import numpy
-        from seam import measure
+        from seam.spice import measure
 
         session = Session('session.log')
         session.command('source rc.sp')

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from seam.vdd_search import Search, SearchError, evaluation_limit, lowest_vdd, read_errors
+from seam.characterise.vdd_search import Search, SearchError, evaluation_limit, lowest_vdd, read_errors
 
 COARSE = [0.55, 0.525, 0.5, 0.475, 0.45, 0.425, 0.4, 0.375, 0.35, 0.325, 0.3]
 

@@ -8,7 +8,7 @@ export DESIGN_NICKNAME = libcheck
 export PLATFORM        = seam
 export PLATFORM_DIR    = $(realpath $(BLOCK_DIR)/../../platform)
 
-# The netlist is structural and written by seam/libcheck.py, so synthesis is
+# The netlist is structural and written by seam/blocks/libcheck.py, so synthesis is
 # skipped and the netlist goes to the floorplan as it stands.
 export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/libcheck.v
 export VERILOG_FILES       = $(BLOCK_DIR)/libcheck.v

@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from seam.build import main
-from seam.row import RowCell
+from seam.layout.build import main
+from seam.layout.row import RowCell
 from tech import rules
 
 NAME          = "seam_inv_1"

@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from seam import characterise, models, ngspice, vdd_search   # noqa: E402
+from seam.characterise.cell import CharacteriseError   # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
+from seam.characterise import vdd_search
+from seam.spice import models, ngspice
 
 CAPTURE_DECK = ROOT / "signoff" / "benches" / "capture_sdff_1.sp"
 
@@ -65,13 +68,13 @@ def existing(name, text):
 def write_header(corner_name, folder):
     """Reduced models, [spice] options and temperature of one corner, outside signoff."""
     try:
-        table = characterise.corners(characterise.read_toml(characterise.LIMITS))
-        options = characterise.spice_options(characterise.read_toml(characterise.CONFIG))
-        devices = characterise.read_toml(characterise.SETTINGS)["devices"]
-    except characterise.CharacteriseError as error:
+        table = corners(read_toml(LIMITS))
+        options = spice_options(read_toml(CONFIG))
+        devices = read_toml(SETTINGS)["devices"]
+    except CharacteriseError as error:
         raise BenchError(str(error)) from None
     if corner_name not in table:
-        raise BenchError(f"corner {corner_name} is not in {characterise.LIMITS.name}")
+        raise BenchError(f"corner {corner_name} is not in {LIMITS.name}")
     corner = table[corner_name]
 
     folder = Path(folder)

@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from seam import characterise, models             # noqa: E402
-from seam.session import Session                  # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options             # noqa: E402
+from seam.spice import models
+from seam.spice.session import Session                  # noqa: E402
 
 # Clock period and data slew per corner, about ten gate delays a phase.
 TIMING = {"tt_027C_0v50": {"period": 2e-6,   "slew": 20e-9},
@@ -62,8 +63,8 @@ def main():
                         help="largest time step: a twentieth of the slew, or a thousandth of the run")
     options = parser.parse_args()
 
-    settings = characterise.read_toml(characterise.SETTINGS)
-    corner = characterise.corners(characterise.read_toml(characterise.LIMITS))[options.corner]
+    settings = read_toml(SETTINGS)
+    corner = corners(read_toml(LIMITS))[options.corner]
     corner["name"] = options.corner
     folder = options.out / options.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +72,7 @@ def main():
     model_deck = folder / "models.spice"
     models.write_reduced(corner["process"], settings["devices"], model_deck)
     text, stop = deck(corner, model_deck,
-                      characterise.spice_options(characterise.read_toml(characterise.CONFIG)))
+                      spice_options(read_toml(CONFIG)))
     (folder / "flop_proxy.sp").write_text(text)
 
     session = Session(folder / "ngspice.log")

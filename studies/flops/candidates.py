@@ -13,7 +13,7 @@ DEVICES = ROOT / "tech" / "devices.toml"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from seam import bins   # noqa: E402
+from seam.spice import bins   # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"

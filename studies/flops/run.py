@@ -7,10 +7,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from seam import characterise, measure                 # noqa: E402
-from seam.constraint import Sample                     # noqa: E402
-from seam.measure import MeasureError                  # noqa: E402
-from seam.ngspice import NgspiceError                  # noqa: E402
+from seam.characterise.run import Corner                 # noqa: E402
+from seam.spice import measure
+from seam.characterise.constraint import Sample                     # noqa: E402
+from seam.spice.measure import MeasureError                  # noqa: E402
+from seam.spice.ngspice import NgspiceError                  # noqa: E402
 
 import benches                                         # noqa: E402
 import candidates                                      # noqa: E402
@@ -25,8 +26,8 @@ class Runner:
                  name, subcircuit, timing):
         self.session = session
         self.folder = Path(folder)
-        self.corner = characterise.Corner(corner_name, corner, settings, options, self.folder,
-                                          session, seed=None)
+        self.corner = Corner(corner_name, corner, settings, options, self.folder,
+                             session, seed=None)
         self.temperature = corner["temp"]
         self.vdd_nominal = corner["vdd"]
         self.options = options

@@ -16,9 +16,12 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from seam import bins, characterise, constraint, models, vdd_search   # noqa: E402
-from seam.ngspice import NgspiceError                           # noqa: E402
-from seam.session import Session                                # noqa: E402
+from seam.characterise.cell import CharacteriseError   # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
+from seam.characterise import constraint, vdd_search
+from seam.spice import bins, models
+from seam.spice.ngspice import NgspiceError                           # noqa: E402
+from seam.spice.session import Session                                # noqa: E402
 
 import benches                                                  # noqa: E402
 import candidates                                               # noqa: E402
@@ -368,9 +371,9 @@ class Clock:
 def worker(key, out, count):
     folder = out / key
     folder.mkdir(parents=True, exist_ok=True)
-    settings = characterise.read_toml(characterise.SETTINGS)
-    corner = characterise.corners(characterise.read_toml(characterise.LIMITS))[CORNER]
-    options = characterise.spice_options(characterise.read_toml(characterise.CONFIG))
+    settings = read_toml(SETTINGS)
+    corner = corners(read_toml(LIMITS))[CORNER]
+    options = spice_options(read_toml(CONFIG))
     search_settings = settings["corner"][CORNER]
     unit = candidates.wiring_unit(ROOT / "build" / "extracted")
     model_deck = out / "models_ss.spice"
@@ -736,7 +739,7 @@ def main_study(out, count):
     out.mkdir(parents=True, exist_ok=True)
     if os.environ.get("OMP_NUM_THREADS") != "1":
         raise StudyError("start the study with OMP_NUM_THREADS=1")
-    models.write_reduced("ss", characterise.read_toml(characterise.SETTINGS)["devices"],
+    models.write_reduced("ss", read_toml(SETTINGS)["devices"],
                          out / "models_ss.spice")
     started = time.monotonic()
     workers = {}
@@ -790,7 +793,7 @@ def main():
         else:
             main_study(options.out.resolve(), options.samples)
     except (StudyError, run.BenchError, figures.FigureError, candidates.CandidateError,
-            characterise.CharacteriseError) as error:
+            CharacteriseError) as error:
         raise SystemExit(f"flop study: {error}")
 
 

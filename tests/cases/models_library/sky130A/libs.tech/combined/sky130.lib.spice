@@ -1,4 +1,4 @@
-* Miniature of the kit's combined model library for the tests of seam.models.
+* Miniature of the kit's combined model library for the tests of seam.spice.models.
 * Names follow the kit and every number is made up.
 
 * Typical corner (tt)

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from dataclasses import dataclass
 
-GENERATOR   = "seam.libcheck"
+GENERATOR   = "seam.blocks.libcheck"
 MODULE      = "libcheck"
 BANNER_RULE = "// " + "-" * 76
 

@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-from seam import gds
+from seam.layout import gds
 
 
 def main(make_cell, argv=None):

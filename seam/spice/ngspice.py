@@ -2,7 +2,6 @@
 # ngspice.py  one batch ngspice run in its folder
 # ----------------------------------------------------------------------------
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -33,16 +32,20 @@ def run_batch(folder, deck, compatibility=True):
     # upper bin. ngspice reads it as .spiceinit from the folder it runs in.
     # Runs without it exist only to show what the setting moves.
     init = Path(folder) / ".spiceinit"
-    if compatibility:
-        shutil.copyfile(model_library(KIT_SPINIT), init)
-    else:
-        init.unlink(missing_ok=True)
+    lines = [model_library(KIT_SPINIT).read_text().rstrip("\n")] if compatibility else []
 
-    # OpenMP in the BSIM4 model would otherwise take every core.
+    # ngspice starts two OpenMP threads unless num_threads says otherwise, and
+    # ignores OMP_NUM_THREADS. Two runs side by side on two cores then spin
+    # against each other and take minutes instead of seconds.
+    lines.append("set num_threads=1")
+    init.write_text("\n".join(lines) + "\n")
+
+    # Standard input is closed, since ngspice -b otherwise waits at the end of
+    # a run until an open pipe on it closes.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise NgspiceError("ngspice not found on PATH") from None
 

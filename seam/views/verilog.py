@@ -7,10 +7,10 @@ import re
 import sys
 from dataclasses import dataclass
 
-from seam import liberty_reader
-from seam.liberty_reader import LibertyError
+from seam.views import liberty_reader
+from seam.views.liberty_reader import LibertyError
 
-GENERATOR = "seam.verilog"
+GENERATOR = "seam.views.verilog"
 
 # Words for the table variables in headers and comments.
 VARIABLES = {

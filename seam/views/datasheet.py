@@ -8,11 +8,12 @@ import pathlib
 import sys
 import tomllib
 
-from seam import abstract, liberty_reader, logic, verilog
-from seam.liberty_reader import LibertyError
+from seam.characterise import logic
+from seam.views import abstract, liberty_reader, verilog
+from seam.views.liberty_reader import LibertyError
 from tech import rules
 
-GENERATOR = "seam.datasheet"
+GENERATOR = "seam.views.datasheet"
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 SITE_WIDTH = rules.SITE_WIDTH / 1000
@@ -407,8 +408,8 @@ def source_section(corners, config_path, command):
     paths = ", ".join(f"`{corner.path}`" for corner in corners)
     return ["## 6. Source", "",
             f"The Liberty {'file' if len(corners) == 1 else 'files'} ({paths}) "
-            f"{'is' if len(corners) == 1 else 'are'} made by `make lib`, which runs seam/characterise.py "
-            f"and seam/liberty.py. This page was written by `{command}` (seam/datasheet.py) from "
+            f"{'is' if len(corners) == 1 else 'are'} made by `make lib`, which runs seam/characterise/run.py "
+            f"and seam/views/liberty.py. This page was written by `{command}` (seam/views/datasheet.py) from "
             f"those files, `{config_path}` and the kit LEF `$PDK_ROOT/{KIT_LEF}`.", ""]
 
 

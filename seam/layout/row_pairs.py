@@ -5,13 +5,13 @@ import itertools
 import os
 import pathlib
 import sys
-import tomllib
 
 import gdstk
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from seam.settings import CONFIG, read_toml
 from tech import rules
 from tech.layers import LAYERS
 
@@ -29,7 +29,7 @@ def read_cell(path, name):
 
 
 def main():
-    library = tomllib.loads((ROOT / "signoff" / "seam.toml").read_text())["library"]
+    library = read_toml(CONFIG)["library"]
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("row_pairs: PDK_ROOT is not set")

@@ -7,9 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-from seam import liberty_reader, logic
+from seam.characterise import logic
+from seam.settings import ROOT, SETTINGS, read_toml
+from seam.views import liberty_reader
 
-ROOT       = Path(__file__).resolve().parent.parent
 ROW_HEIGHT = 2.72
 TIME       = 1e-9
 LOAD       = 1e-15
@@ -335,8 +336,6 @@ def text(results, settings, widths):
 
 
 def write(results_path, liberty_path, lef_folder=ROOT / "build" / "lef"):
-    from seam.characterise import SETTINGS, read_toml
-
     try:
         results = json.loads(Path(results_path).read_text())
     except FileNotFoundError:

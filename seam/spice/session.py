@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from seam.ngspice import NgspiceError
+from seam.spice.ngspice import NgspiceError
 
 
 # ----------------------------------------------------------------------------

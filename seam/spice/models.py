@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from seam import ngspice
+from seam.spice import ngspice
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -197,13 +197,13 @@ def source_name(path, root):
 
 def header(path, process, devices):
     listed = sorted({device.lower() for device in devices})
-    command = (f"python -m seam.models --process {process} "
+    command = (f"python -m seam.spice.models --process {process} "
                + " ".join(f"--device {device}" for device in listed) + " --out <file>")
     lines = [
         RULE,
         f"* {path.name}  reduced model deck of section {process}",
         RULE,
-        f"* Written by seam.models from section {process} of",
+        f"* Written by seam.spice.models from section {process} of",
         f"* $PDK_ROOT/{LIBRARY}, for the devices",
     ]
     lines += [f"*   {device}" for device in listed]
@@ -248,7 +248,7 @@ def write_reduced(process, devices, path):
 # Command line
 # ----------------------------------------------------------------------------
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m seam.models",
+    parser = argparse.ArgumentParser(prog="python -m seam.spice.models",
                                      description="Reduced model deck of one kit corner.")
     parser.add_argument("--process", required=True, help=".lib section of the kit library, such as tt or ss")
     parser.add_argument("--device", required=True, action="append", dest="devices",

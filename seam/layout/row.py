@@ -5,7 +5,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text
 
-from seam.gds import shapes_of
+from seam.layout.gds import shapes_of
 from tech import devices, grids, rules, templates
 from tech.layers import gds_number
 

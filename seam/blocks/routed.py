@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# blocks.py  tap distance and report of a routed block
+# routed.py  tap distance and report of a routed block
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -567,7 +567,3 @@ def main(argv=None):
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

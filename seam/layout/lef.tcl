@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # lef.tcl  Magic LEF abstract of one row cell
 # ----------------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc seam/lef.tcl CELL GDS OUT
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc seam/layout/lef.tcl CELL GDS OUT
 
 set cell   [lindex $argv end-2]
 set source [lindex $argv end-1]

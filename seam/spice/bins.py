@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from seam import ngspice
+from seam.spice import ngspice
 
 MODEL_FILE = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 DEVICES    = ("nfet_01v8_lvt", "pfet_01v8")

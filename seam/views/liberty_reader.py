@@ -383,7 +383,7 @@ def grid_template(library):
     """Name of the library's first delay template, the grid of its figures.
 
     A figure read at one point of every delay table takes that point on this
-    template. seam.liberty declares the corner's grid first and the templates
+    template. seam.views.liberty declares the corner's grid first and the templates
     of tables refined where they bend after it.
     """
     for group in library.children("lu_table_template"):

@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# __main__.py  command of python -m seam.blocks
+# ----------------------------------------------------------------------------
+import sys
+
+from seam.blocks.routed import main
+
+sys.exit(main())

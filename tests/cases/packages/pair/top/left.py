@@ -1,0 +1,2 @@
+from top.right import VALUE
+NAME = 1

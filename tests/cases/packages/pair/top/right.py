@@ -1,0 +1,2 @@
+from top import left
+VALUE = 2

@@ -1,0 +1,1 @@
+from top.third import VALUE

@@ -1,0 +1,2 @@
+from top.first import NAME
+VALUE = 1

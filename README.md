@@ -47,11 +47,11 @@ that holds `sky130A`.
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off (`signoff run signoff/seam.toml`) and `signoff extract` |
-| Magic 8.3 | LEF abstracts (`seam/lef.tcl`), and the DRC and extraction that signoff runs |
+| Magic 8.3 | LEF abstracts (`seam/layout/lef.tcl`), and the DRC and extraction that signoff runs |
 | netgen, KLayout 0.30 | LVS and the kit's DRC deck, run by signoff |
 | ngspice 45 | sizing benches, the device study and the simulations that signoff runs |
 | libngspice 45 | the characteriser's sessions, through ctypes (`NGSPICE_LIBRARY` names it if the linker cannot find it) |
-| Python 3.11 | generators and tests, with laygo2, gdstk, NumPy, SciPy, Matplotlib and pytest |
+| Python 3.11 | generators and tests, with laygo2, gdstk, NumPy, SciPy, Matplotlib, pytest and pytest-xdist, which runs the built tests on two workers |
 | OpenROAD-flow-scripts | the routed blocks (`FLOW_HOME` names its `flow` folder), with OpenROAD and Yosys |
 | Yosys 0.69, Icarus Verilog 13 | the mapping test (`abc -liberty`), and simulation of the Verilog views with `iverilog` |
 
@@ -60,7 +60,7 @@ signoff is the sign-off of this project. Its last line is the verdict, and only 
 list, which CI accepts while the library is being built, and `SIGNOFF FAIL` fails CI.
 
 laygo2 is the layout engine, but its own GDS export goes through gdspy, which is no longer
-maintained. The project therefore writes GDS from laygo2's objects with gdstk (`seam/gds.py`).
+maintained. The project therefore writes GDS from laygo2's objects with gdstk (`seam/layout/gds.py`).
 laygo2 0.6.9 imports PyYAML without declaring it, so `requirements.txt` names it too.
 
 ## 4. Repository
@@ -71,7 +71,12 @@ The folders are listed in the table below.
 |---|---|
 | `devices/` | device study: the threshold bench `sweeps.sp`, the ring bench `ring.sp`, `study.py` with its drawn sweeps and ring, and the figures of the reference document in `document.toml` |
 | `tech/` | laygo2 technology: kit layer names and GDS numbers, rule values, grids, transistor templates, `devices.toml` |
-| `seam/` | row frame, laygo2 to gdstk export, LEF script, batch ngspice runner, model bin edges, characteriser, Liberty, Verilog and datasheet writers |
+| `seam/settings.py` | reader of the settings files (`signoff/seam.toml`, the limits and `tech/characterisation.toml`), which every stage imports |
+| `seam/layout/` | row frame, laygo2 to gdstk export, generator command line, LEF script and row pairs |
+| `seam/spice/` | batch ngspice runner, libngspice session, reduced model deck, model bin edges and waveform measurements |
+| `seam/characterise/` | characteriser (`python -m seam.characterise`) with its cell description, shared corner runs and combinational and sequential parts, logic, constraint bisection and supply search |
+| `seam/views/` | Liberty writer and reader, LEF reader, Verilog and datasheet writers |
+| `seam/blocks/` | libcheck netlist, tap distance and report of a routed block (`python -m seam.blocks`) |
 | `cells/<cell>/cell.toml` | the cell's inputs, output functions in Liberty syntax, and its kit counterpart |
 | `views/lib/`, `views/verilog/`, `views/datasheets/` | committed Liberty per corner, Verilog with specify delays and supply ports under `USE_POWER_PINS`, one datasheet per cell |
 | `studies/budget/` | the flop-sized proxy that costs a flop transient for the characterisation budget |
@@ -123,7 +128,7 @@ files as committed, refusing a hunk that applies only at an offset.
 (its sections Body effect, Threshold and drawn length, and Threshold and temperature) in ngspice
 and fits gamma and 2phiF. It then sweeps both library devices at drawn lengths and finger widths,
 each size written on its own instance line, with and without the kit's compatibility mode, and
-reports the current on either side of every edge that two model bins share. `seam/bins.py` reads
+reports the current on either side of every edge that two model bins share. `seam/spice/bins.py` reads
 those edges from the model file. Finally it runs a five-stage ring of the drive-1 inverter for
 every candidate size that keeps 3 nm from the edges, at both corners, and chooses the sizes of
 least figure (placement columns times the geometric mean over both corners of stage delay times
@@ -147,7 +152,7 @@ The study's own tests are listed in the table below.
 `make lib` characterises every cell at both corners from the netlists of `signoff extract` and
 writes `build/lib/seam__tt_027C_0v50.lib` and `build/lib/seam__ss_n40C_0v45.lib`. Each corner runs
 in its own process with one libngspice session, and the two run side by side. The session loads a
-reduced model deck that `seam/models.py` writes to `build/lib/models/` from `libs.tech/combined`,
+reduced model deck that `seam/spice/models.py` writes to `build/lib/models/` from `libs.tech/combined`,
 holding only the corner's parameters and the two devices the cells use. It takes the simulator
 options from `[spice]` of `signoff/seam.toml` and the kit's HSPICE compatibility mode, as signoff
 does. Settings are in `tech/characterisation.toml`, and each cell's function in its `cell.toml`.
@@ -162,7 +167,7 @@ Tables are refined with added points where they bend, so their sizes differ. Eac
 template of its own, named by it (`delay_7x5`, `energy_7x5`), because ABC's Liberty reader stops on
 a table whose index is longer than its template's. The templates of the corner's grid come first
 and hold the grid, and a template of another size holds the points of the first table of that
-size. `seam/liberty.py` reads back each library it writes and refuses it if any table differs in
+size. `seam/views/liberty.py` reads back each library it writes and refuses it if any table differs in
 length from its template.
 
 `make models` then writes `build/verilog/<cell>.v`, whose specify delays are entries of the typical
@@ -244,14 +249,14 @@ constants, synthesis is skipped, and the flow steps that insert buffers are held
 `platform/config.mk` and `platform/unbuffered.tcl` state step by step. Clock tree synthesis is one
 of them, so the clock port of a block with flops drives every CLK pin through one unbuffered net.
 
-Taps are placed so that no point of a well lies more than 14 um from a tap. `seam/blocks.py`
+Taps are placed so that no point of a well lies more than 14 um from a tap. `seam/blocks/routed.py`
 measures the worst distance of each placed block from its DEF, counting the taps of a row and of
 the row that shares each well, and a built test holds it to 14 um.
 
 `make blocks` runs the whole flow for each block in `blocks/` into `build/blocks/<block>/`, with
 as many cores as `nproc` gives, and writes `build/blocks/<block>/report.md`. The block `libcheck`
-is a chain of every row cell, four times over, whose netlist `seam/libcheck.py` writes from the
-cells of `signoff/seam.toml` (`python -m seam.libcheck --config signoff/seam.toml --cells cells
+is a chain of every row cell, four times over, whose netlist `seam/blocks/libcheck.py` writes from the
+cells of `signoff/seam.toml` (`python -m seam.blocks.libcheck --config signoff/seam.toml --cells cells
 --repeat 4 --out blocks/libcheck/libcheck.v`). A unit test holds the committed netlist equal to the
 generator's output. It is the `[routed]` block of `signoff/seam.toml`, whose `routed` check judges
 that it uses every row cell as now drawn and passes the kit's DRC and LVS. Its figures are given
@@ -267,7 +272,7 @@ latches with clocked feedback, latches written only through nfet stacks against 
 and latches written only through pfet stacks against weak nfet keepers. Devices take the lengths
 and the drive-1 inverter widths of `tech/devices.toml`, and wiring capacitance comes from the
 extracted seam_inv_1 and seam_nand2_1. The study refuses a finger within 3 nm of an edge that two
-model bins share, both in its candidates and in every netlist it simulates (`seam/bins.py`). It
+model bins share, both in its candidates and in every netlist it simulates (`seam/spice/bins.py`). It
 runs the candidates side by side, one libngspice session each, with 30 mismatch samples, and writes
 `studies/flops/results.json`, from which `reports/flops.md` gives the figures, the choice and the
 reason. It is run by hand (`OMP_NUM_THREADS=1 taskset -c 5,6,7 .venv/bin/python
@@ -275,7 +280,7 @@ studies/flops/study.py`, about 21 minutes on three cores) and not in CI.
 
 `python studies/flops/study.py --schematic tests/cases/sdff_schematic.cdl` writes the chosen
 candidate, as the study ran it, as the schematic seam_sdff_1 on which the flop benches' tests run.
-Its lowest-supply search is `seam/vdd_search.py`, which the flop benches use too. The study's own
+Its lowest-supply search is `seam/characterise/vdd_search.py`, which the flop benches use too. The study's own
 tests are listed in the table below.
 
 | Test | What it checks |

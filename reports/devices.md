@@ -96,7 +96,7 @@ The slow corner of `signoff/seam.limits.toml` is at -40 C, which agrees with eve
 
 The models of both library devices are binned in drawn length and finger width. A bin's
 parameters need not meet its neighbour's where two bins share an edge, so the current there can
-jump and can depend on the simulator's compatibility mode. `seam/bins.py` reads every bin's
+jump and can depend on the simulator's compatibility mode. `seam/spice/bins.py` reads every bin's
 `lmin`, `lmax`, `wmin` and `wmax` from the model file of `libs.tech/combined` and gives the edges
 that two bins share, as the table below lists them. The lowest and highest edges of a device's
 range belong to one bin only and are not listed.
@@ -119,7 +119,7 @@ and the off-current at VGS = 0 and VDS = VDD. Both are the model's own drain cur
 the source currents of ngspice hold a floor of gmin times VDD (about 0.46 pA at 0.45 V) that
 lies above every off-current at ss. The sessions of the table below each run with the kit's
 compatibility mode (`ngbehavior=hsa`, from the kit's `spinit`) and again without it. The
-combined sessions load a reduced model deck that `seam/models.py` writes from
+combined sessions load a reduced model deck that `seam/spice/models.py` writes from
 `libs.tech/combined`, and the document's set is loaded whole.
 
 | Session | Model set | Section | Library corner |

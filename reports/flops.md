@@ -54,8 +54,8 @@ tables of this report come from (`python studies/flops/study.py --tables` prints
 
 ### 2.1 Conditions
 
-Every run was made in one libngspice session per candidate through `seam/session.py`, which sets
-the kit's compatibility mode (`ngbehavior=hsa`), with the reduced model deck that `seam/models.py`
+Every run was made in one libngspice session per candidate through `seam/spice/session.py`, which sets
+the kit's compatibility mode (`ngbehavior=hsa`), with the reduced model deck that `seam/spice/models.py`
 writes from section ss of `libs.tech/combined` and the `[spice]` options of `signoff/seam.toml`.
 The conditions at 0.45 V are given in the table below.
 
@@ -86,10 +86,10 @@ session and slows down as they pile up.
 
 ### 2.2 Model bin edges
 
-The candidates pass through `seam/bins.py`, which reads the shared bin edges from the kit's model
+The candidates pass through `seam/spice/bins.py`, which reads the shared bin edges from the kit's model
 file. A candidate with a length or finger width within 3 nm of such an edge is refused before it is
 simulated. Every subcircuit and drive deck the study writes is checked again from its text before
-the runs start, and `results.json` lists the files checked. `python -m seam.bins` on the fifteen
+the runs start, and `results.json` lists the files checked. `python -m seam.spice.bins` on the fifteen
 netlists of the run (`build/flops/*/seam_flop_*_[0-9].spice` and `build/flops/*/*_drive.sp`) found
 no breach. The capture and setup decks hold no kit device of their own.
 
@@ -143,7 +143,7 @@ should hold. Wrong values are counted, so a missed capture is a result and never
 
 The setup bench stores the old value at a first edge and changes one input at an offset before
 the second rising edge, at 1.5 periods. Q is read by value 0.45 periods later. The bisection of
-`seam/constraint.py` finds the least offset at which Q is right and its clock-to-Q is no more than
+`seam/characterise/constraint.py` finds the least offset at which Q is right and its clock-to-Q is no more than
 10% above its value at the long offset of 0.4 periods (320 us), to 1% or 50 ps, with no margin
 (finding R5). The cases are given in the table below with their nominal figures. D switches with
 SCD held at D's old value. SCE switches between both data pairs in both directions, and its setup
@@ -190,7 +190,7 @@ and counts as neither a pass nor a fail.
 
 ### 2.8 Lowest and highest VDD
 
-`seam/vdd_search.py` searches from 0.55 V down in steps of 25 mV and then to 5 mV. The floor is
+`seam/characterise/vdd_search.py` searches from 0.55 V down in steps of 25 mV and then to 5 mV. The floor is
 0.05 V, below the module's usual 0.30 V, because tg still captures at 0.125 V. The period and the
 input ramps are multiplied by the factor below, which is CV/I of the device that slows down most.
 I is the model's own drain current of the drive-1 inverter's devices (nfet_01v8_lvt of 0.42 um and
@@ -219,7 +219,7 @@ because from 0.45 V to 0.55 V the nfet's current grows 34 times and the pfet's o
 ### 2.9 Mismatch
 
 The models draw mismatch with `mc_mm_switch = 1`. Samples take the seeds 1 to 30, and `setseed`
-with the sample's seed comes before every `reset` through `Corner.alter` of `seam/characterise.py`
+with the sample's seed comes before every `reset` through `Runs.alter` of `seam/characterise/corner.py`
 (finding R9).
 
 ## 3. Sizing at the slow corner

@@ -9,7 +9,7 @@ seam_inv_1 is an inverter of drive strength 1 with one nfet_01v8_lvt and one pfe
 | XN0 | sky130_fd_pr__nfet_01v8_lvt | A | 0.42 | 0.17 |
 | XP0 | sky130_fd_pr__pfet_01v8 | A | 0.52 | 0.15 |
 
-These are the sizes of the drive-1 inverter that the device study chose from its five-stage ring of inverters at both corners (the seam device study, section 8) and wrote into `tech/devices.toml`, drawn exactly. The nfet is at the model's least width of 0.42 um. The nfet length of 0.17 um lies 10 nm below the nfet_01v8_lvt length edge at 0.18 um that two model bins share, and the pfet width of 0.52 um lies 30 nm below the pfet_01v8 width edge at 0.55 um. `python -m seam.bins` finds no size of the schematic or of the extracted netlist within 3 nm of a shared edge.
+These are the sizes of the drive-1 inverter that the device study chose from its five-stage ring of inverters at both corners (the seam device study, section 8) and wrote into `tech/devices.toml`, drawn exactly. The nfet is at the model's least width of 0.42 um. The nfet length of 0.17 um lies 10 nm below the nfet_01v8_lvt length edge at 0.18 um that two model bins share, and the pfet width of 0.52 um lies 30 nm below the pfet_01v8 width edge at 0.55 um. `python -m seam.spice.bins` finds no size of the schematic or of the extracted netlist within 3 nm of a shared edge.
 
 ## 2. Delays
 

@@ -21,7 +21,7 @@ The twelve devices and their sizes are given in the table below. The schematic i
 | XN5 | sky130_fd_pr__nfet_01v8_lvt | middle | X | VGND | 0.42 | 0.17 |
 | XP5 | sky130_fd_pr__pfet_01v8 | middle | X | VPWR | 0.52 | 0.15 |
 
-The lengths are those of `tech/devices.toml`, 0.17 um for the nfet_01v8_lvt and 0.15 um for the pfet_01v8. The layout sets the limits of the widths. Every nfet of the S inverter and of both clocked inverters is 0.42 um, because the lower poly contacts need that diffusion height. Their pfets share one width, which may lie from 0.42 to 0.545 um so that the upper poly contacts keep their room. The output nfet may lie from 0.42 to 0.52 um and the output pfet from 0.42 to 1.00 um. No width may lie within 3 nm of an edge that two model bins share, which for the pfet_01v8 excludes 0.55 and 1.00 um, so the widest output pfet is 0.995 um. `python -m seam.bins` finds no size of the schematic or of the extracted netlist within 3 nm of a shared edge.
+The lengths are those of `tech/devices.toml`, 0.17 um for the nfet_01v8_lvt and 0.15 um for the pfet_01v8. The layout sets the limits of the widths. Every nfet of the S inverter and of both clocked inverters is 0.42 um, because the lower poly contacts need that diffusion height. Their pfets share one width, which may lie from 0.42 to 0.545 um so that the upper poly contacts keep their room. The output nfet may lie from 0.42 to 0.52 um and the output pfet from 0.42 to 1.00 um. No width may lie within 3 nm of an edge that two model bins share, which for the pfet_01v8 excludes 0.55 and 1.00 um, so the widest output pfet is 0.995 um. `python -m seam.spice.bins` finds no size of the schematic or of the extracted netlist within 3 nm of a shared edge.
 
 The widths were chosen at ss_n40C_0v45 on the fanout-of-one circuit of the sizing bench (section 5), by taking the set with the shortest slowest delay over all eight arcs. A first grid of 63 decks ran the shared pfet width of the S inverter and the stacks at 0.42, 0.48 and 0.545 um, XN5 at 0.42, 0.47 and 0.52 um, and XP5 at 0.42, 0.48, 0.56, 0.64, 0.75, 0.85 and 0.995 um. Its best set had the shared pfets at 0.545 um, XN5 at 0.42 um and XP5 at 0.56 um, with a slowest delay of 26153 ns. The best with the shared pfets at 0.48 um was 26227 ns, and with XN5 at 0.47 um 26787 ns. A second grid ran XP5 from 0.42 to 0.60 um in steps of 0.02 um at the other widths of that set, and its slowest delays into fanouts of one and four are listed in the table below.
 

@@ -11,7 +11,7 @@ seam_nand2_1 is a two-input NAND of drive strength 1. Two nfet_01v8_lvt in serie
 | XP0 | sky130_fd_pr__pfet_01v8 | A | Y | VPWR | 0.46 | 0.15 |
 | XP1 | sky130_fd_pr__pfet_01v8 | B | Y | VPWR | 0.46 | 0.15 |
 
-The lengths are those of `tech/devices.toml`, 0.17 um for the nfet_01v8_lvt and 0.15 um for the pfet_01v8. The series pull-down is the weak path, so both nfets are at 0.52 um, the widest that keeps the nsdm band of the row at the kit's height. A wider nfet pushes nsdm to within 0.38 um of the nsdm over a kit tap's n-tap and breaks nsdm.1 at the junction. No size lies within 3 nm of an edge that two model bins share (`python -m seam.bins`).
+The lengths are those of `tech/devices.toml`, 0.17 um for the nfet_01v8_lvt and 0.15 um for the pfet_01v8. The series pull-down is the weak path, so both nfets are at 0.52 um, the widest that keeps the nsdm band of the row at the kit's height. A wider nfet pushes nsdm to within 0.38 um of the nsdm over a kit tap's n-tap and breaks nsdm.1 at the junction. No size lies within 3 nm of an edge that two model bins share (`python -m seam.spice.bins`).
 
 The pfet width was chosen at ss_n40C_0v45 as the one with the shortest slower edge. Both pfets were run together through the bench of section 3 at each width in the table below, with the nfets as drawn. A wider pfet speeds the rise but adds capacitance on Y and on the input of the next cell, which slows the fall.
 

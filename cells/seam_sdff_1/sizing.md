@@ -59,7 +59,7 @@ These are the sizes of the transmission-gate latch that the flop study chose (th
 
 The study ran three sizings of the gates beside the chosen one at ss_n40C_0v45. Two pfet fingers of 0.52 um on each gate shortened the rising clock-to-Q by 5% but lengthened the falling one by 4% and both setups by about 1.5 us, for two more sites in its estimate. One pfet finger of 0.995 um was slower than one of 0.52 um in every figure, and gates of 0.42 um were slower in every figure and had a lower write margin. One 0.52 um finger on each device of the gates was therefore taken.
 
-No length or width lies within 3 nm of an edge that two model bins share. The nfet_01v8_lvt length of 0.17 um lies 10 nm below its edge at 0.18 um, and the pfet_01v8 width of 0.52 um lies 30 nm below its edge at 0.55 um. `python -m seam.bins cells/seam_sdff_1/seam_sdff_1.cdl build/extracted/seam_sdff_1.spice` finds no breach in the schematic or in the extracted netlist of the present generator.
+No length or width lies within 3 nm of an edge that two model bins share. The nfet_01v8_lvt length of 0.17 um lies 10 nm below its edge at 0.18 um, and the pfet_01v8 width of 0.52 um lies 30 nm below its edge at 0.55 um. `python -m seam.spice.bins cells/seam_sdff_1/seam_sdff_1.cdl build/extracted/seam_sdff_1.spice` finds no breach in the schematic or in the extracted netlist of the present generator.
 
 ## 3. Figures at the slow corner
 

@@ -69,4 +69,4 @@ Leakage is listed for each input state and stored value that the Liberty gives, 
 
 ## 6. Source
 
-The Liberty files (`build/lib/seam__tt_027C_0v50.lib`, `build/lib/seam__ss_n40C_0v45.lib`) are made by `make lib`, which runs seam/characterise.py and seam/liberty.py. This page was written by `python -m seam.datasheet --cell seam_sdff_1 --lib build/lib/seam__tt_027C_0v50.lib --lib build/lib/seam__ss_n40C_0v45.lib --out build/datasheets/seam_sdff_1.md` (seam/datasheet.py) from those files, `cells/seam_sdff_1/cell.toml` and the kit LEF `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`.
+The Liberty files (`build/lib/seam__tt_027C_0v50.lib`, `build/lib/seam__ss_n40C_0v45.lib`) are made by `make lib`, which runs seam/characterise/run.py and seam/views/liberty.py. This page was written by `python -m seam.views.datasheet --cell seam_sdff_1 --lib build/lib/seam__tt_027C_0v50.lib --lib build/lib/seam__ss_n40C_0v45.lib --out build/datasheets/seam_sdff_1.md` (seam/views/datasheet.py) from those files, `cells/seam_sdff_1/cell.toml` and the kit LEF `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`.
