@@ -6,7 +6,7 @@
 set cell   [lindex $argv end-2]
 set source [lindex $argv end-1]
 set target [lindex $argv end]
-set folder [file join [file dirname [info script]] .. cells $cell]
+set folder [file join [file dirname [info script]] .. .. cells $cell]
 
 proc slurp {path} {
     set handle [open $path]
