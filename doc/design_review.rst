@@ -183,7 +183,10 @@ the plan and the specification, with no simulation. They are given in the table 
      - Each setup and hold value is the largest over every side state its ``when`` allows,
        including both data pairs for scan enable and both stored values for enable.
      - Delays take the slowest side state at every table point (issue 4,
-       ``tests/test_measure.py``). Setup and hold over side states are issue 11. Not built yet.
+       ``tests/test_measure.py``). The flop's setup and hold search runs every side state in
+       which the pin decides the stored value and keeps the largest (issue 11,
+       ``tests/test_sequential.py``), and ``studies/budget/constraints.py`` shows the two data
+       pairs of SCE apart by nearly a third in setup at tt. ``make lib`` does not run the searches yet.
    * - C2
      - Flipped rows share the VGND edge. With the kit's nfet placement and lvtn enclosing
        the gate by 0.18 um, lvtn of two rows ends 0.11 um apart where 0.38 um is required.
@@ -207,7 +210,10 @@ the plan and the specification, with no simulation. They are given in the table 
      - Flop characterisation is budgeted by run count. Each transient tests several
        constraints, each search starts from its neighbour's result, and the projected total
        is shown on sdff_1 before the other flops are drawn.
-     - Steps 5 and 6. Not built yet. ``.ci/run`` prints the time of each stage (issue 2).
+     - Issue 11, in part. The flop's runs take the longer time step of ``reports/characterisation.md``,
+       section 2.1, and section 3.2 projects the twelve cells from the searches measured on
+       seam_sdff_1 at 114 minutes a corner. The faster search is not built yet. ``.ci/run`` prints
+       the time of each stage (issue 2).
 
 
 4. Smaller points

@@ -8,13 +8,12 @@ import pathlib
 import pytest
 
 from seam.characterise import logic
-from seam.characterise.cell import deck_text, describe, ports
+from seam.characterise.cell import CharacteriseError, deck_text, describe, ports
 from seam.characterise.corner import geometric, midpoints, significant
 from seam.characterise.run import Corner
 from seam.characterise.sequential import nodesets
 from seam.settings import SETTINGS, SettingsError, corners, read_toml, spice_options
 from seam.views import liberty, liberty_reader
-from seam.characterise.cell import CharacteriseError
 from seam.views.liberty import LibertyError
 from tests.stand_in import StandIn
 

@@ -13,9 +13,9 @@ import benches                                  # noqa: E402
 import candidates                               # noqa: E402
 import figures                                  # noqa: E402
 import study                                    # noqa: E402
+from seam.characterise import vdd_search                                                # noqa: E402
 from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options   # noqa: E402
-from seam.characterise import vdd_search
-from seam.spice import models, ngspice
+from seam.spice import models, ngspice                                                  # noqa: E402
 
 pytestmark = pytest.mark.built
 

@@ -8,14 +8,13 @@ import pathlib
 
 import pytest
 
-from seam.characterise.cell import deck_text, describe, ports
-from seam.characterise.run import Corner
-from seam.characterise.sequential import pair_name
-from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
 from seam.characterise import logic
+from seam.characterise.cell import CharacteriseError, deck_text, describe, ports
+from seam.characterise.run import Corner
+from seam.characterise.sequential import constraint_sides, largest_constraint, pair_name
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
 from seam.spice import ngspice
 from seam.views import liberty, liberty_reader
-from seam.characterise.cell import CharacteriseError
 from seam.views.liberty import LibertyError
 from tests.stand_in import StandIn
 
@@ -84,11 +83,62 @@ def test_bad_flop_description_fails_naming_the_cell(cell, message):
         describe(cell, folder=CELLS)
 
 
+# ----------------------------------------------------------------------------
+# Side states of a constraint
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("pin, expected", [
+    ("D",   [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}]),
+    ("SCD", [{"D": 0, "SCE": 1}, {"D": 1, "SCE": 1}]),
+    ("SCE", [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]),
+])
+def test_constraint_sides_of_the_scan_flop(pin, expected):
+    description = describe("seam_sdff_1", folder=CELLS)
+    assert constraint_sides("seam_sdff_1", description, pin) == expected
+
+
+def test_constraint_sides_of_a_pin_that_is_not_data_fail():
+    description = describe("seam_sdff_1", folder=CELLS)
+    with pytest.raises(CharacteriseError, match="seam_sdff_1: CLK is not a data pin"):
+        constraint_sides("seam_sdff_1", description, "CLK")
+
+
+DATA_PAIRS       = [{"D": 1, "SCD": 0}, {"D": 0, "SCD": 1}]
+CONSTRAINT_LABEL = "seam_sdff_1 SCE setup rise at clock slew 5.3 ns, data slew 16 ns"
+
+
+@pytest.mark.parametrize("values, chosen", [
+    ((40e-9, 55e-9), 1),
+    ((55e-9, 40e-9), 0),
+    ((-3e-9, -8e-9), 0),
+    ((-8e-9, -3e-9), 1),
+])
+def test_largest_constraint_whatever_the_order(values, chosen):
+    side, value = largest_constraint(CONSTRAINT_LABEL, list(zip(DATA_PAIRS, values)))
+    assert (side, value) == (DATA_PAIRS[chosen], values[chosen])
+
+
+def test_equal_constraints_of_both_data_pairs_keep_the_first():
+    side, value = largest_constraint(CONSTRAINT_LABEL, [(DATA_PAIRS[0], 40e-9), (DATA_PAIRS[1], 40e-9)])
+    assert (side, value) == (DATA_PAIRS[0], 40e-9)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, "40e-9", True])
+def test_garbled_constraint_fails_naming_cell_pin_edge_and_point(value):
+    with pytest.raises(CharacteriseError, match=r"seam_sdff_1 SCE setup rise at clock slew 5\.3 ns, "
+                                                r"data slew 16 ns, D&!SCD: search gave"):
+        largest_constraint(CONSTRAINT_LABEL, [(DATA_PAIRS[1], 40e-9), (DATA_PAIRS[0], value)])
+
+
+def test_missing_constraints_fail_naming_the_point():
+    with pytest.raises(CharacteriseError, match=r"data slew 16 ns: no side state was searched"):
+        largest_constraint(CONSTRAINT_LABEL, [])
+
+
 def test_flop_deck_drives_the_clock_with_a_pulse():
     description = describe("seam_sdff_1", folder=CELLS)
     order = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
     lines = flop_deck(description, order).splitlines()
-    assert ("Vclk clk 0 pulse(0 {vdd} {clock_delay} {ramp} {ramp} {clock_width} "
+    assert ("Vclk clk 0 pulse(0 {vdd} {clock_delay} {clock_ramp} {clock_ramp} {clock_width} "
             "{clock_period})") in lines
     assert ".param clk_a = 0 clk_b = 0" not in lines
     assert ".param sce_a = 0 sce_b = 0" in lines
@@ -351,6 +401,94 @@ def test_output_that_never_switches_fails_naming_cell_arc_and_point():
                        match="case_flop CLK to Q at slew 6, load 1 fF, !D then D: "
                              "output not settled after 3"):
         runner.clock_run(FLOP_ARC, FLOP_ARC.side_states[0], 6e-9, 1e-15, LABEL)
+
+
+# ----------------------------------------------------------------------------
+# Setup and hold searches on a stand-in session
+# ----------------------------------------------------------------------------
+class WindowFlopStandIn(StandIn):
+    """An ideal D flop that captures only where D keeps still from setup
+    before to hold after the clock's crossing of half VDD, and otherwise
+    keeps its stored value. Q moves the delay after the clock."""
+
+    def __init__(self, delay, setup, hold):
+        super().__init__(delay)
+        self.setup, self.hold = setup, hold
+
+    def run(self, stop):
+        value = self.parameters.get
+        vdd = 0.5
+        clock_ramp, ramp = value("clock_ramp"), value("ramp")
+        period, width = value("clock_period"), value("clock_width")
+        first, second = value("first"), value("second")
+        starts = [value("clock_delay") + k * period for k in range(int(stop / period) + 2)]
+        crossings = [start + clock_ramp / 2 for start in starts]
+        moves = [moment + ramp / 2 for moment in (first, second)] if value("d_a") != value("d_b") else []
+
+        def share(t, start, length):
+            return min(max((t - start) / length, 0.0), 1.0)
+
+        def data(t):
+            level_a, level_b = value("d_a"), value("d_b")
+            moved = share(t, first, ramp) - share(t, second, ramp)
+            return level_a + (level_b - level_a) * moved
+
+        # Data is read in the middle of the window, where it keeps still.
+        stored, steps = 0.0, []
+        for crossing in crossings:
+            if not any(crossing - self.setup < move < crossing + self.hold for move in moves):
+                level = round(data(crossing - (self.setup - self.hold) / 2))
+                steps.append((crossing + self.delay, stored, level))
+                stored = level
+
+        def output(t):
+            level = 0.0
+            for start, old, new in steps:
+                if t >= start:
+                    level = old + (new - old) * share(t, start, ramp)
+            return vdd * level
+
+        grid = [0.0, stop]
+        for start in starts:
+            grid += [start + k * clock_ramp / 50 for k in range(51)]
+            grid += [start + width + clock_ramp + k * clock_ramp / 50 for k in range(51)]
+        for start in [first, second] + [step[0] for step in steps]:
+            grid += [start + k * ramp / 50 for k in range(51)]
+        time = sorted(moment for moment in set(grid) if 0 <= moment <= stop)
+        self.vectors = {"time": time,
+                        "clk": [vdd * sum(share(t, s, clock_ramp) - share(t, s + width + clock_ramp, clock_ramp)
+                                          for s in starts) for t in time],
+                        "d": [vdd * data(t) for t in time], "q": [output(t) for t in time]}
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"),
+                                        ("hold", "rise"), ("hold", "fall")])
+def test_search_finds_the_stand_in_window(kind, edge):
+    setup, hold = 40e-9, -15e-9
+    runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=setup, hold=hold))
+    found = runner.constraint_search("case_flop", "D", kind, edge, {}, 6e-9, 12e-9, 1e-15,
+                                     f"case_flop D {kind} {edge}")
+    expected = setup if kind == "setup" else hold
+    resolution = max(runner.local["resolution"] * abs(found.offset), runner.local["floor"])
+    assert found.failing < expected <= found.offset
+    assert found.offset - found.failing <= resolution
+    assert found.clock_to_q == pytest.approx(200e-9 + 12e-9 / 0.6 / 2, rel=1e-3)
+
+
+def test_run_inside_the_window_keeps_the_stored_value():
+    runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=40e-9, hold=-15e-9))
+    early = runner.constraint_run("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15, 41e-9, "point")
+    late = runner.constraint_run("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15, 39e-9, "point")
+    assert early.q_right and not late.q_right
+
+
+def test_search_past_its_run_limit_fails_naming_the_point():
+    runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=40e-9, hold=-15e-9))
+    runner.settings = dict(runner.settings, search_runs=5)
+    with pytest.raises(CharacteriseError, match=r"case_flop D setup rise at clock slew 6 ns, "
+                                                r"no side state: run limit 5 reached"):
+        runner.constraint_search("case_flop", "D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15,
+                                 "case_flop D setup rise at clock slew 6 ns")
 
 
 # ----------------------------------------------------------------------------

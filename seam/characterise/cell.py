@@ -167,9 +167,9 @@ def deck_text(cell, corner, netlist, model_deck, options, description, order):
     for pin in inputs:
         node = pin.lower()
         if pin == description.get("clock"):
-            lines.append(".param clock_delay = 1n clock_width = 1n clock_period = 4n")
-            lines.append(f"V{node} {node} 0 pulse(0 {{vdd}} {{clock_delay}} {{ramp}} {{ramp}} "
-                         f"{{clock_width}} {{clock_period}})")
+            lines.append(".param clock_delay = 1n clock_width = 1n clock_period = 4n clock_ramp = 1n")
+            lines.append(f"V{node} {node} 0 pulse(0 {{vdd}} {{clock_delay}} {{clock_ramp}} "
+                         f"{{clock_ramp}} {{clock_width}} {{clock_period}})")
             continue
         lines.append(f".param {node}_a = 0 {node}_b = 0")
         lines.append(f"V{node} {node} 0 pwl(0 {{{node}_a*vdd}} {{first}} {{{node}_a*vdd}} "

@@ -43,7 +43,8 @@ class Combinational(Runs):
             second = first + window
             stop = second + window
             parameters.update(ramp=ramp, first=first, second=second)
-            self.transient(parameters, stop, ramp)
+            step = stop / settings["steps_per_run"]
+            self.transient(parameters, stop, step, min(step, ramp / settings["steps_per_ramp"]))
             waves = self.waves([arc.input.lower(), output, SUPPLY, source], label)
             # Settling is sampled just inside each half, since the run's last
             # time point can fall a rounding error short of stop.

@@ -32,12 +32,10 @@ def geometric(low, high, count):
     return [significant(low * ratio ** k) for k in range(count)]
 
 
-
 def midpoints(index, position):
     """Geometric midpoints of the two segments either side of an inner point."""
     return {significant(math.sqrt(index[position - 1] * index[position]), 3),
             significant(math.sqrt(index[position] * index[position + 1]), 3)}
-
 
 
 # ----------------------------------------------------------------------------
@@ -91,10 +89,8 @@ class Runs:
             self.session.command(f"setseed {self.seed}")
         self.session.command("reset")
 
-    def transient(self, parameters, stop, ramp, step=None):
+    def transient(self, parameters, stop, step, largest):
         self.alter(parameters)
-        step = step or stop / self.settings["steps_per_run"]
-        largest = min(step, ramp / self.settings["steps_per_ramp"])
 
         # ngspice keeps the plot of every run, and a session slows as they
         # pile up, so the previous runs' plots go before each new one.

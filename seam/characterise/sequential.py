@@ -4,7 +4,7 @@
 import math
 import re
 
-from seam.characterise import logic
+from seam.characterise import constraint, logic
 from seam.characterise.cell import (SUPPLY_NODES, CharacteriseError, output_level,
                                     states_of)
 from seam.characterise.corner import SUPPLY, Runs
@@ -41,11 +41,46 @@ def nodesets(text):
     return found
 
 
-
 def pair_name(pair):
     """Label of a clock arc's side state: the two data states it captures."""
     return " then ".join(logic.when(state) or "none" for state in pair)
 
+
+def constraint_sides(cell, description, pin):
+    """Side states of a constrained pin: every state of the other data pins
+    in which the pin decides the stored value.
+
+    For a scan enable these are both data pairs, and for D and SCD both
+    levels of the pin that the enable does not select.
+    """
+    if pin not in description["data"]:
+        raise CharacteriseError(f"{cell}: {pin} is not a data pin of the flop")
+    tree = description["next_tree"]
+    others = [other for other in description["data"] if other != pin]
+    sides = [side for side in states_of(others)
+             if logic.evaluate(tree, {**side, pin: 0}) != logic.evaluate(tree, {**side, pin: 1})]
+    if not sides:
+        raise CharacteriseError(f"{cell}: next_state does not depend on {pin}")
+    return sides
+
+
+def largest_constraint(label, found):
+    """The side state of the largest constraint; the first listed wins a tie.
+
+    found holds (side state, value in seconds) pairs. A missing or garbled
+    value fails, naming the side state and the label, which gives the cell,
+    pin, edge and table point.
+    """
+    if not found:
+        raise CharacteriseError(f"{label}: no side state was searched")
+    best = None
+    for side, value in found:
+        name = logic.when(side) or "no side state"
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacteriseError(f"{label}, {name}: search gave {value!r}, not a time")
+        if best is None or value > best[1]:
+            best = (side, value)
+    return best
 
 
 class Sequential(Runs):
@@ -57,6 +92,15 @@ class Sequential(Runs):
     def flop_window(self, ramp, load):
         """Clock high time: the ramp, the clock-to-Q guess and the output's own response."""
         return ramp + self.local["clock_window"] + self.estimate(load)
+
+    def flop_transient(self, parameters, stop, window):
+        # The largest step is a share of the clock's high time and not of the
+        # ramp. ngspice lands on every corner of the sources, so a ramp is
+        # followed exactly, and its error control holds the output's edges.
+        # Against a twentieth of the ramp the tables moved by 0.3% at most
+        # and the flop ran twice as fast (seam characterisation, section 2).
+        step = window / self.settings["steps_per_window"]
+        self.transient(parameters, stop, step, step)
 
     def clock_run(self, arc, pair, slew, load, label):
         """Both output edges of a clock arc, from four rising clock edges.
@@ -93,10 +137,10 @@ class Sequential(Runs):
             period = 2 * window + setup
             starts = [setup + k * period for k in range(4)]
             stop = starts[3] + 2 * window
-            parameters.update(ramp=ramp, clock_delay=setup, clock_width=window - ramp,
-                              clock_period=period, first=starts[1] - setup,
-                              second=starts[2] - setup)
-            self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+            parameters.update(ramp=ramp, clock_ramp=ramp, clock_delay=setup,
+                              clock_width=window - ramp, clock_period=period,
+                              first=starts[1] - setup, second=starts[2] - setup)
+            self.flop_transient(parameters, stop, window)
             waves = self.waves([clock, output, SUPPLY, source], label)
             inset = 1e-3 * window
             checks = ((starts[1] + window, new), (starts[2] + window, old), (stop, old))
@@ -165,6 +209,91 @@ class Sequential(Runs):
                 "clock": clock, "next_state": description["next_state"], "arcs": arcs,
                 "clock_power": clock_power, "capacitance": capacitance, "leakage": leakage}
 
+    # ------------------------------------------------------------------------
+    # Setup and hold
+    # ------------------------------------------------------------------------
+    def constraint_timing(self, kind, clock_slew, data_slew, load):
+        """Ramps, clock high time and longest offset of one table point."""
+        settings = self.settings
+        share = settings["slew_upper"] - settings["slew_lower"]
+        clock_ramp, data_ramp = clock_slew / share, data_slew / share
+        window = self.flop_window(max(clock_ramp, data_ramp), load)
+        longest = self.local["long_setup"] if kind == "setup" else window - 2 * data_ramp
+        return clock_ramp, data_ramp, window, longest
+
+    def constraint_run(self, pin, kind, edge, side, clock_slew, data_slew, load, offset, label):
+        """Q after one capturing clock edge, the pin moving offset from it.
+
+        The first rising clock edge stores the level that the second must
+        replace. For setup the pin takes its new level offset before the
+        second edge, from 50% to 50%. For hold it holds the level to be
+        captured until offset after that edge and then makes the edge named,
+        which would restore the stored value. A longer offset is the safer
+        one for both, and a negative offset crosses the clock edge.
+        """
+        description = self.description
+        clock_ramp, data_ramp, window, _ = self.constraint_timing(kind, clock_slew, data_slew, load)
+        setup = self.local["long_setup"]
+        rising = 1 if edge == "rise" else 0
+        start, captured = (1 - rising, rising) if kind == "setup" else (rising, 1 - rising)
+
+        # Clock edges and data edges
+        period = window + data_ramp + setup
+        second_edge = setup + period
+        middle = second_edge + 0.5 * clock_ramp - 0.5 * data_ramp
+        stop = second_edge + window + data_ramp
+        if kind == "setup":
+            first, second = middle - offset, 2 * stop
+        else:
+            first, second = setup + window, middle + offset
+
+        parameters = {f"load_{output.lower()}": load for output in description["outputs"]}
+        for other in description["data"]:
+            levels = (start, captured) if other == pin else (side[other], side[other])
+            parameters[f"{other.lower()}_a"], parameters[f"{other.lower()}_b"] = levels
+        parameters.update(ramp=data_ramp, clock_ramp=clock_ramp, first=first, second=second,
+                          clock_delay=setup, clock_width=window - clock_ramp,
+                          clock_period=period)
+        self.flop_transient(parameters, stop, window)
+
+        # Stored and captured levels of every output
+        clock = description["clock"].lower()
+        waves = self.waves([clock] + [output.lower() for output in description["outputs"]], label)
+        tree = description["next_tree"]
+        old = logic.evaluate(tree, {**side, pin: start})
+        new = logic.evaluate(tree, {**side, pin: captured})
+        delays = []
+        for output, output_tree in description["parsed"].items():
+            level = output_level(output_tree, new)
+            if not self.holds(waves, output.lower(), level, stop * (1 - 1e-6)):
+                return constraint.Sample(False, None)
+            direction = "rise" if level > output_level(output_tree, old) else "fall"
+            try:
+                found = measure.edge(waves["time"], waves[clock], waves[output.lower()], self.vdd,
+                                     "rise", direction, second_edge, stop,
+                                     self.settings["slew_lower"], self.settings["slew_upper"])
+            except MeasureError as error:
+                raise CharacteriseError(f"{label}: {error}") from None
+            if found is None:
+                return constraint.Sample(False, None)
+            delays.append(found["delay"])
+        return constraint.Sample(True, max(delays))
+
+    def constraint_search(self, cell, pin, kind, edge, side, clock_slew, data_slew, load, label):
+        """Least offset at which the flop captures, by the bisection of R5."""
+        *_, longest = self.constraint_timing(kind, clock_slew, data_slew, load)
+        label = f"{label}, {logic.when(side) or 'no side state'}"
+
+        def simulate(offset):
+            return self.constraint_run(pin, kind, edge, side, clock_slew, data_slew, load,
+                                       offset, label)
+
+        try:
+            return constraint.search(simulate, label, longest, self.local["resolution"],
+                                     self.local["floor"], self.settings["search_runs"])
+        except constraint.ConstraintError as error:
+            raise CharacteriseError(str(error)) from None
+
     def data_charge(self, cell, description, pin, slew, load):
         """Charge over swing of a data pin with the clock low, the larger over side states."""
         settings = self.settings
@@ -181,9 +310,9 @@ class Sequential(Runs):
                 start, end = (0, 1) if other == pin else (side[other], side[other])
                 parameters[f"{other.lower()}_a"] = start
                 parameters[f"{other.lower()}_b"] = end
-            parameters.update(ramp=ramp, first=first, second=second, clock_delay=2 * stop,
-                              clock_width=stop, clock_period=4 * stop)
-            self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+            parameters.update(ramp=ramp, clock_ramp=ramp, first=first, second=second,
+                              clock_delay=2 * stop, clock_width=stop, clock_period=4 * stop)
+            self.flop_transient(parameters, stop, window)
             label = f"{cell} {pin} capacitance with {logic.when(side) or 'no side state'}"
             waves = self.waves([source], label)
             for edge, start, end in (("rise", first, second), ("fall", second, stop)):
@@ -221,9 +350,10 @@ class Sequential(Runs):
                 for pin in data:
                     parameters[f"{pin.lower()}_a"] = capture[pin]
                     parameters[f"{pin.lower()}_b"] = side[pin]
-                parameters.update(ramp=ramp, first=first, second=2 * stop, clock_delay=setup,
-                                  clock_width=window - ramp, clock_period=4 * stop)
-                self.transient(parameters, stop, ramp, window / settings["steps_per_window"])
+                parameters.update(ramp=ramp, clock_ramp=ramp, first=first, second=2 * stop,
+                                  clock_delay=setup, clock_width=window - ramp,
+                                  clock_period=4 * stop)
+                self.flop_transient(parameters, stop, window)
 
                 state = {clock: 0, **side}
                 for output, output_tree in description["parsed"].items():

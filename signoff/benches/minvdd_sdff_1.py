@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from seam.characterise.cell import CharacteriseError   # noqa: E402
-from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
-from seam.characterise import vdd_search
-from seam.spice import models, ngspice
+from seam.characterise import vdd_search                                               # noqa: E402
+from seam.characterise.cell import CharacteriseError                                   # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options  # noqa: E402
+from seam.spice import models, ngspice                                                 # noqa: E402
 
 CAPTURE_DECK = ROOT / "signoff" / "benches" / "capture_sdff_1.sp"
 

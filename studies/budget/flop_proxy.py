@@ -9,9 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options             # noqa: E402
-from seam.spice import models
-from seam.spice.session import Session                  # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options  # noqa: E402
+from seam.spice import models                                                          # noqa: E402
+from seam.spice.session import Session                                                 # noqa: E402
 
 # Clock period and data slew per corner, about ten gate delays a phase.
 TIMING = {"tt_027C_0v50": {"period": 2e-6,   "slew": 20e-9},

@@ -7,11 +7,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from seam.characterise.run import Corner                 # noqa: E402
-from seam.spice import measure
-from seam.characterise.constraint import Sample                     # noqa: E402
-from seam.spice.measure import MeasureError                  # noqa: E402
-from seam.spice.ngspice import NgspiceError                  # noqa: E402
+from seam.characterise.constraint import Sample          # noqa: E402
+from seam.characterise.run import Corner               # noqa: E402
+from seam.spice import measure                         # noqa: E402
+from seam.spice.measure import MeasureError            # noqa: E402
+from seam.spice.ngspice import NgspiceError            # noqa: E402
 
 import benches                                         # noqa: E402
 import candidates                                      # noqa: E402

@@ -16,12 +16,12 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from seam.characterise.cell import CharacteriseError   # noqa: E402
-from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
-from seam.characterise import constraint, vdd_search
-from seam.spice import bins, models
-from seam.spice.ngspice import NgspiceError                           # noqa: E402
-from seam.spice.session import Session                                # noqa: E402
+from seam.characterise import constraint, vdd_search                                   # noqa: E402
+from seam.characterise.cell import CharacteriseError                                   # noqa: E402
+from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options  # noqa: E402
+from seam.spice import bins, models                                                    # noqa: E402
+from seam.spice.ngspice import NgspiceError                                            # noqa: E402
+from seam.spice.session import Session                                                 # noqa: E402
 
 import benches                                                  # noqa: E402
 import candidates                                               # noqa: E402

@@ -79,7 +79,7 @@ The folders are listed in the table below.
 | `seam/blocks/` | libcheck netlist, tap distance and report of a routed block (`python -m seam.blocks`) |
 | `cells/<cell>/cell.toml` | the cell's inputs, output functions in Liberty syntax, and its kit counterpart |
 | `views/lib/`, `views/verilog/`, `views/datasheets/` | committed Liberty per corner, Verilog with specify delays and supply ports under `USE_POWER_PINS`, one datasheet per cell |
-| `studies/budget/` | the flop-sized proxy that costs a flop transient for the characterisation budget |
+| `studies/budget/` | the flop-sized proxy that costs a flop transient, and the cost of the drawn flop's setup and hold searches, for the characterisation budget |
 | `studies/flops/` | the latch study of the scan flop: candidates, capture and setup benches, and the study script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |

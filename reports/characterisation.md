@@ -50,54 +50,98 @@ flop study found first (seam scan flop latch study, section 2.1). The characteri
 earlier plots before each transient. The same run without that took 71.0 s, with 67.0 s at
 tt_027C_0v50 and 70.3 s at ss_n40C_0v45, and wrote the same Liberty files byte for byte.
 
+### 2.1 The flop's time step
+
+A flop run holds several clock periods, and its largest time step is a five-hundredth of the
+clock's high time. It used to be a twentieth of the input ramp as well, which at the lightest slew
+put tens of thousands of steps into each run. ngspice places a time point on every corner of the
+piecewise-linear and pulse sources, so a ramp is followed exactly with the longer step, and the
+truncation error control sets the steps along the output's edges. Two runs of
+`OMP_NUM_THREADS=1 taskset -c N .venv/bin/python -m seam.characterise --corner CORNER --out DIR
+seam_sdff_1` per corner, one with each rule and each on its own core beside other runs, gave the
+figures in the table below. Both made 128 transients for the flop.
+
+| Corner | Ramp-limited step (s) | High-time step (s) | Largest table difference |
+|---|---|---|---|
+| tt_027C_0v50 | 380.2 | 175.0 | 0.28%, fall_transition |
+| ss_n40C_0v45 | 316.0 | 187.4 | 0.16%, rise_transition |
+
+The pin capacitances agreed to every digit and the leakage states within 0.01%, and the energy
+tables moved by 0.04% at most. The characteriser now uses the longer step for every flop run. A
+whole characterisation with it
+(`OMP_NUM_THREADS=1 taskset -c 2,3 .venv/bin/python -m seam.characterise --out build/lib`, beside
+other runs) took 325 s of wall time, with 472 transients in 323.8 s at tt_027C_0v50 and 462 in
+315.2 s at ss_n40C_0v45. The flop took 235.8 s and 254.0 s of that.
+
 ## 3. Projection to the whole library
 
 The plan allows 15 minutes for 12 cells at both corners (seam-slice architecture, section 10).
-The projection below counts transients per corner, and the corners run side by side, so the wall
-time is that of the slower corner.
+The projection counts transients per corner, and the corners run side by side, so the wall time
+is that of the slower corner.
 
-The flop transients are costed with `studies/budget/flop_proxy.py`, a master-slave D flop of eight
-seam_nand2_1 and one seam_inv_1 (34 transistors) clocked twice at each corner. It was run as
-`OMP_NUM_THREADS=1 taskset -c 0 .venv/bin/python studies/budget/flop_proxy.py CORNER` with the
-largest time step at a twentieth of the slew, as the characteriser sets it, and again with
-`--step run`, where the largest step is a thousandth of the run. Its figures are given in the table
-below.
+### 3.1 Setup and hold searches on seam_sdff_1
 
-| Corner | Largest step a twentieth of the slew (s) | Largest step a thousandth of the run (s) |
-|---|---|---|
-| tt_027C_0v50 | 1.127 | 0.234 |
-| ss_n40C_0v45 | 1.196 | 0.235 |
+The characteriser holds the setup and hold search of the flop (`Sequential.constraint_search`),
+which `make lib` does not run yet. A run has two rising clock edges. The first stores the level
+that the second must replace, and the constrained pin moves the offset before the second edge for
+setup, or holds the level to be captured until the offset after it for hold. The search is the
+bisection of finding R5: Q must end right with clock-to-Q no more than 10% above its value at the
+long offset, and the bracket closes to 1% of the value or the corner's floor. Each pin is searched
+in every side state in which it decides the stored value, which for SCE are both data pairs and
+for D and SCD both levels of the other data pin.
 
-The counts per corner are given in the table below. A combinational arc and side state of a small
-cell took 57 transients in an earlier run of seam_inv_1 and seam_nand2_1 (174 transients less the
-three of the index pass, over three). The 13 constrained pins are those of the five flops (1 + 2 + 3 + 3 + 4). Each pin has
-setup and hold for both data edges at the four points of a 2 x 2 table and two side states, which is
-32 searches, and a search of one reference run, two bracket runs and eight halvings takes 11
-transients. The clock-to-Q side states are an assumption until the flops exist, from one for dff_1
-to four for sedff_1, twelve in all.
+`studies/budget/constraints.py` runs every search of the drawn flop at the corner's least slews
+and load, 3 pins by 2 side states by setup and hold by both data edges, and writes the values,
+counts and times. It was run as
+`OMP_NUM_THREADS=1 taskset -c N .venv/bin/python studies/budget/constraints.py CORNER --out DIR`,
+one corner on each of two cores beside other runs, and gave the figures in the table below.
 
-| Part | Arithmetic | Transients | Cost each (s) | Time (min) |
+| Corner | Searches | Transients | Transients a search | Time (s) | Time a transient (s) |
+|---|---|---|---|---|---|
+| tt_027C_0v50 | 24 | 316 | 11 to 16 | 276.2 | 0.874 |
+| ss_n40C_0v45 | 24 | 319 | 11 to 16 | 316.5 | 0.992 |
+
+The largest value over the two side states of each pin and edge, from the same runs, is given in
+the table below. For SCE the two data pairs differ most. Its rising setup at tt_027C_0v50 is
+315.4 ns with D high and SCD low against 215.6 ns with the pair the other way round, and its
+rising hold at ss_n40C_0v45 is 15.78 us with D low and SCD high against -22.55 us. A search fixed
+to one data pair would store the smaller value for both (second review, case 1).
+
+| Pin | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| Combinational arcs, 3 cells drawn | measured in section 2 at ss_n40C_0v45 | 316 | 0.178 | 0.9 |
-| Combinational arcs, 4 cells to come | 4 arc and side-state groups of inv_4, buf_2 and nor2_1 x 57 | 228 | 0.087 | 0.3 |
-| Clock-to-Q, 5 flops | 12 side states x 57 | 684 | 1.16 | 13.2 |
-| Constraints, 13 pins | 13 x 32 searches x 11 | 4,576 | 1.16 | 88.5 |
-| Total | | 5,804 | | 103.0 |
+| D at tt_027C_0v50 | 222.5 ns | 270.8 ns | -14.8 ns | -30.9 ns |
+| SCD at tt_027C_0v50 | 219.8 ns | 270.8 ns | -14.6 ns | -31.2 ns |
+| SCE at tt_027C_0v50 | 315.4 ns | 293.5 ns | -16.5 ns | -44.1 ns |
+| D at ss_n40C_0v45 | 69.29 us | 66.47 us | 16.18 us | -3.47 us |
+| SCD at ss_n40C_0v45 | 68.52 us | 66.89 us | 16.18 us | -3.61 us |
+| SCE at ss_n40C_0v45 | 82.79 us | 86.32 us | 15.78 us | -3.28 us |
 
-The projection misses the 15-minute budget by about 88 minutes, almost all of it in the constraint
-searches. The flop characterisation of the next issues has to close it on seam_sdff_1 before the
-other flops are drawn. The measures below are those of the plan, with the saving each would give
-if it holds on the real flop.
+### 3.2 Projection
+
+The counts per corner are given in the table below, at ss_n40C_0v45. The 13 constrained pins are
+those of the five flops (1 + 2 + 3 + 3 + 4), each with two side states, setup and hold and both
+data edges at the four points of a 2 x 2 table, which is 32 searches a pin. The clock-to-Q tables,
+pin capacitances and leakage of a flop are costed at what seam_sdff_1 took in the whole
+characterisation of section 2.1.
+
+| Part | Arithmetic | Time (min) |
+|---|---|---|
+| Combinational cells, 3 drawn | measured in section 2.1 at ss_n40C_0v45, 61 s | 1.0 |
+| Combinational cells, 4 to come | inv_4, buf_2 and nor2_1 as inv_1 and nand2_1, conb_1 without arcs | 0.5 |
+| Clock-to-Q, capacitance and leakage, 5 flops | 5 x 254.0 s | 21.2 |
+| Constraints, 13 pins | 13 x 32 searches x 13.2 s | 91.5 |
+| Total | | 114.2 |
+
+The projection misses the 15-minute budget by about 99 minutes a corner. The constraint searches
+are four fifths of it, and the clock-to-Q part alone is over the budget. The measures below are
+those of the plan and are not built yet, with the saving each would give if it holds on the flop.
 
 | Measure | Effect on the projection |
 |---|---|
-| Largest step a thousandth of the run, once its accuracy is shown against a fine step | 1.16 s to 0.235 s a transient |
-| One clock edge per constraint run, the window taken from clock-to-Q | about half the run length |
-| Bracket from the neighbouring table point's result | 11 to about 5 transients a search |
-| Rise and fall data edges tested in one run of two clock edges | half the constraint runs |
-
-Together these bring the constraint searches to about 416 x 5 / 2 = 1,040 transients, or 4.1
-minutes at 0.235 s, and the clock-to-Q tables to 2.7 minutes, for about 8 minutes a corner.
+| Bracket from the neighbouring table point's result | about 13 to about 6 transients a search |
+| Rise and fall data edges tested in one run of three clock edges | half the constraint runs, each a third longer |
+| A lead of three times the expected setup, taken from clock-to-Q, instead of the corner's fixed long setup | about a third of each run |
+| Clock-to-Q tables of 3 x 3 points for the flops | about a third of the clock-to-Q runs |
 
 ## 4. Figures that differ from signoff
 

@@ -55,12 +55,12 @@ Leakage is listed for each input state and stored value that the Liberty gives, 
 | !CLK&!D&SCD&SCE&!Q | 20780 | 0.9893 |
 | !CLK&D&!SCD&!SCE&!Q | 17750 | 0.8472 |
 | !CLK&D&!SCD&SCE&!Q | 14530 | 0.7090 |
-| !CLK&D&SCD&!SCE&!Q | 16200 | 0.7697 |
-| !CLK&D&SCD&SCE&!Q | 19230 | 0.9119 |
+| !CLK&D&SCD&!SCE&!Q | 16200 | 0.7696 |
+| !CLK&D&SCD&SCE&!Q | 19230 | 0.9118 |
 | !CLK&!D&!SCD&!SCE&Q | 13050 | 0.6881 |
 | !CLK&!D&!SCD&SCE&Q | 16080 | 0.8303 |
 | !CLK&!D&SCD&!SCE&Q | 13110 | 0.6991 |
-| !CLK&!D&SCD&SCE&Q | 15950 | 0.7813 |
+| !CLK&!D&SCD&SCE&Q | 15950 | 0.7814 |
 | !CLK&D&!SCD&!SCE&Q | 12920 | 0.6392 |
 | !CLK&D&!SCD&SCE&Q | 16140 | 0.8412 |
 | !CLK&D&SCD&!SCE&Q | 11370 | 0.5617 |
