@@ -212,8 +212,9 @@ the plan and the specification, with no simulation. They are given in the table 
        is shown on sdff_1 before the other flops are drawn.
      - Issue 11, in part. The flop's runs take the longer time step of ``reports/characterisation.md``,
        section 2.1, and section 3.2 projects the twelve cells from the searches measured on
-       seam_sdff_1 at 114 minutes a corner. The faster search is not built yet. ``.ci/run`` prints
-       the time of each stage (issue 2).
+       seam_sdff_1 at 90 minutes a corner. A start from the neighbouring point's value saves
+       little, and the faster search is not built yet. ``.ci/run`` prints the time of each
+       stage (issue 2).
 
 
 4. Smaller points

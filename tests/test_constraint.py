@@ -302,3 +302,46 @@ def test_value_within_the_floor_of_zero(boundary, near):
     result = search(flop)
     check_bracket(flop, result)
     assert result.near_zero is near
+
+
+# ----------------------------------------------------------------------------
+# Searches from a neighbouring point's value
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("boundary, guess", [
+    (41.9 * PS,  40.0 * PS),     # guess just below
+    (41.9 * PS,  44.0 * PS),     # guess just above
+    (-3.3 * PS,  -2.0 * PS),     # negative value
+    (41.9 * PS,  100.0 * PS),    # guess far above, the lower end widens
+    (41.9 * PS,  10.0 * PS),     # guess far below, the upper end already fails
+    (-100 * PS,  40.0 * PS),     # guess far above, the search widens from minus clock-to-Q
+])
+def test_guess_brackets_the_same_boundary(boundary, guess):
+    flop = Flop(boundary)
+    result = search(flop, guess=guess)
+    check_bracket(flop, result)
+
+
+def test_close_guess_takes_fewer_runs():
+    plain = search(Flop(41.9 * PS)).simulations
+    guessed = search(Flop(41.9 * PS), guess=40.0 * PS).simulations
+    assert guessed < plain
+
+
+def test_guess_above_the_long_offset_is_left_to_the_long_run():
+    flop = Flop(41.9 * PS)
+    result = search(flop, guess=LONG - 1 * PS)
+    check_bracket(flop, result)
+    assert flop.offsets[1] == LONG - 1 * PS - constraint.GUESS_WIDTHS * 2 * PS
+
+
+def test_guess_far_above_widens_as_far_as_a_search_without_one():
+    plain = search(Flop(-1000 * PS))
+    guessed = search(Flop(-1000 * PS), guess=40.0 * PS)
+    assert guessed.failing < -1000 * PS <= guessed.offset
+    assert plain.failing < -1000 * PS <= plain.offset
+
+
+@pytest.mark.parametrize("guess", [LONG, LONG + 1 * PS, math.nan, math.inf, "40 ps"])
+def test_garbled_guess_fails(guess):
+    with pytest.raises(ConstraintError, match=f"{LABEL}: guess .* is out of range"):
+        search(Flop(0.0), guess=guess)

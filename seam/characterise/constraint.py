@@ -9,6 +9,10 @@ import numpy as np
 # A flop works at an offset while its clock-to-Q stays within this of the reference.
 SLOWDOWN = 0.10
 
+# A guess from a neighbouring table point is bracketed this many resolutions
+# either side.
+GUESS_WIDTHS = 8
+
 
 class ConstraintError(Exception):
     pass
@@ -87,15 +91,19 @@ def _check_settings(label, long_offset, failing, clock_to_q, relative, floor, li
 
 
 def search(simulate, label, long_offset, relative, floor, limit,
-           clock_to_q=None, failing=None, widening=2.0, widenings=4):
+           clock_to_q=None, failing=None, widening=2.0, widenings=4, guess=None):
     """Least offset at which the flop works, with its failing neighbour.
 
     simulate(offset) gives a Sample at an offset in seconds, where a longer
     offset is the safer one for setup and hold alike. The reference clock-to-Q
     is clock_to_q, or else taken from the run at long_offset. The failing end
-    starts at failing, or else at minus the reference clock-to-Q.
+    starts at failing, or else at minus the reference clock-to-Q. A guess,
+    such as a neighbouring table point's value, starts both ends
+    GUESS_WIDTHS resolutions either side of it.
     """
     _check_settings(label, long_offset, failing, clock_to_q, relative, floor, limit, widening, widenings)
+    if guess is not None and not (_finite(guess) and guess < long_offset):
+        raise ConstraintError(f"{label}: guess {guess!r} is out of range")
     runs = 0
 
     def run(offset):
@@ -116,11 +124,29 @@ def search(simulate, label, long_offset, relative, floor, limit,
     elif not passes(sample, clock_to_q, label, long_offset):
         raise ConstraintError(f"{label}: the flop fails at the long offset {_picoseconds(long_offset)}")
 
-    # Failing end, widened until it fails
+    # Bracket about a guess
+    failed = False
     if failing is None:
         failing = -clock_to_q
+    if guess is not None:
+        reach = GUESS_WIDTHS * allowed_width(guess, relative, floor)
+        upper, lower = guess + reach, guess - reach
+        if upper < passing:
+            if passes(run(upper), clock_to_q, label, upper):
+                passing = upper
+            else:
+                failing, failed = upper, True
+        if not failed:
+            if passes(run(lower), clock_to_q, label, lower):
+                # A neighbour far off leaves the search where it would start
+                # without a guess.
+                passing, failing = lower, min(failing, lower - reach)
+            else:
+                failing, failed = lower, True
+
+    # Failing end, widened until it fails
     for widened in range(widenings + 1):
-        if not passes(run(failing), clock_to_q, label, failing):
+        if failed or not passes(run(failing), clock_to_q, label, failing):
             break
         if widened == widenings:
             raise ConstraintError(f"{label}: the flop still works at {_picoseconds(failing)} after "

@@ -279,8 +279,12 @@ class Sequential(Runs):
             delays.append(found["delay"])
         return constraint.Sample(True, max(delays))
 
-    def constraint_search(self, cell, pin, kind, edge, side, clock_slew, data_slew, load, label):
-        """Least offset at which the flop captures, by the bisection of R5."""
+    def constraint_search(self, cell, pin, kind, edge, side, clock_slew, data_slew, load, label,
+                          guess=None):
+        """Least offset at which the flop captures, by the bisection of R5.
+
+        guess, a neighbouring table point's value, narrows the first bracket.
+        """
         *_, longest = self.constraint_timing(kind, clock_slew, data_slew, load)
         label = f"{label}, {logic.when(side) or 'no side state'}"
 
@@ -290,7 +294,8 @@ class Sequential(Runs):
 
         try:
             return constraint.search(simulate, label, longest, self.local["resolution"],
-                                     self.local["floor"], self.settings["search_runs"])
+                                     self.local["floor"], self.settings["search_runs"],
+                                     guess=guess)
         except constraint.ConstraintError as error:
             raise CharacteriseError(str(error)) from None
 

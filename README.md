@@ -63,6 +63,12 @@ laygo2 is the layout engine, but its own GDS export goes through gdspy, which is
 maintained. The project therefore writes GDS from laygo2's objects with gdstk (`seam/layout/gds.py`).
 laygo2 0.6.9 imports PyYAML without declaring it, so `requirements.txt` names it too.
 
+Every batch run of ngspice (`seam/spice/ngspice.py`) finds `set num_threads=1` in the
+`.spiceinit` of its folder, after the kit's spinit. ngspice otherwise starts two OpenMP threads
+whatever `OMP_NUM_THREADS` says, and two runs on CI's two cores then spin against each other. The
+clean-clone CI run of 851113e, the first with this setting, took 565.2 s for the signoff run
+against 1434.3 s in the run of ab3a3b1, though the two commits differ in other ways too.
+
 ## 4. Repository
 
 The folders are listed in the table below.

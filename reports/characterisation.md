@@ -90,19 +90,31 @@ long offset, and the bracket closes to 1% of the value or the corner's floor. Ea
 in every side state in which it decides the stored value, which for SCE are both data pairs and
 for D and SCD both levels of the other data pin.
 
-`studies/budget/constraints.py` runs every search of the drawn flop at the corner's least slews
-and load, 3 pins by 2 side states by setup and hold by both data edges, and writes the values,
-counts and times. It was run as
+`studies/budget/constraints.py` runs every search of the drawn flop, 3 pins by 2 side states by
+setup and hold by both data edges, at three table points of the corner's least load. The first
+point takes the least clock and data slews. The second moves the data slew and the third the
+clock slew to the greatest, and each of their searches starts from the first point's value with a
+bracket of eight resolutions either side of it, as the neighbouring points of a table would. It
+was run as
 `OMP_NUM_THREADS=1 taskset -c N .venv/bin/python studies/budget/constraints.py CORNER --out DIR`,
 one corner on each of two cores beside other runs, and gave the figures in the table below.
 
-| Corner | Searches | Transients | Transients a search | Time (s) | Time a transient (s) |
+| Corner | Point (clock slew, data slew) | Searches | Transients | Transients a search | Time (s) |
 |---|---|---|---|---|---|
-| tt_027C_0v50 | 24 | 316 | 11 to 16 | 276.2 | 0.874 |
-| ss_n40C_0v45 | 24 | 319 | 11 to 16 | 316.5 | 0.992 |
+| tt_027C_0v50 | 5.3 ns, 5.3 ns | 24 | 316 | 11 to 16 | 240.3 |
+| tt_027C_0v50 | 5.3 ns, 430 ns, from the first | 24 | 257 | 10 to 13 | 211.6 |
+| tt_027C_0v50 | 430 ns, 5.3 ns, from the first | 24 | 338 | 12 to 18 | 258.0 |
+| ss_n40C_0v45 | 2.3 us, 2.3 us | 24 | 319 | 11 to 16 | 245.6 |
+| ss_n40C_0v45 | 2.3 us, 100 us, from the first | 24 | 265 | 10 to 13 | 202.3 |
+| ss_n40C_0v45 | 100 us, 2.3 us, from the first | 24 | 324 | 12 to 16 | 249.4 |
+
+A start from the neighbouring point saves little. Between the least and greatest slews a value
+moves by a median of about twice its size, so the bracket about the first point's value rarely
+holds it and the search widens from there. The data-slew neighbour took 17% to 19% fewer
+transients than the first point, and the clock-slew neighbour 2% to 7% more.
 
 The largest value over the two side states of each pin and edge, from the same runs, is given in
-the table below. For SCE the two data pairs differ most. Its rising setup at tt_027C_0v50 is
+the table below, at the first point. For SCE the two data pairs differ most. Its rising setup at tt_027C_0v50 is
 315.4 ns with D high and SCD low against 215.6 ns with the pair the other way round, and its
 rising hold at ss_n40C_0v45 is 15.78 us with D low and SCD high against -22.55 us. A search fixed
 to one data pair would store the smaller value for both (second review, case 1).
@@ -129,16 +141,16 @@ characterisation of section 2.1.
 | Combinational cells, 3 drawn | measured in section 2.1 at ss_n40C_0v45, 61 s | 1.0 |
 | Combinational cells, 4 to come | inv_4, buf_2 and nor2_1 as inv_1 and nand2_1, conb_1 without arcs | 0.5 |
 | Clock-to-Q, capacitance and leakage, 5 flops | 5 x 254.0 s | 21.2 |
-| Constraints, 13 pins | 13 x 32 searches x 13.2 s | 91.5 |
-| Total | | 114.2 |
+| Constraints, 13 pins | 13 x 32 searches x 9.7 s | 67.1 |
+| Total | | 89.8 |
 
-The projection misses the 15-minute budget by about 99 minutes a corner. The constraint searches
-are four fifths of it, and the clock-to-Q part alone is over the budget. The measures below are
-those of the plan and are not built yet, with the saving each would give if it holds on the flop.
+The time a search is the mean of the three points at ss_n40C_0v45, 697.3 s for 72 searches. The
+projection misses the 15-minute budget by about 75 minutes a corner. The constraint searches are
+three quarters of it, and the clock-to-Q part alone is over the budget. The measures below are
+those of the plan that are not built yet, with the saving each would give if it holds on the flop.
 
 | Measure | Effect on the projection |
 |---|---|
-| Bracket from the neighbouring table point's result | about 13 to about 6 transients a search |
 | Rise and fall data edges tested in one run of three clock edges | half the constraint runs, each a third longer |
 | A lead of three times the expected setup, taken from clock-to-Q, instead of the corner's fixed long setup | about a third of each run |
 | Clock-to-Q tables of 3 x 3 points for the flops | about a third of the clock-to-Q runs |
