@@ -9,9 +9,9 @@ import pathlib
 import pytest
 
 from seam.characterise import logic
-from seam.characterise.cell import CharacteriseError, deck_text, describe, ports
+from seam.characterise.cell import CharacteriseError, constraint_sides, deck_text, describe, ports
 from seam.characterise.run import Corner
-from seam.characterise.sequential import constraint_sides, largest_constraint, pair_name
+from seam.characterise.sequential import largest_constraint, pair_name
 from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options
 from seam.spice import ngspice
 from seam.views import liberty, liberty_reader
@@ -93,13 +93,14 @@ def test_bad_flop_description_fails_naming_the_cell(cell, message):
 ])
 def test_constraint_sides_of_the_scan_flop(pin, expected):
     description = describe("seam_sdff_1", folder=CELLS)
-    assert constraint_sides("seam_sdff_1", description, pin) == expected
+    assert constraint_sides("seam_sdff_1", description["data"], description["next_tree"],
+                            pin) == expected
 
 
 def test_constraint_sides_of_a_pin_that_is_not_data_fail():
     description = describe("seam_sdff_1", folder=CELLS)
     with pytest.raises(CharacteriseError, match="seam_sdff_1: CLK is not a data pin"):
-        constraint_sides("seam_sdff_1", description, "CLK")
+        constraint_sides("seam_sdff_1", description["data"], description["next_tree"], "CLK")
 
 
 DATA_PAIRS       = [{"D": 1, "SCD": 0}, {"D": 0, "SCD": 1}]
@@ -118,14 +119,15 @@ def test_largest_constraint_whatever_the_order(values, chosen):
 
 
 def test_equal_constraints_of_both_data_pairs_keep_the_first():
-    side, value = largest_constraint(CONSTRAINT_LABEL, [(DATA_PAIRS[0], 40e-9), (DATA_PAIRS[1], 40e-9)])
+    found = [(DATA_PAIRS[0], 40e-9), (DATA_PAIRS[1], 40e-9)]
+    side, value = largest_constraint(CONSTRAINT_LABEL, found)
     assert (side, value) == (DATA_PAIRS[0], 40e-9)
 
 
 @pytest.mark.parametrize("value", [None, math.nan, math.inf, "40e-9", True])
 def test_garbled_constraint_fails_naming_cell_pin_edge_and_point(value):
-    with pytest.raises(CharacteriseError, match=r"seam_sdff_1 SCE setup rise at clock slew 5\.3 ns, "
-                                                r"data slew 16 ns, D&!SCD: search gave"):
+    message = r"seam_sdff_1 SCE setup rise at clock slew 5\.3 ns, data slew 16 ns, D&!SCD: search gave"
+    with pytest.raises(CharacteriseError, match=message):
         largest_constraint(CONSTRAINT_LABEL, [(DATA_PAIRS[1], 40e-9), (DATA_PAIRS[0], value)])
 
 
@@ -455,9 +457,11 @@ class WindowFlopStandIn(StandIn):
         for start in [first, second] + [step[0] for step in steps]:
             grid += [start + k * ramp / 50 for k in range(51)]
         time = sorted(moment for moment in set(grid) if 0 <= moment <= stop)
-        self.vectors = {"time": time,
-                        "clk": [vdd * sum(share(t, s, clock_ramp) - share(t, s + width + clock_ramp, clock_ramp)
-                                          for s in starts) for t in time],
+        def clock(t):
+            return vdd * sum(share(t, start, clock_ramp) - share(t, start + width + clock_ramp, clock_ramp)
+                             for start in starts)
+
+        self.vectors = {"time": time, "clk": [clock(t) for t in time],
                         "d": [vdd * data(t) for t in time], "q": [output(t) for t in time]}
 
 
@@ -466,7 +470,7 @@ class WindowFlopStandIn(StandIn):
 def test_search_finds_the_stand_in_window(kind, edge):
     setup, hold = 40e-9, -15e-9
     runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=setup, hold=hold))
-    found = runner.constraint_search("case_flop", "D", kind, edge, {}, 6e-9, 12e-9, 1e-15,
+    found = runner.constraint_search("D", kind, edge, {}, 6e-9, 12e-9, 1e-15,
                                      f"case_flop D {kind} {edge}")
     expected = setup if kind == "setup" else hold
     resolution = max(runner.local["resolution"] * abs(found.offset), runner.local["floor"])
@@ -487,7 +491,7 @@ def test_search_past_its_run_limit_fails_naming_the_point():
     runner.settings = dict(runner.settings, search_runs=5)
     with pytest.raises(CharacteriseError, match=r"case_flop D setup rise at clock slew 6 ns, "
                                                 r"no side state: run limit 5 reached"):
-        runner.constraint_search("case_flop", "D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15,
+        runner.constraint_search("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15,
                                  "case_flop D setup rise at clock slew 6 ns")
 
 

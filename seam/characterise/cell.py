@@ -73,16 +73,30 @@ def describe_flop(cell, description, inputs, outputs):
             raise CharacteriseError(f"{cell}: output {output} uses {', '.join(unknown)}, "
                                     f"not {STATE} or {STATE_BAR}")
     for pin in data:
-        if not any(logic.evaluate(next_state, {**side, pin: 0}) !=
-                   logic.evaluate(next_state, {**side, pin: 1})
-                   for side in states_of([other for other in data if other != pin])):
-            raise CharacteriseError(f"{cell}: next_state does not depend on {pin}")
+        constraint_sides(cell, data, next_state, pin)
 
     arcs = [clock_arc(cell, clock, data, next_state, output, tree)
             for output, tree in parsed.items()]
     return {"inputs": inputs, "outputs": outputs, "parsed": parsed, "arcs": arcs,
             "kit_cell": description.get("kit_cell"), "clock": clock, "data": data,
             "next_state": state["next_state"], "next_tree": next_state}
+
+
+def constraint_sides(cell, data, tree, pin):
+    """Side states of a data pin: every state of the other data pins in
+    which the pin decides the next state of tree.
+
+    For a scan enable these are both data pairs, and for D and SCD both
+    levels of the pin that the enable does not select.
+    """
+    if pin not in data:
+        raise CharacteriseError(f"{cell}: {pin} is not a data pin of the flop")
+    others = [other for other in data if other != pin]
+    sides = [side for side in states_of(others)
+             if logic.evaluate(tree, {**side, pin: 0}) != logic.evaluate(tree, {**side, pin: 1})]
+    if not sides:
+        raise CharacteriseError(f"{cell}: next_state does not depend on {pin}")
+    return sides
 
 
 def states_of(pins):

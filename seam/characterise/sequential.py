@@ -46,24 +46,6 @@ def pair_name(pair):
     return " then ".join(logic.when(state) or "none" for state in pair)
 
 
-def constraint_sides(cell, description, pin):
-    """Side states of a constrained pin: every state of the other data pins
-    in which the pin decides the stored value.
-
-    For a scan enable these are both data pairs, and for D and SCD both
-    levels of the pin that the enable does not select.
-    """
-    if pin not in description["data"]:
-        raise CharacteriseError(f"{cell}: {pin} is not a data pin of the flop")
-    tree = description["next_tree"]
-    others = [other for other in description["data"] if other != pin]
-    sides = [side for side in states_of(others)
-             if logic.evaluate(tree, {**side, pin: 0}) != logic.evaluate(tree, {**side, pin: 1})]
-    if not sides:
-        raise CharacteriseError(f"{cell}: next_state does not depend on {pin}")
-    return sides
-
-
 def largest_constraint(label, found):
     """The side state of the largest constraint; the first listed wins a tie.
 
@@ -76,7 +58,8 @@ def largest_constraint(label, found):
     best = None
     for side, value in found:
         name = logic.when(side) or "no side state"
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not number or not math.isfinite(value):
             raise CharacteriseError(f"{label}, {name}: search gave {value!r}, not a time")
         if best is None or value > best[1]:
             best = (side, value)
@@ -279,7 +262,7 @@ class Sequential(Runs):
             delays.append(found["delay"])
         return constraint.Sample(True, max(delays))
 
-    def constraint_search(self, cell, pin, kind, edge, side, clock_slew, data_slew, load, label,
+    def constraint_search(self, pin, kind, edge, side, clock_slew, data_slew, load, label,
                           guess=None):
         """Least offset at which the flop captures, by the bisection of R5.
 

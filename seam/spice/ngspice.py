@@ -40,10 +40,10 @@ def run_batch(folder, deck, compatibility=True):
     lines.append("set num_threads=1")
     init.write_text("\n".join(lines) + "\n")
 
-    # Standard input is closed, since ngspice -b otherwise waits at the end of
-    # a run until an open pipe on it closes.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
+        # Standard input is closed, since ngspice -b otherwise waits at the
+        # end of a run until an open pipe on it closes.
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from seam.characterise.run import Corner                                               # noqa: E402
-from seam.characterise.sequential import constraint_sides                              # noqa: E402
+from seam.characterise.cell import constraint_sides                                    # noqa: E402
 from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options  # noqa: E402
 from seam.spice import models                                                          # noqa: E402
 from seam.spice.session import Session                                                 # noqa: E402
@@ -49,7 +49,8 @@ def measure_corner(name, folder):
     searches, first = [], {}
     for number, (clock_slew, data_slew) in enumerate(points):
         for pin in description["data"]:
-            for side in constraint_sides(CELL, description, pin):
+            for side in constraint_sides(CELL, description["data"], description["next_tree"],
+                                         pin):
                 for kind in ("setup", "hold"):
                     for edge in ("rise", "fall"):
                         key = (pin, str(side), kind, edge)
@@ -57,7 +58,7 @@ def measure_corner(name, folder):
                         began, runs = time.monotonic(), runner.runs
                         label = (f"{CELL} {pin} {kind} {edge} at clock slew {clock_slew:.3g} s, "
                                  f"data slew {data_slew:.3g} s")
-                        found = runner.constraint_search(CELL, pin, kind, edge, side, clock_slew,
+                        found = runner.constraint_search(pin, kind, edge, side, clock_slew,
                                                          data_slew, load, label, guess)
                         first.setdefault(key, found.offset)
                         searches.append({"point": number, "clock_slew": clock_slew,
@@ -86,7 +87,7 @@ def measure_corner(name, folder):
 # Command
 # ----------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
     options = parser.parse_args()
