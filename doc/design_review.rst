@@ -93,8 +93,15 @@ below. A section named in the fix column is a section of the plan.
      - No margin is added. The edge is where clock-to-Q rises 10% above its long-setup value.
        Bisection stops at a relative resolution with a floor per corner, and a value within the
        floor of zero goes under ``models.differs`` with its reason (section 6).
-     - Issue 4. ``seam/characterise/constraint.py`` holds the bisection, and ``tests/test_constraint.py``
-       runs it on synthetic boundaries. Its use on a flop is issue 11, not built yet.
+     - Issue 11. ``seam/characterise/constraint.py`` holds the search, a root search on the
+       clock-to-Q push-out that bisects where it cannot interpolate, and
+       ``tests/test_constraint.py`` runs it on synthetic boundaries. ``make lib`` stores each
+       setup and hold of seam_sdff_1 at its passing end. signoff's arcs check simulates the
+       first table point at both corners and passes every setup and hold there (the cell works
+       at each value and is disturbed short of it). ``tests/test_constraint_built.py`` sweeps the
+       D arrival over one setup and one hold at ss in a batch deck of fixed fine step and finds
+       the 10% edge within the stored value's resolution. No value of the committed tables lies
+       within the floor of zero, so ``models.differs`` stays empty.
    * - R6
      - Yosys maps only plain and enable flops, so a behavioural scan register becomes 8 edff_1
        and 8 mux2_1. slice8_syn then loses its SI pin and the scan shift figure, and the two
@@ -183,10 +190,11 @@ the plan and the specification, with no simulation. They are given in the table 
      - Each setup and hold value is the largest over every side state its ``when`` allows,
        including both data pairs for scan enable and both stored values for enable.
      - Delays take the slowest side state at every table point (issue 4,
-       ``tests/test_measure.py``). The flop's setup and hold search runs every side state in
-       which the pin decides the stored value and keeps the largest (issue 11,
-       ``tests/test_sequential.py``), and ``studies/budget/constraints.py`` shows the two data
-       pairs of SCE apart by nearly a third in setup at tt. ``make lib`` does not run the searches yet.
+       ``tests/test_measure.py``). ``make lib`` searches one side state at each point of a setup
+       or hold table and runs every other once at the largest value so far against its own
+       long-setup clock-to-Q, searching it too where it fails (issue 11,
+       ``tests/test_flop_constraints.py``, with unequal values in both orders, equal data pairs
+       and a pin of four side states). The Liberty header states the rule.
    * - C2
      - Flipped rows share the VGND edge. With the kit's nfet placement and lvtn enclosing
        the gate by 0.18 um, lvtn of two rows ends 0.11 um apart where 0.38 um is required.
@@ -210,11 +218,11 @@ the plan and the specification, with no simulation. They are given in the table 
      - Flop characterisation is budgeted by run count. Each transient tests several
        constraints, each search starts from its neighbour's result, and the projected total
        is shown on sdff_1 before the other flops are drawn.
-     - Issue 11, in part. The flop's runs take the longer time step of ``reports/characterisation.md``,
-       section 2.1, and section 3.2 projects the twelve cells from the searches measured on
-       seam_sdff_1 at 90 minutes a corner. A start from the neighbouring point's value saves
-       little, and the faster search is not built yet. ``.ci/run`` prints the time of each
-       stage (issue 2).
+     - Issue 11. Constraint runs bound their time step only while the flop moves, search on the
+       push-out from values predicted by the neighbouring table points, and check every side
+       state but one with a single run. ``reports/characterisation.md`` (section 3) counts the
+       transients of every part of the drawn flop and projects the twelve cells from them.
+       ``.ci/run`` prints the time of each stage (issue 2).
 
 
 4. Smaller points
@@ -357,7 +365,78 @@ given in the table below with their fixes in the project.
      - Issue 16. ``tests/test_bins.py`` refuses a pfet_01v8_hvt line.
 
 
-6. Covering work
+6. Findings on the library after the first flop
+================================================
+
+The findings of the review of the library with seam_sdff_1 drawn, and of the review of the
+changes made for them (seam-slice design review, sections 6 and 7), are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L10
+     - The capture bench's clock period follows unit devices that take their own mismatch
+       draw, so one sample at ss ran at 0.58 of the nominal period and missed 9 patterns.
+     - Costs quality
+     - The period follows the corner and supply, never the sample.
+     - Issue 25. Not built yet.
+   * - L11
+     - A constraint run of two 800 us periods at ss takes about 1,800 time points, and
+       bisection needs 13.75 runs a value.
+     - Breaks a budget
+     - The lead between the edges follows the flop's settling time, the step is bounded only
+       while the flop moves, the search runs on the push-out, and every side state but one is
+       checked with a single run.
+     - Issue 11. ``reports/characterisation.md``, sections 2 and 3, give the runs and times
+       of ``make lib``. ``tests/test_session.py`` holds the bounded step, and
+       ``tests/test_flop_constraints.py`` the side-state checks.
+   * - L12
+     - OpenSTA runs 5.7% to 7.5% short of ngspice on a chain of seam_inv_1, because a real
+       edge is slower than the straight ramp of the same slew.
+     - Costs quality
+     - The comparison of use case 3 reports OpenSTA beside ngspice on the scan path.
+     - Step 7. Not built yet.
+   * - L13
+     - seam_sdff_1 is 24 sites against the kit's 21.
+     - Costs quality
+     - One flop generator, each flop held to its kit width.
+     - Issue 25. Not built yet.
+   * - L14
+     - The row pairs grow with the square of the library.
+     - Blocks the mission
+     - Pairs that cover every edge shape at a cost that grows with the library.
+     - Issue 24. Not built yet.
+   * - L15
+     - The characteriser cannot describe a flop whose next state uses its stored value.
+     - Blocks the mission
+     - Side states, clock arcs and constraint sides range over the stored value.
+     - Issue 24. Not built yet.
+   * - L16
+     - The flop's 5 x 5 clock-to-Q tables with refinement, its capacitances and its leakage
+       cost 254 s a flop and corner, above the whole stage for five flops.
+     - Breaks a budget
+     - 3 x 3 clock-to-Q tables for the flops, and high times learned from the runs at the
+       same slew.
+     - Issue 11. ``make lib`` writes 3 x 3 tables, and signoff's arcs check passes them.
+   * - L17
+     - A step bounded only near the sources' corners moved clock-to-Q by 7% to 10% and setup
+       by up to 16%.
+     - Costs quality
+     - The step is bounded from each clock and data edge until the flop has settled, and a
+       hold run from its first data edge on.
+     - Issue 11. ``studies/budget/constraints.py`` holds every search of seam_sdff_1 at the
+       four table points to a run of one fine step throughout
+       (``reports/characterisation.md``, section 2.2).
+
+
+7. Covering work
 ================
 
 The work that covers the rows above is listed in the table below with its state.
@@ -382,7 +461,12 @@ The work that covers the rows above is listed in the table below with its state.
    * - Issue 4, characteriser
      - Reduced model deck, one session per corner, measurements and constraint bisection
      - R1, R5, R8, R9, C1
-     - Built, but for constraints on a flop and C1's setup and hold (issue 11)
+     - Built
+   * - Issue 11, the flop's setup and hold
+     - Bounded time steps, the push-out search, side-state checks, 3 x 3 clock-to-Q tables,
+       the Liberty, Verilog and datasheet of seam_sdff_1, and the budget projection
+     - R5, C1, C3, L11, L16, L17
+     - Built
    * - Issue 5, routed libcheck block
      - Platform and the routed block that holds every row cell
      - R7
@@ -397,9 +481,13 @@ The work that covers the rows above is listed in the table below with its state.
        samples at sizes off the model bin edges, and the minimum-supply search
      - R4, R8, R9
      - Built. The sedff_1 fault is a listed miss with the study's evidence.
-   * - Step 5, issues 10 and 11
-     - sdff_1, sedff_1, their benches, faults and Liberty
-     - R8, C3
+   * - Issues 10 and 18
+     - sdff_1 and sedff_1, their benches and faults
+     - R8
+     - sdff_1 built; sedff_1 not built yet
+   * - Issues 24 and 25
+     - Row pairs that scale, stored-value next states, the flop generator
+     - L10, L13, L14, L15
      - Not built yet
    * - Step 6
      - Rest of the core, with every flop characterised

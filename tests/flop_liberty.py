@@ -8,9 +8,9 @@ CELL  = "seam_sdff_1"
 WIDTH = 16.1
 
 
-def write(folder, corner):
+def write(folder, corner, results=None):
     """seam__CORNER.lib holding seam_sdff_1 with the made-up flop figures."""
-    results = flop_results()
+    results = results or flop_results()
     results["corner"]["name"] = corner
     results["cells"][0]["cell"] = CELL
     path = folder / f"seam__{corner}.lib"

@@ -345,3 +345,66 @@ def test_guess_far_above_widens_as_far_as_a_search_without_one():
 def test_garbled_guess_fails(guess):
     with pytest.raises(ConstraintError, match=f"{LABEL}: guess .* is out of range"):
         search(Flop(0.0), guess=guess)
+
+
+# ----------------------------------------------------------------------------
+# A guess with a reach of its own
+# ----------------------------------------------------------------------------
+def test_reach_sets_the_first_bracket_about_the_guess():
+    flop = Flop(40 * PS)
+    result = search(flop, guess=41 * PS, reach=3 * PS)
+    check_bracket(flop, result)
+    assert flop.offsets[1:3] == [pytest.approx(44 * PS), pytest.approx(38 * PS)]
+
+
+def test_passing_end_that_fails_widens_upwards():
+    flop = Flop(60 * PS)
+    result = search(flop, guess=40 * PS, reach=3 * PS)
+    check_bracket(flop, result)
+    assert flop.offsets[1:4] == [pytest.approx(43 * PS), pytest.approx(49 * PS),
+                                 pytest.approx(67 * PS)]
+
+
+def test_failing_end_a_reach_below_a_guess_widens_once_more():
+    # The failing ends run 28, 12, -20, -84 and -212 ps, the first two
+    # reaches below the passing end at 36 ps.
+    flop = Flop(-85 * PS)
+    result = search(flop, guess=40.0 * PS, reach=4 * PS, widenings=3)
+    check_bracket(flop, result)
+    with pytest.raises(ConstraintError, match="still works at -84 ps after 3 widenings"):
+        search(Flop(-85 * PS), guess=40.0 * PS, reach=4 * PS, widenings=2)
+
+
+@pytest.mark.parametrize("settings", [{"guess": 40 * PS, "reach": 0.0},
+                                      {"guess": 40 * PS, "reach": -1 * PS},
+                                      {"guess": 40 * PS, "reach": math.nan},
+                                      {"reach": 3 * PS}])
+def test_garbled_reach_fails(settings):
+    with pytest.raises(ConstraintError, match=f"{LABEL}: reach .* is out of range"):
+        search(Flop(0.0), **settings)
+
+
+# ----------------------------------------------------------------------------
+# A failing end already run
+# ----------------------------------------------------------------------------
+def test_failing_end_already_run_is_not_run_again():
+    flop = Flop(40 * PS)
+    result = search(flop, failing=35 * PS, failed=True)
+    check_bracket(flop, result)
+    assert 35 * PS not in flop.offsets
+
+
+def test_failing_end_already_run_below_a_guess():
+    flop = Flop(40 * PS)
+    result = search(flop, failing=35 * PS, failed=True, guess=38 * PS, reach=3 * PS)
+    check_bracket(flop, result)
+    assert flop.offsets[1] == pytest.approx(41 * PS)
+    assert 35 * PS not in flop.offsets
+
+
+@pytest.mark.parametrize("settings", [{"failed": True},
+                                      {"failed": True, "failing": 35 * PS, "guess": 35 * PS},
+                                      {"failed": True, "failing": 35 * PS, "guess": 30 * PS}])
+def test_failed_end_without_a_place_below_the_guess_fails(settings):
+    with pytest.raises(ConstraintError, match=f"{LABEL}: a failing end that failed needs"):
+        search(Flop(40 * PS), **settings)

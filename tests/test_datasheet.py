@@ -10,6 +10,7 @@ from seam.views import datasheet, liberty_reader
 from seam.views.datasheet import DatasheetError
 from tests import flop_liberty
 from tests.test_liberty import refined_results, written
+from tests.test_sequential import five_point_flop_results, flop_results
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -170,12 +171,71 @@ def test_scan_flop_from_the_characteriser(tmp_path, kit_lef):
     # First point of the 2 x 2 tables; the energy is 1 fJ rising plus 5 fJ falling.
     assert table_with(text, "Rise delay (ns)") == [["CLK rising to Q", "100.0", "110.0", "10.00",
                                                     "11.00", "6.000"]]
-    assert "Setup (ns)" not in text
+    assert len([heads for heads, rows in tables(text) if "Setup (ns)" in heads]) == 2
     assert "Leakage is listed for each input state and stored value that the Liberty gives" in text
     leakage = {row[0]: row[1:] for row in table_with(text, "tt_027C_0v50 (fW)")}
     assert leakage == {"!CLK&!D&!SCD&!SCE&!Q": ["2000000", "2000000"],
                        "!CLK&!D&!SCD&!SCE&Q":  ["6000000", "6000000"],
                        "cell_leakage_power":   ["4000000", "4000000"]}
+
+
+def scan_flop_page(tmp_path, kit_lef, results=flop_results, **options):
+    """Datasheet of the made-up scan flop, its constraints at ss three times those at tt."""
+    slow = results()
+    for entry in slow["cells"][0]["constraints"]:
+        entry["tables"] = {edge: [[value * 3 for value in line] for line in values]
+                           for edge, values in entry["tables"].items()}
+    libraries = [flop_liberty.write(tmp_path, "tt_027C_0v50", results()),
+                 flop_liberty.write(tmp_path, "ss_n40C_0v45", slow)]
+    return datasheet.write("seam_sdff_1", libraries, tmp_path / "seam_sdff_1.md",
+                           ROOT / "cells/seam_sdff_1/cell.toml", kit_lef, **options)
+
+
+def test_scan_flop_setup_and_hold_at_both_corners(tmp_path, kit_lef):
+    text = scan_flop_page(tmp_path, kit_lef)
+
+    # The larger of rise and fall, from either edge and of either sign.
+    assert table_with(text, "Setup (ns)", 0) == [["D to CLK rising",   "60.00", "-15.00"],
+                                                 ["SCD to CLK rising", "80.00", "-2.000"],
+                                                 ["SCE to CLK rising", "90.00", "12.00"]]
+    assert table_with(text, "Setup (ns)", 1) == [["D to CLK rising",   "180.0", "-45.00"],
+                                                 ["SCD to CLK rising", "240.0", "-6.000"],
+                                                 ["SCE to CLK rising", "270.0", "36.00"]]
+    for corner in ("tt_027C_0v50", "ss_n40C_0v45"):
+        assert (f"Setup and hold at {corner} are each the larger of the rise and fall constraint at "
+                f"a clock slew of 10 ns (point 1 of 2) and a data slew of 10 ns (point 1 of 2).") in text
+
+
+def test_scan_flop_constraint_point_option(tmp_path, kit_lef):
+    text = scan_flop_page(tmp_path, kit_lef, constraint_point=(2, 2))
+    assert table_with(text, "Setup (ns)", 0) == [["D to CLK rising",   "62.00", "-1.000"],
+                                                 ["SCD to CLK rising", "90.00", "-0.5000"],
+                                                 ["SCE to CLK rising", "93.00", "15.00"]]
+    assert "a clock slew of 100 ns (point 2 of 2) and a data slew of 100 ns (point 2 of 2)" in text
+    with pytest.raises(DatasheetError, match="template constraint_2x2 has 2 index_1 points, no point 3"):
+        scan_flop_page(tmp_path, kit_lef, constraint_point=(3, 1))
+
+
+@pytest.mark.parametrize("point, shown, words", [
+    (None,   ["120.0", "132.0", "12.00", "13.20", "3.600"],
+     "an input slew of 40 ns (point 3 of 5) and a load of 4 fF (point 3 of 5)"),
+    ((5, 5), ["230.0", "253.0", "23.00", "25.30", "6.900"],
+     "an input slew of 100 ns (point 5 of 5) and a load of 10 fF (point 5 of 5)"),
+])
+def test_scan_flop_three_by_three_clock_tables(tmp_path, kit_lef, point, shown, words):
+    text = scan_flop_page(tmp_path, kit_lef, five_point_flop_results, point=point)
+    assert table_with(text, "Rise delay (ns)", 0) == [["CLK rising to Q", *shown]]
+    assert table_with(text, "Rise delay (ns)", 1) == [["CLK rising to Q", *shown]]
+    for corner in ("tt_027C_0v50", "ss_n40C_0v45"):
+        assert f"At {corner} every figure is the table entry at {words} of the delay_5x5 template." in text
+    assert table_with(text, "Setup (ns)", 0)[0] == ["D to CLK rising", "60.00", "-15.00"]
+    assert table_with(text, "Setup (ns)", 1)[0] == ["D to CLK rising", "180.0", "-45.00"]
+
+
+def test_grid_point_between_the_clock_table_points_fails(tmp_path, kit_lef):
+    with pytest.raises(DatasheetError, match=r"cell_rise has no index_1 point at 20 "
+                                             r"\(cell_rise of CLK rising to Q\)"):
+        scan_flop_page(tmp_path, kit_lef, five_point_flop_results, point=(2, 3))
 
 
 def test_point_option(tmp_path, kit_lef):

@@ -86,7 +86,7 @@ def test_clock_power_of_a_refined_grid_has_its_own_one_axis_template():
     results["cells"][0]["clock_power"] = {"slews": [1e-8, 3e-8, 1e-7], "rise_energy": [1e-15] * 3,
                                           "fall_energy": [2e-15] * 3}
     found = liberty.templates(results)
-    assert list(found) == ["delay_2x2", "energy_2x2", "energy_2", "energy_3"]
+    assert list(found) == ["delay_2x2", "energy_2x2", "energy_2", "energy_3", "constraint_2x2"]
     assert found["energy_3"] == ([1e-8, 3e-8, 1e-7], None)
 
 

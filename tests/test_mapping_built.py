@@ -155,6 +155,28 @@ def bench(patterns):
     return "\n".join(lines) + "\n"
 
 
+TIMING_CHECK = re.compile(r"(\S+\.v):(\d+): warning: Timing checks are not supported\.")
+
+
+def unexplained(printed):
+    """Lines iverilog printed other than its notice that it skips a timing check.
+
+    Icarus prints that notice once for every $setuphold of a model; it is
+    accepted only where the line it names holds one.
+    """
+    found = []
+    for line in printed:
+        notice = TIMING_CHECK.fullmatch(line.strip())
+        if notice:
+            lines = pathlib.Path(notice[1]).read_text().splitlines()
+            number = int(notice[2])
+            if 0 < number <= len(lines) and lines[number - 1].lstrip().startswith("$setuphold"):
+                continue
+        if line.strip():
+            found.append(line)
+    return found
+
+
 def simulate(folder, netlist, define):
     """RTL and gate outputs of every vector, compiled with or without USE_POWER_PINS."""
     patterns = vectors()
@@ -165,7 +187,8 @@ def simulate(folder, netlist, define):
     command += ["-DUSE_POWER_PINS"] if define else []
     command += [str(folder / "bench.v"), str(CASE), str(folder / "gates.v"), *map(str, MODELS)]
     compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), \
+    printed = (compiled.stdout + compiled.stderr).splitlines()
+    assert compiled.returncode == 0 and unexplained(printed) == [], \
         f"iverilog {'with' if define else 'without'} USE_POWER_PINS:\n{compiled.stdout}{compiled.stderr}"
 
     ran = subprocess.run(["vvp", "-n", str(program)], cwd=folder, stdin=subprocess.DEVNULL,
@@ -242,3 +265,28 @@ def test_case_maps_with_a_stand_in_buffer(tmp_path, corner):
     copy.write_text(with_stand_in_buffer(path.read_text()))
     assert buffer_cell(copy) == STAND_IN
     check_flow(tmp_path, copy, seam_cells(path))
+
+
+# ----------------------------------------------------------------------------
+# iverilog's notices on timing checks
+# ----------------------------------------------------------------------------
+MODEL_LINES = ["module m (input CLK, D);", "    specify",
+               "        $setuphold(posedge CLK, D, 1.0, 2.0);", "    endspecify", "endmodule"]
+
+
+@pytest.mark.parametrize("printed, left", [
+    (["{model}:3: warning: Timing checks are not supported."], 0),
+    (["{model}:2: warning: Timing checks are not supported."], 1),
+    (["{model}:9: warning: Timing checks are not supported."], 1),
+    (["{model}:3: warning: Timing checks are not supported.", "{model}:1: warning: implicit"], 1),
+    (["{model}:1: error: syntax error"], 1),
+])
+def test_only_notices_on_timing_checks_are_explained(tmp_path, printed, left):
+    model = tmp_path / "m.v"
+    model.write_text("\n".join(MODEL_LINES) + "\n")
+    assert len(unexplained([line.format(model=model) for line in printed])) == left
+
+
+def test_notice_on_a_missing_model_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        unexplained([f"{tmp_path / 'absent.v'}:3: warning: Timing checks are not supported."])

@@ -5,6 +5,7 @@ import copy
 import json
 import math
 import pathlib
+import re
 
 import pytest
 
@@ -155,6 +156,32 @@ def flop_deck(description, order):
 # ----------------------------------------------------------------------------
 # Liberty of a made-up flop
 # ----------------------------------------------------------------------------
+def constraint_entry(pin, kind, rise, fall, sides):
+    """One setup or hold entry, clock slew by data slew, at the grid's ends."""
+    return {"pin": pin, "kind": kind, "clock_slews": [1e-8, 1e-7], "data_slews": [1e-8, 1e-7],
+            "load": 1e-15, "tables": {"rise": rise, "fall": fall},
+            "sides": {edge: [[sides[0], sides[1]], [sides[1], sides[0]]] for edge in ("rise", "fall")}}
+
+
+def flop_constraints():
+    """Setup and hold of each data pin, where rise is the larger for some and fall for others."""
+    d_sides, scd_sides, sce_sides = ("!SCD&!SCE", "SCD&!SCE"), ("!D&SCE", "D&SCE"), ("!D&SCD", "D&!SCD")
+    return [
+        constraint_entry("D",   "setup", [[40e-9, 45e-9], [50e-9, 55e-9]],
+                         [[60e-9, 52e-9], [70e-9, 62e-9]], d_sides),
+        constraint_entry("D",   "hold",  [[-15e-9, -12e-9], [-8e-9, -3e-9]],
+                         [[-20e-9, -10e-9], [5e-9, -1e-9]], d_sides),
+        constraint_entry("SCD", "setup", [[80e-9, 75e-9], [95e-9, 90e-9]],
+                         [[30e-9, 35e-9], [40e-9, 45e-9]], scd_sides),
+        constraint_entry("SCD", "hold",  [[-9e-9, -7e-9], [-6e-9, -4e-9]],
+                         [[-2e-9, -1.5e-9], [-1e-9, -0.5e-9]], scd_sides),
+        constraint_entry("SCE", "setup", [[90e-9, 91e-9], [92e-9, 93e-9]],
+                         [[85e-9, 86e-9], [87e-9, 88e-9]], sce_sides),
+        constraint_entry("SCE", "hold",  [[12e-9, 13e-9], [14e-9, 15e-9]],
+                         [[4e-9, 3e-9], [2e-9, 1e-9]], sce_sides),
+    ]
+
+
 def flop_results():
     tables = {
         "cell_rise":       [[100e-9, 200e-9], [300e-9, 400e-9]],
@@ -183,8 +210,33 @@ def flop_results():
                             "fall_energy": [0.7e-15, 0.8e-15]},
             "capacitance": capacitance,
             "leakage": leakage,
+            "constraints": flop_constraints(),
+            "scan": {"in": "SCD", "enable": "SCE", "next_state": "D"},
+            "parts": {"clock_arcs":  {"transients": 96, "seconds": 41.5},
+                      "constraints": {"transients": 480, "seconds": 310.2}},
         }],
     }
+
+
+def five_point_flop_results():
+    """The made-up flop on a 5-point grid, its clock-to-Q tables on every other point.
+
+    Each 3 x 3 entry is its kind's scale times 10 per row and 1 per column
+    from 1, so the middle entry is 12 times the scale.
+    """
+    results = flop_results()
+    grid = {"slew": [1e-8, 2e-8, 4e-8, 7e-8, 1e-7], "load": [1e-15, 2e-15, 4e-15, 7e-15, 1e-14]}
+    scales = {"cell_rise": 10e-9, "rise_transition": 1e-9, "cell_fall": 11e-9,
+              "fall_transition": 1.1e-9, "rise_energy": 0.1e-15, "fall_energy": 0.2e-15}
+    results["index"] = grid
+    cell = results["cells"][0]
+    arc = cell["arcs"][0]
+    arc["slews"], arc["loads"] = grid["slew"][::2], grid["load"][::2]
+    arc["tables"] = {kind: [[scale * (10 * row + column + 1) for column in range(3)] for row in range(3)]
+                     for kind, scale in scales.items()}
+    cell["clock_power"] = {"slews": grid["slew"][::2], "rise_energy": [0.5e-15, 0.6e-15, 0.7e-15],
+                           "fall_energy": [0.8e-15, 0.9e-15, 1.0e-15]}
+    return results
 
 
 @pytest.fixture
@@ -244,7 +296,7 @@ def test_leakage_names_the_stored_value(flop_library):
 def test_one_axis_template_only_with_a_flop():
     combinational = copy.deepcopy(flop_results())
     cell = combinational["cells"][0]
-    for key in ("clock", "next_state", "clock_power"):
+    for key in ("clock", "next_state", "clock_power", "constraints", "scan"):
         del cell[key]
     text = liberty.text(combinational, WRITER_SETTINGS, {"case_flop": 16.1})
     assert "power_lut_template (energy_2)" not in text
@@ -263,6 +315,306 @@ def test_flop_with_missing_or_garbled_figures_fails(change, message):
     results["cells"][0].update(change)
     with pytest.raises(LibertyError, match=message):
         liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+# ----------------------------------------------------------------------------
+# Setup, hold and scan in the flop's Liberty
+# ----------------------------------------------------------------------------
+CONSTRAINT_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
+HEADER_SENTENCE  = ("Setup and hold tables are 2 x 2, related clock slew by data slew, at the "
+                    "corner's least and greatest slews and least load, each the largest over the "
+                    "side states its when allows, found where clock-to-Q rises 10% above its "
+                    "long-setup value and stored with no margin.")
+
+
+def written_flop(tmp_path, results):
+    path = tmp_path / "flop.lib"
+    path.write_text(liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1}))
+    return path
+
+
+def header_comment(text):
+    """The file's opening comment as one line of words."""
+    return " ".join(text.split("*/")[0].split())
+
+
+def constraint_group(library, pin, kind):
+    cell = liberty_reader.cell(library, "case_flop")
+    (group,) = liberty_reader.timing_groups(liberty_reader.pin(cell, pin), related_pin="CLK",
+                                            timing_type=CONSTRAINT_TYPES[kind])
+    return group
+
+
+def nanoseconds(values):
+    return [[value / 1e-9 for value in line] for line in values]
+
+
+def test_setup_and_hold_groups_read_back(flop_library):
+    for entry in flop_constraints():
+        group = constraint_group(flop_library, entry["pin"], entry["kind"])
+        assert group.attribute("timing_sense") is None and group.attribute("when") is None
+        for edge in ("rise", "fall"):
+            found = liberty_reader.table(group, f"{edge}_constraint")
+            assert found.template == "constraint_2x2"
+            assert (found.index_1, found.index_2) == ([10.0, 100.0], [10.0, 100.0])
+            assert found.values == [pytest.approx(line, rel=1e-9)
+                                    for line in nanoseconds(entry["tables"][edge])]
+
+    # Only data pins carry constraints, and only to the clock.
+    cell = liberty_reader.cell(flop_library, "case_flop")
+    assert liberty_reader.pin(cell, "CLK").children("timing") == []
+    for pin in ("D", "SCD", "SCE"):
+        groups = liberty_reader.pin(cell, pin).children("timing")
+        assert [group.attribute("timing_type") for group in groups] == ["setup_rising", "hold_rising"]
+    assert len(liberty_reader.pin(cell, "Q").children("timing")) == 1
+
+
+def test_tables_on_the_template_carry_no_index_of_their_own(tmp_path):
+    text = written_flop(tmp_path, flop_results()).read_text()
+    assert text.count('rise_constraint ("constraint_2x2") {\n                    values (') == 6
+    assert text.count('index_2 ("10, 100");') == 1
+
+
+def test_negative_and_positive_values_keep_their_sign(flop_library):
+    hold = constraint_group(flop_library, "D", "hold")
+    assert liberty_reader.table(hold, "fall_constraint").values == [[-20.0, -10.0], [5.0, -1.0]]
+    assert liberty_reader.table(hold, "rise_constraint").values == [[-15.0, -12.0], [-8.0, -3.0]]
+    scan_hold = constraint_group(flop_library, "SCD", "hold")
+    assert liberty_reader.table(scan_hold, "fall_constraint").values == [[-2.0, -1.5], [-1.0, -0.5]]
+
+
+def test_constraint_template_follows_the_others(tmp_path):
+    path = written_flop(tmp_path, flop_results())
+    library = liberty_reader.read(path)
+    assert list(liberty.templates(flop_results())) == ["delay_2x2", "energy_2x2", "energy_2",
+                                                       "constraint_2x2"]
+    template = liberty_reader.template(library, "constraint_2x2")
+    assert template.kind == "lu_table_template"
+    assert template.attribute("variable_1") == "related_pin_transition"
+    assert template.attribute("variable_2") == "constrained_pin_transition"
+    assert liberty_reader.template_point(library, "constraint_2x2", (2, 2)) == [(100.0, 2, 2),
+                                                                               (100.0, 2, 2)]
+    assert liberty_reader.grid_template(library) == "delay_2x2"
+    liberty.check_templates(path)
+
+
+def test_constraint_table_longer_than_its_template_fails_the_check(tmp_path):
+    path = written_flop(tmp_path, flop_results())
+    old = 'rise_constraint ("constraint_2x2") {\n                    values ("40, 45", \\\n            "50, 55");'
+    new = ('rise_constraint ("constraint_2x2") {\n                    index_1 ("10, 50, 100");\n'
+           '                    values ("40, 45", "45, 50", "50, 55");')
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match="rise_constraint has 3 index_1 points, template constraint_2x2 has 2"):
+        liberty.check_templates(path)
+
+
+def three_by_three(entry, middle):
+    """The entry on 3 x 3 tables with a middle slew of its own."""
+    entry["clock_slews"] = entry["data_slews"] = [1e-8, middle, 1e-7]
+    entry["tables"] = {edge: [[-5e-9 + 1e-9 * (3 * row + column) for column in range(3)]
+                              for row in range(3)] for edge in ("rise", "fall")}
+    return entry
+
+
+def test_each_constraint_size_has_its_template_and_the_second_keeps_its_points(tmp_path):
+    results = flop_results()
+    entries = results["cells"][0]["constraints"]
+    three_by_three(entries[0], 3e-8)
+    three_by_three(entries[1], 5e-8)
+    path = written_flop(tmp_path, results)
+    liberty.check_templates(path)
+
+    found = liberty.templates(results)
+    assert list(found)[-2:] == ["constraint_3x3", "constraint_2x2"]
+    assert found["constraint_3x3"] == ([1e-8, 3e-8, 1e-7], [1e-8, 3e-8, 1e-7])
+    library = liberty_reader.read(path)
+    setup = liberty_reader.table(constraint_group(library, "D", "setup"), "rise_constraint")
+    hold = liberty_reader.table(constraint_group(library, "D", "hold"), "rise_constraint")
+    assert (setup.template, setup.index_1, setup.index_2) == ("constraint_3x3", [10.0, 30.0, 100.0],
+                                                              [10.0, 30.0, 100.0])
+    assert (hold.template, hold.index_1, hold.index_2) == ("constraint_3x3", [10.0, 50.0, 100.0],
+                                                           [10.0, 50.0, 100.0])
+    assert hold.values[2] == pytest.approx([1.0, 2.0, 3.0], rel=1e-9)
+    assert path.read_text().count('index_1 ("10, 50, 100");') == 2
+
+    # The header names both sizes and no longer says least and greatest only.
+    comment = header_comment(path.read_text())
+    assert ("Setup and hold tables are 2 x 2 or 3 x 3, related clock slew by data slew, at slews "
+            "from the corner's least to its greatest and at its least load, each the largest") in comment
+
+
+def test_test_cell_of_the_scan_flop(flop_library):
+    cell = liberty_reader.cell(flop_library, "case_flop")
+    (test_cell,) = cell.children("test_cell")
+    (state,) = test_cell.children("ff")
+    assert state.names == ["IQ", "IQN"]
+    assert (state.attribute("clocked_on"), state.attribute("next_state")) == ("CLK", "D")
+
+    pins = {pin.names[0]: (pin.attribute("direction"), pin.attribute("signal_type"),
+                           pin.attribute("function")) for pin in test_cell.children("pin")}
+    assert pins == {"CLK": ("input", None, None),
+                    "D":   ("input", None, None),
+                    "SCD": ("input", "test_scan_in", None),
+                    "SCE": ("input", "test_scan_enable", None),
+                    "Q":   ("output", "test_scan_out", "IQ")}
+    assert test_cell.children("timing") == [] and test_cell.complex == []
+
+
+def test_flop_without_scan_has_no_test_cell(tmp_path):
+    results = flop_results()
+    del results["cells"][0]["scan"]
+    library = liberty_reader.read(written_flop(tmp_path, results))
+    assert liberty_reader.cell(library, "case_flop").children("test_cell") == []
+
+
+def test_header_sentence_only_with_constraint_tables(tmp_path):
+    text = written_flop(tmp_path, flop_results()).read_text()
+    assert "   added points and a template of their own size.\n   Setup and hold tables" in text
+    assert all(len(line) <= 76 for line in text.split("*/")[0].splitlines())
+
+    results = flop_results()
+    results["cells"][0]["constraints"] = []
+    bare = written_flop(tmp_path, results).read_text()
+    assert "Setup and hold" not in bare
+    assert "   added points and a template of their own size. */\n" in bare
+    assert header_comment(text) == header_comment(bare) + " " + HEADER_SENTENCE
+
+
+def changed_entry(pin, kind, change):
+    results = flop_results()
+    entry = next(entry for entry in results["cells"][0]["constraints"]
+                 if (entry["pin"], entry["kind"]) == (pin, kind))
+    change(entry)
+    return results
+
+
+def set_rise(values):
+    return lambda entry: entry["tables"].update(rise=values)
+
+
+def set_value(value):
+    return lambda entry: entry["tables"]["fall"][1].__setitem__(0, value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_rise([[40e-9, 45e-9]]),                  "rise table is not 2 rows of 2, clock slews by data slews"),
+    (set_rise([[1e-9, 1e-9]] * 3),                "rise table is not 2 rows of 2"),
+    (set_rise([[1e-9, 1e-9, 1e-9], [1e-9, 1e-9]]), "rise table is not 2 rows of 2"),
+    (set_rise([[1e-9], [1e-9, 1e-9]]),            "rise table is not 2 rows of 2"),
+    (set_rise("40e-9"),                           "rise table is not 2 rows of 2"),
+    (set_rise(None),                              "no rise table"),
+    (lambda entry: entry["tables"].pop("fall"),   "no fall table"),
+    (lambda entry: entry.pop("tables"),           "tables None are not a rise and a fall table"),
+    (set_value(math.nan),                         r"fall value nan at clock slew 100 ns, data slew 10 ns "
+                                                  r"is not a finite time"),
+    (set_value(math.inf),                         "fall value inf at clock slew 100 ns"),
+    (set_value(-math.inf),                        "fall value -inf at clock slew 100 ns"),
+    (set_value(None),                             "fall value None at clock slew 100 ns"),
+    (set_value("5e-9"),                           "fall value '5e-9' at clock slew 100 ns"),
+    (set_value(True),                             "fall value True at clock slew 100 ns"),
+    (lambda entry: entry.update(clock_slews=[1e-8]), r"clock slews \[1e-08\] are not increasing"),
+    (lambda entry: entry.update(data_slews=[1e-7, 1e-8]), "data slews .* are not increasing"),
+    (lambda entry: entry.update(data_slews=[1e-8, 1e-8, 1e-7]), "data slews .* are not increasing"),
+    (lambda entry: entry.pop("clock_slews"),      "clock slews None are not increasing positive times"),
+    (lambda entry: entry.update(clock_slews=[1e-8, 1.000001e-7]),
+     "clock slews run from 10 to 100.0001 ns, not from the corner's least slew 10 ns to its greatest 100 ns"),
+    (lambda entry: entry.update(data_slews=[0.999999e-8, 1e-7]), "data slews run from 9.99999 to 100 ns"),
+    (lambda entry: entry.update(load=1.000001e-15), "load 1.000001 fF is not the corner's least load 1 fF"),
+    (lambda entry: entry.pop("load"),             "load None is not the corner's least load 1 fF"),
+])
+def test_garbled_constraint_fails_naming_cell_pin_and_kind(change, message):
+    results = changed_entry("D", "hold", change)
+    with pytest.raises(LibertyError, match=f"^case_flop: D hold: {message}"):
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+@pytest.mark.parametrize("pin, kind, message", [
+    ("Q",   "setup",   "case_flop: Q setup: 'Q' is not a data input of the cell"),
+    ("CLK", "hold",    "case_flop: CLK hold: 'CLK' is not a data input of the cell"),
+    ("SE",  "setup",   "case_flop: SE setup: 'SE' is not a data input of the cell"),
+    (None,  "setup",   "case_flop: None setup: None is not a data input of the cell"),
+    ("D",   "removal", "case_flop: D removal: kind 'removal' is neither setup nor hold"),
+    ("D",   None,      "case_flop: D None: kind None is neither setup nor hold"),
+    ("D",   "hold",    "case_flop: D hold: given twice"),
+])
+def test_constraint_on_a_pin_or_kind_the_cell_lacks_fails(pin, kind, message):
+    results = flop_results()
+    entry = copy.deepcopy(results["cells"][0]["constraints"][0])
+    entry.update(pin=pin, kind=kind)
+    results["cells"][0]["constraints"].append(entry)
+    with pytest.raises(LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+@pytest.mark.parametrize("value", [1e-3, -1e-3, 0])
+def test_large_and_zero_constraints_are_written(tmp_path, value):
+    results = changed_entry("D", "setup", set_value(value))
+    library = liberty_reader.read(written_flop(tmp_path, results))
+    found = liberty_reader.table(constraint_group(library, "D", "setup"), "fall_constraint")
+    assert found.values[1][0] == pytest.approx(value / 1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"constraints": {"pin": "D"}},        "case_flop: constraints {'pin': 'D'} is not a list"),
+    ({"constraints": ["D setup"]},         "case_flop: constraint 1 is 'D setup', not a table"),
+    ({"clock": None, "clock_power": None}, "case_flop: setup and hold tables but no clock"),
+])
+def test_garbled_constraint_list_fails(change, message):
+    results = flop_results()
+    results["cells"][0].update(change)
+    with pytest.raises(LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+@pytest.mark.parametrize("scan, message", [
+    ({"in": "SCD", "enable": "SCE"},         "scan needs in, enable and next_state, not enable, in"),
+    ({"in": "SCD", "next_state": "D"},       "scan needs in, enable and next_state, not in, next_state"),
+    ({"enable": "SCE", "next_state": "D"},   "scan needs in, enable and next_state, not enable, next_state"),
+    ({"in": "SCD", "enable": "SCE", "next_state": "D", "out": "Q"},
+     "scan needs in, enable and next_state, not enable, in, next_state, out"),
+    ({},                                     "scan needs in, enable and next_state, not nothing"),
+    ("SCD",                                  "scan needs in, enable and next_state, not 'SCD'"),
+    (None,                                   "scan needs in, enable and next_state, not None"),
+    ({"in": "Q", "enable": "SCE", "next_state": "D"},   "scan in 'Q' is not a data input of the cell"),
+    ({"in": "SCD", "enable": "CLK", "next_state": "D"}, "scan enable 'CLK' is not a data input of the cell"),
+    ({"in": "SCD", "enable": "SE", "next_state": "D"},  "scan enable 'SE' is not a data input of the cell"),
+    ({"in": "SCD", "enable": "SCD", "next_state": "D"}, "scan in and scan enable are both SCD"),
+    ({"in": "SCD", "enable": "SCE", "next_state": "(D"}, r"scan next_state: .*'\(' is never closed"),
+    ({"in": "SCD", "enable": "SCE", "next_state": 1},   "scan next_state: .*not a string"),
+    ({"in": "SCD", "enable": "SCE", "next_state": "D & Q"}, "scan next_state uses Q, not data inputs"),
+    ({"in": "SCD", "enable": "SCE", "next_state": "CLK"},   "scan next_state uses CLK, not data inputs"),
+])
+def test_garbled_scan_fails_naming_the_cell(scan, message):
+    results = flop_results()
+    results["cells"][0]["scan"] = scan
+    with pytest.raises(LibertyError, match=f"^case_flop: {message}"):
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+def test_scan_without_a_clock_fails():
+    results = flop_results()
+    results["cells"][0].update(clock=None, clock_power=None, constraints=[])
+    with pytest.raises(LibertyError, match="^case_flop: scan but no clock$"):
+        liberty.text(results, WRITER_SETTINGS, {"case_flop": 16.1})
+
+
+def test_flop_on_a_five_point_grid(tmp_path):
+    results = five_point_flop_results()
+    assert list(liberty.templates(results)) == ["delay_5x5", "energy_5x5", "energy_5", "delay_3x3",
+                                                "energy_3x3", "energy_3", "constraint_2x2"]
+    path = written_flop(tmp_path, results)
+    liberty.check_templates(path)
+
+    library = liberty_reader.read(path)
+    output = liberty_reader.pin(liberty_reader.cell(library, "case_flop"), "Q")
+    (timing,) = liberty_reader.timing_groups(output, related_pin="CLK", timing_type="rising_edge")
+    rise = liberty_reader.table(timing, "cell_rise")
+    assert (rise.template, rise.index_1, rise.index_2) == ("delay_3x3", [10.0, 40.0, 100.0], [1.0, 4.0, 10.0])
+    assert rise.values[1] == pytest.approx([110.0, 120.0, 130.0], rel=1e-9)
+    assert liberty_reader.table(constraint_group(library, "D", "setup"), "rise_constraint").index_1 \
+        == [10.0, 100.0]
 
 
 # ----------------------------------------------------------------------------
@@ -465,12 +817,16 @@ class WindowFlopStandIn(StandIn):
                         "d": [vdd * data(t) for t in time], "q": [output(t) for t in time]}
 
 
+# Clock mid-swing to a settled Q of the stand-in: its delay and two ramps.
+SETTLE = 200e-9 + 2 * 6e-9 / 0.6
+
+
 @pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"),
                                         ("hold", "rise"), ("hold", "fall")])
 def test_search_finds_the_stand_in_window(kind, edge):
     setup, hold = 40e-9, -15e-9
     runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=setup, hold=hold))
-    found = runner.constraint_search("D", kind, edge, {}, 6e-9, 12e-9, 1e-15,
+    found = runner.constraint_search("D", kind, edge, {}, 6e-9, 12e-9, 1e-15, SETTLE,
                                      f"case_flop D {kind} {edge}")
     expected = setup if kind == "setup" else hold
     resolution = max(runner.local["resolution"] * abs(found.offset), runner.local["floor"])
@@ -481,8 +837,9 @@ def test_search_finds_the_stand_in_window(kind, edge):
 
 def test_run_inside_the_window_keeps_the_stored_value():
     runner = flop_runner(WindowFlopStandIn(delay=200e-9, setup=40e-9, hold=-15e-9))
-    early = runner.constraint_run("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15, 41e-9, "point")
-    late = runner.constraint_run("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15, 39e-9, "point")
+    timing = dict(runner.constraint_timing("setup", 6e-9, 12e-9, SETTLE), load=1e-15)
+    early = runner.constraint_run("D", "setup", "rise", {}, timing, 41e-9, "point")
+    late = runner.constraint_run("D", "setup", "rise", {}, timing, 39e-9, "point")
     assert early.q_right and not late.q_right
 
 
@@ -491,7 +848,7 @@ def test_search_past_its_run_limit_fails_naming_the_point():
     runner.settings = dict(runner.settings, search_runs=5)
     with pytest.raises(CharacteriseError, match=r"case_flop D setup rise at clock slew 6 ns, "
                                                 r"no side state: run limit 5 reached"):
-        runner.constraint_search("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15,
+        runner.constraint_search("D", "setup", "rise", {}, 6e-9, 12e-9, 1e-15, SETTLE,
                                  "case_flop D setup rise at clock slew 6 ns")
 
 

@@ -10,6 +10,7 @@ from seam.views import liberty_reader, verilog
 from seam.views.verilog import VerilogError
 from tests import flop_liberty
 from tests.test_liberty import refined_results, written as written_library
+from tests.test_sequential import five_point_flop_results
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -209,6 +210,146 @@ def test_scan_flop_with_swapped_edges_fails(tmp_path):
     text = verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v")
     with pytest.raises(VerilogError, match="rise of posedge CLK to Q is 110, cell_rise of CLK to Q holds 100"):
         verilog.check(text.replace("(100, 110)", "(110, 100)"), liberty_reader.read(path), "seam_sdff_1")
+
+
+# Setup and hold lines at the first and the last constraint point: each is
+# the larger of rise and fall, and D, SCD and SCE take it from either edge.
+SCAN_CHECKS = {
+    None: ["$setuphold(posedge CLK, D, 60, -15);  "
+           "// fall_constraint of D setup_rising, rise_constraint of D hold_rising",
+           "$setuphold(posedge CLK, SCD, 80, -2);  "
+           "// rise_constraint of SCD setup_rising, fall_constraint of SCD hold_rising",
+           "$setuphold(posedge CLK, SCE, 90, 12);  "
+           "// rise_constraint of SCE setup_rising, rise_constraint of SCE hold_rising"],
+    (2, 2): ["$setuphold(posedge CLK, D, 62, -1);  "
+             "// fall_constraint of D setup_rising, fall_constraint of D hold_rising",
+             "$setuphold(posedge CLK, SCD, 90, -0.5);  "
+             "// rise_constraint of SCD setup_rising, fall_constraint of SCD hold_rising",
+             "$setuphold(posedge CLK, SCE, 93, 15);  "
+             "// rise_constraint of SCE setup_rising, rise_constraint of SCE hold_rising"],
+}
+
+
+@pytest.mark.parametrize("constraint_point, header", [
+    (None,   "index_1 clock slew 10 ns = point 1 of 2, index_2 data slew 10 ns = point 1 of 2"),
+    ((2, 2), "index_1 clock slew 100 ns = point 2 of 2, index_2 data slew 100 ns = point 2 of 2"),
+])
+def test_scan_flop_setup_and_hold_at_the_constraint_point(tmp_path, constraint_point, header):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50")
+    text = verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v",
+                         constraint_point=constraint_point)
+    lines = text.splitlines()
+    assert [line.strip() for line in lines if "$setuphold" in line] == SCAN_CHECKS[constraint_point]
+    assert f"// Constraint tables: {header}." in lines
+    assert "// Each setup and hold is the larger of its rise and fall constraints." in lines
+    assert "// A table whose point differs from these has it on its line." not in lines
+    verilog.check(text, liberty_reader.read(path), "seam_sdff_1", constraint_point=constraint_point)
+
+
+def test_scan_flop_setup_and_hold_read_back_against_the_tables(tmp_path):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50")
+    library = liberty_reader.read(path)
+    found = verilog.read_specify(verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "out.v"))
+    for pin in ("D", "SCD", "SCE"):
+        setup, hold, _, _ = found[("check", "posedge", "CLK", pin)]
+        for shown, timing_type in ((setup, "setup_rising"), (hold, "hold_rising")):
+            group, = timings(library, "seam_sdff_1", pin, "CLK", timing_type)
+            assert float(shown) == max(entry(group, kind, 0, 0)
+                                       for kind in ("rise_constraint", "fall_constraint"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("D, 60, -15", "D, -15, 60", "setup of setup and hold of D to posedge CLK is -15, "
+                                 "fall_constraint of D setup_rising holds 60"),
+    ("D, 60, -15", "D, 60, 15",  "hold of setup and hold of D to posedge CLK is 15, "
+                                 "rise_constraint of D hold_rising holds -15"),
+    ("SCD, 80, -2", "SCD, 30, -2", "setup of setup and hold of SCD to posedge CLK is 30"),
+])
+def test_scan_flop_with_a_changed_setup_or_hold_fails(tmp_path, old, new, message):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50")
+    text = verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v")
+    assert text.count(old) == 1
+    with pytest.raises(VerilogError, match=message):
+        verilog.check(text.replace(old, new), liberty_reader.read(path), "seam_sdff_1")
+
+
+def test_scan_flop_checked_at_another_constraint_point_fails(tmp_path):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50")
+    text = verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v",
+                         constraint_point=(2, 2))
+    with pytest.raises(VerilogError, match="setup of setup and hold of D to posedge CLK is 62"):
+        verilog.check(text, liberty_reader.read(path), "seam_sdff_1")
+    with pytest.raises(VerilogError, match=r"template constraint_2x2 has 2 index_1 points, no point 3 "
+                                           r"\(rise_constraint of D setup_rising\)"):
+        verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "out.v", constraint_point=(3, 1))
+    with pytest.raises(VerilogError, match="template constraint_2x2 has 2 index_2 points, no point 3"):
+        verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "out.v", constraint_point=(1, 3))
+
+
+@pytest.mark.parametrize("point, rise, fall, header", [
+    (None,   "120", "132", "index_1 slew 40 ns = point 2 of 3, index_2 load 4 fF = point 2 of 3"),
+    ((1, 1), "10",  "11",  "index_1 slew 10 ns = point 1 of 3, index_2 load 1 fF = point 1 of 3"),
+    ((5, 5), "230", "253", "index_1 slew 100 ns = point 3 of 3, index_2 load 10 fF = point 3 of 3"),
+])
+def test_three_by_three_clock_tables_on_a_five_point_grid(tmp_path, point, rise, fall, header):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50", five_point_flop_results())
+    text = verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v", point)
+    lines = text.splitlines()
+    assert f"// Delay tables: {header}." in lines
+    assert (f"        (posedge CLK => (Q +: D)) = ({rise}, {fall});  "
+            f"// cell_rise and cell_fall of CLK to Q") in lines
+    assert "        $setuphold(posedge CLK, D, 60, -15);  " \
+           "// fall_constraint of D setup_rising, rise_constraint of D hold_rising" in lines
+    verilog.check(text, liberty_reader.read(path), "seam_sdff_1", point)
+
+
+@pytest.mark.parametrize("point, message", [
+    ((2, 3), "cell_rise has no index_1 point at 20 \\(cell_rise of CLK to Q\\)"),
+    ((3, 4), "cell_rise has no index_2 point at 7 \\(cell_rise of CLK to Q\\)"),
+])
+def test_grid_point_between_the_clock_table_points_fails(tmp_path, point, message):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50", five_point_flop_results())
+    with pytest.raises(VerilogError, match=message):
+        verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v", point)
+
+
+SCAN_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg  CLK, D, SCD, SCE;
+    wire Q;
+    seam_sdff_1 flop (.CLK(CLK), .D(D), .SCD(SCD), .SCE(SCE), .Q(Q));
+    initial begin
+        {CLK, D, SCD, SCE} = 4'b0100;
+        #500 CLK = 1;
+        #500 $display("%b", Q);
+        CLK = 0; SCE = 1;
+        #500 CLK = 1;
+        #500 $display("%b", Q);
+        $finish(0);
+    end
+endmodule
+"""
+
+
+def test_scan_flop_model_with_negative_holds_compiles_and_captures(tmp_path):
+    path = flop_liberty.write(tmp_path, "tt_027C_0v50")
+    verilog.write(SCAN_FLOP, path, "seam_sdff_1", tmp_path / "seam_sdff_1.v")
+    (tmp_path / "bench.v").write_text(SCAN_BENCH)
+    program = tmp_path / "bench.vvp"
+    command = ["iverilog", "-Wall", "-gspecify", "-o", str(program), str(tmp_path / "bench.v"),
+               str(tmp_path / "seam_sdff_1.v")]
+    finished = subprocess.run(command, capture_output=True, text=True)
+    assert finished.returncode == 0 and not finished.stdout, finished.stderr
+
+    # Icarus warns once per $setuphold line that it does not run timing checks, and says no more.
+    warnings = finished.stderr.splitlines()
+    assert [line.split(": ", 1)[1].strip() for line in warnings] == \
+        ["warning: Timing checks are not supported."] * 3
+
+    # The captures follow D and then, with SCE high, SCD.
+    ran = subprocess.run(["vvp", "-n", str(program)], stdin=subprocess.DEVNULL, capture_output=True,
+                         text=True)
+    assert ran.stdout.splitlines() == ["1", "0"] and not ran.stderr
 
 
 # ----------------------------------------------------------------------------

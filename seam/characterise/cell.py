@@ -25,7 +25,7 @@ def describe(cell, folder=ROOT / "cells"):
     outputs = description.get("outputs")
     if not isinstance(inputs, list) or not inputs or not isinstance(outputs, dict) or not outputs:
         raise CharacteriseError(f"{cell}: cell.toml needs inputs and [outputs]")
-    if "clock" in description or "state" in description:
+    if "clock" in description or "state" in description or "scan" in description:
         return describe_flop(cell, description, inputs, outputs)
     try:
         parsed = {name: logic.parse(text) for name, text in outputs.items()}
@@ -77,9 +77,46 @@ def describe_flop(cell, description, inputs, outputs):
 
     arcs = [clock_arc(cell, clock, data, next_state, output, tree)
             for output, tree in parsed.items()]
-    return {"inputs": inputs, "outputs": outputs, "parsed": parsed, "arcs": arcs,
-            "kit_cell": description.get("kit_cell"), "clock": clock, "data": data,
-            "next_state": state["next_state"], "next_tree": next_state}
+    found = {"inputs": inputs, "outputs": outputs, "parsed": parsed, "arcs": arcs,
+             "kit_cell": description.get("kit_cell"), "clock": clock, "data": data,
+             "next_state": state["next_state"], "next_tree": next_state}
+    if "scan" in description:
+        found["scan"] = describe_scan(cell, description["scan"], data, next_state)
+    return found
+
+
+def describe_scan(cell, scan, data, next_state):
+    """Scan input, scan enable and functional next state of a scan flop.
+
+    The flop must store the scan input wherever the enable is high and the
+    functional next state wherever it is low.
+    """
+    if not isinstance(scan, dict):
+        raise CharacteriseError(f"{cell}: [scan] is not a table")
+    keys = {"in", "enable", "next_state"}
+    if set(scan) != keys:
+        raise CharacteriseError(f"{cell}: [scan] needs exactly in, enable and next_state, "
+                                f"not {', '.join(sorted(scan)) or 'nothing'}")
+    for key in ("in", "enable"):
+        if scan[key] not in data:
+            raise CharacteriseError(f"{cell}: scan {key} {scan[key]!r} is not a data pin")
+    if scan["in"] == scan["enable"]:
+        raise CharacteriseError(f"{cell}: scan in and scan enable are both {scan['in']}")
+    try:
+        functional = logic.parse(scan["next_state"])
+    except logic.LogicError as error:
+        raise CharacteriseError(f"{cell}: scan next_state: {error}") from None
+    unknown = sorted(logic.names(functional) - set(data))
+    if unknown:
+        raise CharacteriseError(f"{cell}: scan next_state uses {', '.join(unknown)}, "
+                                f"not data pins")
+    for state in states_of(data):
+        wanted = state[scan["in"]] if state[scan["enable"]] else logic.evaluate(functional, state)
+        if logic.evaluate(next_state, state) != wanted:
+            raise CharacteriseError(f"{cell}: next_state at {logic.when(state)} is not the scan "
+                                    f"in with {scan['enable']} high and the scan next_state "
+                                    f"with it low")
+    return dict(scan)
 
 
 def constraint_sides(cell, data, tree, pin):
@@ -150,6 +187,61 @@ def ports(netlist, cell):
 # ----------------------------------------------------------------------------
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vnb"}
 
+# Timing parameters of a deck as sourced
+DECK_TIMES = {
+    "ramp":         1e-9,
+    "first":        1e-9,
+    "second":       3e-9,
+    "clock_delay":  1e-9,
+    "clock_width":  1e-9,
+    "clock_period": 4e-9,
+    "clock_ramp":   1e-9,
+}
+DECK_LOAD = 1e-15
+
+
+def spice_number(value):
+    """A value with the SPICE scale suffix, such as 3n for 3e-9."""
+    for suffix, scale in (("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6)):
+        if abs(value) < 1000 * scale:
+            return f"{value / scale:g}{suffix}"
+    return f"{value:g}"
+
+
+def deck_values(description):
+    """Every parameter of a cell's deck at the value it is sourced with."""
+    values = dict(DECK_TIMES)
+    for pin in description["inputs"]:
+        if pin != description.get("clock"):
+            values[f"{pin.lower()}_a"] = values[f"{pin.lower()}_b"] = 0
+    for pin in description["outputs"]:
+        values[f"load_{pin.lower()}"] = DECK_LOAD
+    return values
+
+
+def source_commands(description, values, vdd):
+    """alter commands that give every source and load of a deck its values.
+
+    The waveforms are those that deck_text writes as expressions, so that a
+    run set this way needs no reset of the circuit.
+    """
+    def numbers(items):
+        return " ".join(f"{item:.17g}" for item in items)
+
+    commands = []
+    for pin in description["inputs"]:
+        node = pin.lower()
+        if pin == description.get("clock"):
+            ramp = values["clock_ramp"]
+            commands.append(f"alter @v{node}[pulse] = [ {numbers([0, vdd, values['clock_delay'], ramp, ramp, values['clock_width'], values['clock_period']])} ]")
+            continue
+        start, end = values[f"{node}_a"] * vdd, values[f"{node}_b"] * vdd
+        first, second, ramp = values["first"], values["second"], values["ramp"]
+        commands.append(f"alter @v{node}[pwl] = [ {numbers([0, start, first, start, first + ramp, end, second, end, second + ramp, start])} ]")
+    for pin in description["outputs"]:
+        commands.append(f"alter cload_{pin.lower()} = {values[f'load_{pin.lower()}']:.17g}")
+    return commands
+
 
 def deck_text(cell, corner, netlist, model_deck, options, description, order):
     """One cell's deck: every input a two-edge ramp, every output a load."""
@@ -173,7 +265,8 @@ def deck_text(cell, corner, netlist, model_deck, options, description, order):
              f".options {options}",
              f".temp {corner['temp']:g}",
              f".param vdd = {corner['vdd']:g}",
-             ".param ramp = 1n first = 1n second = 3n",
+             ".param " + " ".join(f"{name} = {spice_number(DECK_TIMES[name])}"
+                                  for name in ("ramp", "first", "second")),
              "",
              "Vvpwr vpwr 0 {vdd}",
              "Vvgnd vgnd 0 0",
@@ -181,7 +274,9 @@ def deck_text(cell, corner, netlist, model_deck, options, description, order):
     for pin in inputs:
         node = pin.lower()
         if pin == description.get("clock"):
-            lines.append(".param clock_delay = 1n clock_width = 1n clock_period = 4n clock_ramp = 1n")
+            lines.append(".param " + " ".join(f"{name} = {spice_number(DECK_TIMES[name])}"
+                                              for name in ("clock_delay", "clock_width",
+                                                           "clock_period", "clock_ramp")))
             lines.append(f"V{node} {node} 0 pulse(0 {{vdd}} {{clock_delay}} {{clock_ramp}} "
                          f"{{clock_ramp}} {{clock_width}} {{clock_period}})")
             continue
@@ -191,7 +286,7 @@ def deck_text(cell, corner, netlist, model_deck, options, description, order):
                      f"{{second+ramp}} {{{node}_a*vdd}})")
     for pin in outputs:
         node = pin.lower()
-        lines.append(f".param load_{node} = 1f")
+        lines.append(f".param load_{node} = {spice_number(DECK_LOAD)}")
         lines.append(f"Cload_{node} {node} 0 {{load_{node}}}")
     lines.append(f"Xdut {' '.join(nodes)} {cell}")
     lines.append(".end")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# constraint.py  setup and hold search by bisection
+# constraint.py  setup and hold search on the clock-to-Q push-out
 # ----------------------------------------------------------------------------
 import math
 from dataclasses import dataclass
@@ -90,20 +90,68 @@ def _check_settings(label, long_offset, failing, clock_to_q, relative, floor, li
             raise ConstraintError(f"{label}: {name} {value!r} is out of range")
 
 
+def next_offset(pushes, passing, failing, width, stalled):
+    """The offset to run next inside the bracket (failing, passing).
+
+    Where both ends carry a push-out, one on each side of SLOWDOWN, the
+    push-out is close to a straight line in the offset between them and the
+    line's root is taken. Otherwise the root is extrapolated from the two
+    passing runs of least offset, which may lie above the bracket, on the
+    logarithm of the push-out, which runs close to a straight line while
+    the push-out is small. A root within a resolution of an end is stepped
+    past by half a resolution towards the other end, so that the next run
+    can close the bracket. Where no line can be drawn, or the bracket failed
+    to halve in two runs, it is bisected.
+    """
+    middle = (passing + failing) / 2
+    if stalled >= 2:
+        return middle
+    if pushes.get(failing, 0.0) > SLOWDOWN >= pushes.get(passing, math.inf):
+        (x1, f1), (x2, f2) = ((offset, pushes[offset] - SLOWDOWN) for offset in (failing, passing))
+    else:
+        known = {offset: math.log(push / SLOWDOWN) for offset, push in pushes.items()
+                 if 0 < push <= SLOWDOWN}
+        nearest = sorted(known)[:2]
+        if len(nearest) < 2:
+            return middle
+        (x1, f1), (x2, f2) = ((offset, known[offset]) for offset in nearest)
+    if f1 == f2:
+        return middle
+    root = x1 - f1 * (x2 - x1) / (f2 - f1)
+
+    if passing - root <= width:
+        root = max(passing - width, middle)
+    elif root - failing <= width:
+        root = min(failing + width, middle)
+    else:
+        root -= 0.5 * width
+    if not failing < root < passing:
+        return middle
+    return root
+
+
 def search(simulate, label, long_offset, relative, floor, limit,
-           clock_to_q=None, failing=None, widening=2.0, widenings=4, guess=None):
+           clock_to_q=None, failing=None, widening=2.0, widenings=4, guess=None, reach=None,
+           failed=False):
     """Least offset at which the flop works, with its failing neighbour.
 
     simulate(offset) gives a Sample at an offset in seconds, where a longer
     offset is the safer one for setup and hold alike. The reference clock-to-Q
     is clock_to_q, or else taken from the run at long_offset. The failing end
     starts at failing, or else at minus the reference clock-to-Q. A guess,
-    such as a neighbouring table point's value, starts both ends
-    GUESS_WIDTHS resolutions either side of it.
+    such as a value predicted from the neighbouring table points, starts
+    both ends reach either side of it, or GUESS_WIDTHS resolutions where no
+    reach is given, and an end that does not hold is widened away from it.
+    failed says that the flop has already failed at the failing end given,
+    which is then not run again.
     """
     _check_settings(label, long_offset, failing, clock_to_q, relative, floor, limit, widening, widenings)
     if guess is not None and not (_finite(guess) and guess < long_offset):
         raise ConstraintError(f"{label}: guess {guess!r} is out of range")
+    if reach is not None and not (guess is not None and _finite(reach) and reach > 0):
+        raise ConstraintError(f"{label}: reach {reach!r} is out of range")
+    if failed and (failing is None or (guess is not None and guess <= failing)):
+        raise ConstraintError(f"{label}: a failing end that failed needs its offset below any guess")
     runs = 0
 
     def run(offset):
@@ -114,8 +162,15 @@ def search(simulate, label, long_offset, relative, floor, limit,
         runs += 1
         return simulate(offset)
 
+    def record(offset):
+        sample = run(offset)
+        if isinstance(sample, Sample) and sample.q_right and _finite(sample.clock_to_q):
+            pushes[offset] = sample.clock_to_q / clock_to_q - 1
+        return sample
+
     # Reference and passing end
     passing = long_offset
+    pushes, stalled = {}, 0
     sample = run(long_offset)
     if clock_to_q is None:
         if not passes(sample, math.inf, label, long_offset):
@@ -124,42 +179,54 @@ def search(simulate, label, long_offset, relative, floor, limit,
     elif not passes(sample, clock_to_q, label, long_offset):
         raise ConstraintError(f"{label}: the flop fails at the long offset {_picoseconds(long_offset)}")
 
+    pushes[long_offset] = sample.clock_to_q / clock_to_q - 1
+
     # Bracket about a guess
-    failed = False
     if failing is None:
         failing = -clock_to_q
     if guess is not None:
-        reach = GUESS_WIDTHS * allowed_width(guess, relative, floor)
-        upper, lower = guess + reach, guess - reach
-        if upper < passing:
-            if passes(run(upper), clock_to_q, label, upper):
+        reach = reach or GUESS_WIDTHS * allowed_width(guess, relative, floor)
+
+        # Passing end above the guess, widened upwards while it fails
+        upper = guess + reach
+        for widened in range(widenings + 1):
+            if upper >= passing:
+                break
+            if passes(record(upper), clock_to_q, label, upper):
                 passing = upper
-            else:
-                failing, failed = upper, True
+                break
+            failing, failed = upper, True
+            upper += widening * (upper - guess)
+
+        # Failing end below the guess
         if not failed:
-            if passes(run(lower), clock_to_q, label, lower):
-                # A neighbour far off leaves the search where it would start
-                # without a guess.
-                passing, failing = lower, min(failing, lower - reach)
+            lower = guess - reach
+            if passes(record(lower), clock_to_q, label, lower):
+                passing, failing = lower, lower - widening * reach
             else:
                 failing, failed = lower, True
 
-    # Failing end, widened until it fails
-    for widened in range(widenings + 1):
-        if failed or not passes(run(failing), clock_to_q, label, failing):
+    # Failing end, widened until it fails. The first failing end below a
+    # guess lies a reach from it, and one more widening is allowed for it.
+    allowed = widenings + (1 if guess is not None else 0)
+    for widened in range(allowed + 1):
+        if failed or not passes(record(failing), clock_to_q, label, failing):
             break
-        if widened == widenings:
+        if widened == allowed:
             raise ConstraintError(f"{label}: the flop still works at {_picoseconds(failing)} after "
-                                  f"{widenings} widenings by {widening:g}")
+                                  f"{widened} widenings by {widening:g}")
         passing, failing = failing, failing - widening * (passing - failing)
 
-    # Bisection
+    # Root search on the logarithm of the push-out
     while passing - failing > allowed_width(passing, relative, floor):
-        middle = (passing + failing) / 2
-        if passes(run(middle), clock_to_q, label, middle):
+        width = allowed_width(passing, relative, floor)
+        middle = next_offset(pushes, passing, failing, width, stalled)
+        before = passing - failing
+        if passes(record(middle), clock_to_q, label, middle):
             passing = middle
         else:
             failing = middle
+        stalled = stalled + 1 if passing - failing > 0.5 * before else 0
 
     return Boundary(offset=passing, failing=failing, simulations=runs, clock_to_q=clock_to_q,
                     near_zero=abs(passing) <= floor)

@@ -5,7 +5,8 @@ import itertools
 import math
 
 from seam.characterise import logic
-from seam.characterise.cell import CharacteriseError, deck_text, describe, ports
+from seam.characterise.cell import (CharacteriseError, deck_text, deck_values, describe, ports,
+                                    source_commands)
 from seam.spice import measure
 from seam.spice.measure import MeasureError
 from seam.spice.ngspice import NgspiceError
@@ -57,8 +58,11 @@ class Runs:
         self.session = session
         self.vdd = corner["vdd"]
         self.cell = None
+        self.values = None
         self.runs = 0
         self.response = None
+        self.settled_at = {}
+        self.searches = []
 
     # ------------------------------------------------------------------------
     # Session steps
@@ -77,9 +81,13 @@ class Runs:
             self.session.command("alterparam mc_mm_switch = 1")
         self.cell = cell
         self.description = description
+        self.values = deck_values(description)
         return description
 
     def alter(self, parameters):
+        if self.values is None:
+            self.values = deck_values(self.description)
+        self.values.update(parameters)
         for name, value in parameters.items():
             self.session.command(f"alterparam {name} = {value:.9g}")
 
@@ -89,13 +97,31 @@ class Runs:
             self.session.command(f"setseed {self.seed}")
         self.session.command("reset")
 
-    def transient(self, parameters, stop, step, largest):
-        self.alter(parameters)
+    def set_sources(self, parameters):
+        """Every source and load of the deck set by alter, with no reset.
+
+        A reset parses the circuit again and took a quarter of a flop
+        constraint run. Without one, the operating point at the start of the
+        next run begins from the last run's end, so only runs whose stored
+        value is set by a clock edge are set this way, and never runs that
+        sample mismatch, which redraws at each reset.
+        """
+        if self.values is None:
+            self.values = deck_values(self.description)
+        self.values.update(parameters)
+        for command in source_commands(self.description, self.values, self.vdd):
+            self.session.command(command)
+
+    def transient(self, parameters, stop, step, largest, direct=False):
+        if direct and self.seed is None:
+            self.set_sources(parameters)
+        else:
+            self.alter(parameters)
 
         # ngspice keeps the plot of every run, and a session slows as they
         # pile up, so the previous runs' plots go before each new one.
         self.session.command("destroy all")
-        self.session.command(f"tran {step:.9g} {stop:.9g} 0 {largest:.9g}")
+        self.session.tran(step, stop, largest)
         self.runs += 1
 
     def waves(self, names, label):

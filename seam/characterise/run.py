@@ -64,14 +64,27 @@ def run_corner(name, cells, out, seed=None, settings_path=SETTINGS, folder=ROOT 
     runner = Corner(name, corner, settings, spice_options(config), folder, session, seed,
                     cells_folder)
     index = runner.index(netlist, model_deck.resolve())
+    results = {"corner": dict(corner, name=name), "index": index, "cells": [],
+               "index_pass": {"transients": runner.runs,
+                              "seconds": round(time.monotonic() - started, 1)}}
+    print(f"{name}: index pass {runner.runs} transients, "
+          f"{results['index_pass']['seconds']} s", flush=True)
 
-    results = {"corner": dict(corner, name=name), "index": index, "cells": []}
     for cell in cells:
         begun, runs = time.monotonic(), runner.runs
         figures = runner.cell_figures(cell, netlist(cell), model_deck.resolve(), index)
         figures["transients"] = runner.runs - runs
         figures["seconds"] = round(time.monotonic() - begun, 1)
         results["cells"].append(figures)
+        print(f"{name}: {cell} {figures['transients']} transients, {figures['seconds']} s",
+              flush=True)
+        for part, counts in figures.get("parts", {}).items():
+            searches = ""
+            if "searches" in counts:
+                searches = (f", {counts['searches']} searches of {counts['search_transients']} "
+                            f"transients, {counts['guessed']} of them from a predicted value")
+            print(f"{name}:   {part:<12} {counts['transients']:>5} transients, "
+                  f"{counts['seconds']} s{searches}", flush=True)
     results["transients"] = runner.runs
     results["seconds"] = round(time.monotonic() - started, 1)
     session.close()

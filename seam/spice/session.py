@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 from pathlib import Path
@@ -32,6 +33,9 @@ SEND_DATA    = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, cty
                                 ctypes.c_void_p)
 SEND_INIT    = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 BACKGROUND   = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+SYNC         = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double),
+                                ctypes.c_double, ctypes.c_int, ctypes.c_int, ctypes.c_int,
+                                ctypes.c_void_p)
 
 # Lines of ngspice's own output that void a command. Warnings about model
 # bins and the like pass, and are kept in the log.
@@ -94,6 +98,11 @@ class Session:
             raise NgspiceError(f"ngSpice_Init returned {status}")
         Session.opened = True
 
+        self.spans = []
+        self.corners = []
+        self.final = None
+        self.sync = None
+
         # ngspice runs BSIM4 on two OpenMP threads unless told otherwise, and
         # two spinning threads per session stall both corners on two cores.
         self.command("set num_threads = 1")
@@ -129,6 +138,88 @@ class Session:
 
     def on_background(self, running, identifier, user):
         return 0
+
+    def on_sync(self, now, delta, old_delta, redo, identifier, location, user):
+        # The next step is bounded where ngspice proposes it, at the end of a
+        # step (location 1). A step that would cross the start of a span ends
+        # at most one of its bounded steps past it.
+        if location == 1:
+            for start, end, largest in self.spans:
+                if start <= now < end:
+                    delta[0] = min(delta[0], largest)
+                elif now < start < now + delta[0]:
+                    delta[0] = min(delta[0], start - now + largest)
+
+            # A bounded step that ends on or just short of a source's corner
+            # can leave ngspice a step of 1e-14 s to land on its own copy of
+            # the corner, which once could not converge. The last two steps
+            # before the corner share the span instead.
+            for corner in self.corners:
+                if corner > now:
+                    if delta[0] * (1 - 1e-6) <= corner - now < 1.5 * delta[0]:
+                        delta[0] = (corner - now) / 2
+                    break
+
+        # libngspice moves a step that passes the final time by a rounding
+        # error to end 1.1 least steps short of it, and the run then stops
+        # with 'timestep too small'; ngspice's last breakpoint can also lie
+        # some 1e-12 of the run short of its final time. The last step is
+        # therefore aimed two units of the last place short of the final time,
+        # which ngspice's own end test takes as reached.
+        if location == 0 and self.final is not None and now + delta[0] >= self.final * (1 - 1e-9):
+            aim = math.nextafter(math.nextafter(self.final, 0.0), 0.0)
+            if aim > now:
+                delta[0] = aim - now
+        return 0
+
+    # ------------------------------------------------------------------------
+    # Time step
+    # ------------------------------------------------------------------------
+    def bound_steps(self, spans, corners=()):
+        """Largest time step of the next runs inside each (start, end, largest) span.
+
+        Where spans overlap, the least of their steps holds. A step that
+        would cross the start of a span ends on it or one step past it, and
+        no bounded step ends just short of one of the sources' corners.
+        Outside the spans ngspice chooses the step up to the run's own
+        largest step, and no spans leave every step to ngspice.
+        """
+        checked = []
+        for span in spans:
+            try:
+                start, end, largest = (float(value) for value in span)
+            except (TypeError, ValueError):
+                raise NgspiceError(f"time step span {span!r} is not (start, end, largest)") from None
+            if not (math.isfinite(start) and math.isfinite(end) and start < end):
+                raise NgspiceError(f"time step span {span!r} does not run forward")
+            if not (math.isfinite(largest) and largest > 0):
+                raise NgspiceError(f"time step span {span!r} has no positive largest step")
+            checked.append((start, end, largest))
+        try:
+            times = sorted(float(corner) for corner in corners)
+        except (TypeError, ValueError):
+            raise NgspiceError(f"source corners {corners!r} are not times") from None
+        if not all(math.isfinite(corner) for corner in times):
+            raise NgspiceError(f"source corners {corners!r} are not times")
+        self.spans = sorted(checked)
+        self.corners = times
+
+        # The step callback is registered with the first spans, so that a
+        # session that never bounds a step runs as plain libngspice does.
+        if checked and self.sync is None:
+            self.sync = SYNC(self.on_sync)
+            self.library.ngSpice_Init_Sync.argtypes = [ctypes.c_void_p, ctypes.c_void_p, SYNC,
+                                                       ctypes.c_void_p, ctypes.c_void_p]
+            status = self.library.ngSpice_Init_Sync(None, None, self.sync, None, None)
+            if status != 0:
+                raise NgspiceError(f"ngSpice_Init_Sync returned {status}")
+
+    def tran(self, step, stop, largest):
+        """One transient from zero to stop."""
+        # ngspice takes the final time as printed here, not the float.
+        text = f"tran {step:.9g} {stop:.9g} 0 {largest:.9g}"
+        self.final = float(f"{stop:.9g}")
+        return self.command(text)
 
     # ------------------------------------------------------------------------
     # Commands

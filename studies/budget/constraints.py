@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# constraints.py  cost of the drawn flop's setup and hold searches
+# constraints.py  flop setup and hold against a uniform fine step
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -10,77 +10,129 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from seam.characterise.run import Corner                                               # noqa: E402
+from seam.characterise import logic                                                    # noqa: E402
 from seam.characterise.cell import constraint_sides                                    # noqa: E402
+from seam.characterise.run import Corner                                               # noqa: E402
 from seam.settings import CONFIG, LIMITS, SETTINGS, corners, read_toml, spice_options  # noqa: E402
 from seam.spice import models                                                          # noqa: E402
 from seam.spice.session import Session                                                 # noqa: E402
 
 CELL    = "seam_sdff_1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+POINTS  = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+# The uniform runs take a step this many times finer than the bounded one,
+# everywhere in the run.
+FINER = 2
+
+
+class Uniform(Corner):
+    """The characteriser with one fine step throughout every flop run."""
+
+    def flop_transient(self, parameters, stop, step, spans=None):
+        super().flop_transient(parameters, stop, step / FINER)
 
 
 # ----------------------------------------------------------------------------
-# Searches at one table point
+# Searches at the four table points
 # ----------------------------------------------------------------------------
-def measure_corner(name, folder):
-    """Every search of the flop at three table points of the corner.
-
-    The first point takes the least clock and data slews. The second moves
-    the data slew and the third the clock slew to the greatest, and each of
-    their searches starts from the first point's value, as the neighbouring
-    points of a table would.
-    """
+def runner_for(kind, name, folder):
     settings = read_toml(SETTINGS)
     corner = corners(read_toml(LIMITS))[name]
     folder.mkdir(parents=True, exist_ok=True)
     model_deck = (folder / f"{corner['process']}.spice").resolve()
     models.write_reduced(corner["process"], settings["devices"], model_deck)
-
     session = Session(folder / "ngspice.log")
-    runner = Corner(name, corner, settings, spice_options(read_toml(CONFIG)), folder, session)
-    index = runner.index(lambda cell: (ROOT / "build" / "extracted" / f"{cell}.spice").resolve(),
-                         model_deck)
-    description = runner.load(CELL, NETLIST.resolve(), model_deck)
-    load = index["load"][0]
-    least, greatest = index["slew"][0], index["slew"][-1]
-    points = [(least, least), (least, greatest), (greatest, least)]
+    runner = kind(name, corner, settings, spice_options(read_toml(CONFIG)), folder, session)
+    runner.load(CELL, NETLIST.resolve(), model_deck)
+    return runner, session
 
-    searches, first = [], {}
-    for number, (clock_slew, data_slew) in enumerate(points):
+
+def measure_corner(name, method, folder, results):
+    """Every search of the flop at the four points of its constraint tables.
+
+    The settling time of each point comes from the clock-to-Q tables that
+    make lib wrote, so that both methods run the same timeline.
+    """
+    cells = [cell for cell in results["cells"] if cell["cell"] == CELL]
+    if len(cells) != 1:
+        raise SystemExit(f"constraints: the results hold {len(cells)} entries of {CELL}")
+    arcs = cells[0]["arcs"]
+    index = results["index"]
+    runner, session = runner_for(Uniform if method == "uniform" else Corner, name, folder)
+    description = runner.description
+    slews, load = [index["slew"][0], index["slew"][-1]], index["load"][0]
+
+    searches = []
+    for row, column in POINTS:
+        clock_slew, data_slew = slews[row], slews[column]
+        settle = runner.settling(arcs, clock_slew, load, CELL)
         for pin in description["data"]:
-            for side in constraint_sides(CELL, description["data"], description["next_tree"],
-                                         pin):
+            for side in constraint_sides(CELL, description["data"], description["next_tree"], pin):
                 for kind in ("setup", "hold"):
                     for edge in ("rise", "fall"):
-                        key = (pin, str(side), kind, edge)
-                        guess = first.get(key) if number else None
+                        label = f"{CELL} {pin} {kind} {edge} at point {row},{column}"
                         began, runs = time.monotonic(), runner.runs
-                        label = (f"{CELL} {pin} {kind} {edge} at clock slew {clock_slew:.3g} s, "
-                                 f"data slew {data_slew:.3g} s")
                         found = runner.constraint_search(pin, kind, edge, side, clock_slew,
-                                                         data_slew, load, label, guess)
-                        first.setdefault(key, found.offset)
-                        searches.append({"point": number, "clock_slew": clock_slew,
-                                         "data_slew": data_slew, "pin": pin, "side": side,
-                                         "kind": kind, "edge": edge, "guess": guess,
+                                                         data_slew, load, settle, label)
+                        searches.append({"point": [row, column], "pin": pin,
+                                         "side": logic.when(side), "kind": kind, "edge": edge,
                                          "offset": found.offset, "failing": found.failing,
                                          "clock_to_q": found.clock_to_q,
                                          "transients": runner.runs - runs,
                                          "seconds": round(time.monotonic() - began, 2)})
-                        print(f"{name} point {number} {pin:3} {kind:5} {edge:4} {side} offset "
-                              f"{found.offset:.4g} s, {runner.runs - runs} transients, "
-                              f"{searches[-1]['seconds']} s", flush=True)
+                        print(f"{name} {method} {label} {logic.when(side)}: {found.offset:.5g} s, "
+                              f"{runner.runs - runs} transients", flush=True)
     session.close()
+    return searches
 
-    totals = {}
-    for number in range(len(points)):
-        chosen = [entry for entry in searches if entry["point"] == number]
-        totals[number] = {"searches": len(chosen),
-                          "transients": sum(entry["transients"] for entry in chosen),
-                          "seconds": round(sum(entry["seconds"] for entry in chosen), 1)}
-    return {"corner": name, "load": load, "points": points, "totals": totals,
-            "searches": searches}
+
+# ----------------------------------------------------------------------------
+# Both methods side by side
+# ----------------------------------------------------------------------------
+def differences(corner, bounded, uniform):
+    """Each bounded search against the uniform one, in resolutions of the uniform value."""
+    local = read_toml(SETTINGS)["corner"][corner]
+    fine = {(entry["pin"], entry["side"], entry["kind"], entry["edge"], tuple(entry["point"])): entry
+            for entry in uniform}
+    rows = []
+    for entry in bounded:
+        key = (entry["pin"], entry["side"], entry["kind"], entry["edge"], tuple(entry["point"]))
+        if key not in fine:
+            raise SystemExit(f"constraints: the uniform run has no search {key}")
+        reference = fine[key]["offset"]
+        resolution = max(local["resolution"] * abs(reference), local["floor"])
+        rows.append({"key": key, "bounded": entry["offset"], "uniform": reference,
+                     "resolutions": (entry["offset"] - reference) / resolution,
+                     "bounded_transients": entry["transients"],
+                     "uniform_transients": fine[key]["transients"],
+                     "bounded_seconds": entry["seconds"], "uniform_seconds": fine[key]["seconds"]})
+    return rows
+
+
+def compare(corner, folder):
+    found = {}
+    for method in ("bounded", "uniform"):
+        path = folder / corner / method / "constraints.json"
+        if not path.is_file():
+            print(f"constraints: {path} not found; run the {method} method first", file=sys.stderr)
+            return 1
+        found[method] = json.loads(path.read_text())["searches"]
+    rows = differences(corner, found["bounded"], found["uniform"])
+    rows.sort(key=lambda row: -abs(row["resolutions"]))
+    outside = [row for row in rows if abs(row["resolutions"]) > 1]
+    for row in rows[:10]:
+        pin, side, kind, edge, point = row["key"]
+        print(f"{corner} {pin} {kind} {edge} {side} at point {point[0]},{point[1]}: bounded "
+              f"{row['bounded']:.5g} s, uniform {row['uniform']:.5g} s, "
+              f"{row['resolutions']:+.2f} resolutions")
+    for method in ("bounded", "uniform"):
+        runs = sum(row[f"{method}_transients"] for row in rows)
+        seconds = sum(row[f"{method}_seconds"] for row in rows)
+        print(f"{corner} {method}: {runs} transients in {seconds:.1f} s, "
+              f"{runs / len(rows):.2f} a search, {seconds / runs:.3f} s a transient")
+    print(f"{corner}: {len(rows) - len(outside)} of {len(rows)} searches within one resolution")
+    return 0
 
 
 # ----------------------------------------------------------------------------
@@ -89,18 +141,26 @@ def measure_corner(name, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
+    parser.add_argument("method", choices=["bounded", "uniform", "compare"])
+    parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "budget")
     options = parser.parse_args()
-    if not NETLIST.is_file():
-        print(f"constraints: {NETLIST} not found; run make extract first", file=sys.stderr)
-        return 1
-    results = measure_corner(options.corner, options.out / options.corner)
-    path = options.out / options.corner / "constraints.json"
-    path.write_text(json.dumps(results, indent=1) + "\n")
-    for number, totals in results["totals"].items():
-        print(f"{options.corner} point {number}: {totals['searches']} searches, "
-              f"{totals['transients']} transients, {totals['seconds']} s")
-    print(f"written to {path}")
+    if options.method == "compare":
+        return compare(options.corner, options.out)
+    results_path = options.lib / options.corner / "results.json"
+    for path in (NETLIST, results_path):
+        if not path.is_file():
+            print(f"constraints: {path} not found; run make lib first", file=sys.stderr)
+            return 1
+    results = json.loads(results_path.read_text())
+    folder = options.out / options.corner / options.method
+    searches = measure_corner(options.corner, options.method, folder, results)
+    path = folder / "constraints.json"
+    path.write_text(json.dumps({"corner": options.corner, "method": options.method,
+                                "searches": searches}, indent=1) + "\n")
+    print(f"{options.corner} {options.method}: {len(searches)} searches, "
+          f"{sum(entry['transients'] for entry in searches)} transients, "
+          f"{sum(entry['seconds'] for entry in searches):.1f} s; written to {path}")
     return 0
 
 

@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 // Values are in ns, each one entry of a table of library seam__tt_027C_0v50
 // (build/lib/seam__tt_027C_0v50.lib).
-// Delay tables: index_1 slew 47 ns = point 3 of 5, index_2 load 5.2 fF = point 3 of 5.
+// Delay tables: index_1 slew 47 ns = point 2 of 3, index_2 load 5.2 fF = point 2 of 3.
+// Constraint tables: index_1 clock slew 5.3 ns = point 1 of 2, index_2 data slew 5.3 ns = point 1 of 2.
+// Each setup and hold is the larger of its rise and fall constraints.
 // With USE_POWER_PINS defined, VPWR, VGND, VPB and VNB are ports as in the kit's
 // models. Their levels are not modelled.
 // Made by python -m seam.views.verilog --lib build/lib/seam__tt_027C_0v50.lib --cell seam_sdff_1 --func cells/seam_sdff_1/seam_sdff_1.func.v --out build/verilog/seam_sdff_1.v
@@ -25,6 +27,9 @@ module seam_sdff_1 (
     always @(posedge CLK)
         Q <= SCE ? SCD : D;
     specify
-        (posedge CLK => (Q +: D)) = (296.84, 378.705);  // cell_rise and cell_fall of CLK to Q
+        (posedge CLK => (Q +: D)) = (296.846, 378.71);  // cell_rise and cell_fall of CLK to Q
+        $setuphold(posedge CLK, D, 270.458, -14.8768);  // fall_constraint of D setup_rising, rise_constraint of D hold_rising
+        $setuphold(posedge CLK, SCD, 270.879, -14.6345);  // fall_constraint of SCD setup_rising, rise_constraint of SCD hold_rising
+        $setuphold(posedge CLK, SCE, 314.824, -16.4876);  // rise_constraint of SCE setup_rising, rise_constraint of SCE hold_rising
     endspecify
 endmodule

@@ -10,3 +10,8 @@ next_state = "(D & !SCE) | (SCD & SCE)"
 
 [outputs]
 Q = "IQ"
+
+[scan]
+in         = "SCD"
+enable     = "SCE"
+next_state = "D"

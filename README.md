@@ -80,12 +80,12 @@ The folders are listed in the table below.
 | `seam/settings.py` | reader of the settings files (`signoff/seam.toml`, the limits and `tech/characterisation.toml`), which every stage imports |
 | `seam/layout/` | row frame, laygo2 to gdstk export, generator command line, LEF script and row pairs |
 | `seam/spice/` | batch ngspice runner, libngspice session, reduced model deck, model bin edges and waveform measurements |
-| `seam/characterise/` | characteriser (`python -m seam.characterise`) with its cell description, shared corner runs and combinational and sequential parts, logic, constraint bisection and supply search |
+| `seam/characterise/` | characteriser (`python -m seam.characterise`) with its cell description, shared corner runs and combinational and sequential parts, logic, constraint search and supply search |
 | `seam/views/` | Liberty writer and reader, LEF reader, Verilog and datasheet writers |
 | `seam/blocks/` | libcheck netlist, tap distance and report of a routed block (`python -m seam.blocks`) |
 | `cells/<cell>/cell.toml` | the cell's inputs, output functions in Liberty syntax, and its kit counterpart |
 | `views/lib/`, `views/verilog/`, `views/datasheets/` | committed Liberty per corner, Verilog with specify delays and supply ports under `USE_POWER_PINS`, one datasheet per cell |
-| `studies/budget/` | the flop-sized proxy that costs a flop transient, and the cost of the drawn flop's setup and hold searches, for the characterisation budget |
+| `studies/budget/` | the flop-sized proxy that costs a flop transient, and every setup and hold search of the drawn flop with the characteriser's bounded step and with one fine step throughout |
 | `studies/flops/` | the latch study of the scan flop: candidates, capture and setup benches, and the study script |
 | `cells/<cell>/` | `layout.py` generator, `<cell>.cdl` schematic, `<cell>.func.v` function, sizing bench and note |
 | `cells/run_sizing.py` | runs the sizing benches at both corners (`python3 cells/run_sizing.py`) |
@@ -163,11 +163,20 @@ holding only the corner's parameters and the two devices the cells use. It takes
 options from `[spice]` of `signoff/seam.toml` and the kit's HSPICE compatibility mode, as signoff
 does. Settings are in `tech/characterisation.toml`, and each cell's function in its `cell.toml`.
 A cell whose `cell.toml` names a `clock` and a `[state]` with `next_state` is characterised as a
-rising-edge flop, with clock-to-output tables over clock slew and load, the slowest over the data
-states that store each value, and leakage per data state and stored value. A transient captures
-the stored value and applies the data state, and an operating point seeded with its last node
-voltages (ngspice's `wrnodev`) gives the leakage, because at ss_n40C_0v45 the nodes that only
-leakage moves take seconds to settle. Setup and hold are not characterised yet.
+rising-edge flop, with 3 x 3 clock-to-output tables over clock slew and load, the slowest over the
+data states that store each value, and leakage per data state and stored value. A transient
+captures the stored value and applies the data state, and an operating point seeded with its last
+node voltages (ngspice's `wrnodev`) gives the leakage, because at ss_n40C_0v45 the nodes that only
+leakage moves take seconds to settle. A `[scan]` table names the scan input, the scan enable and
+the next state in functional mode, from which the Liberty's `test_cell` is written.
+
+Setup and hold of every data pin are 2 x 2 tables of clock slew by data slew at the corner's least
+and greatest slews and least load. A value is the least offset at which Q still ends right with a
+clock-to-Q no more than 10% above its long-offset value, stored with no margin, and the largest over
+every side state in which the pin decides the next state. A flop run bounds ngspice's time step only
+while the flop moves, through the step callback of libngspice (`Session.bound_steps`), and leaves
+it free in the quiet spans between. `reports/characterisation.md` gives the method, its accuracy
+against a fine step and its cost.
 
 Tables are refined with added points where they bend, so their sizes differ. Each size has a
 template of its own, named by it (`delay_7x5`, `energy_7x5`), because ABC's Liberty reader stops on
@@ -190,10 +199,12 @@ The method, the run time and its projection to the whole library are given in
 |---|---|
 | `tests/test_measure.py` | crossings, delay and slew, integrals, and the slowest, worst and bend pickers |
 | `tests/test_characterise.py` | index rounding, corners, options, cell descriptions, decks, Liberty text |
-| `tests/test_logic.py`, `tests/test_constraint.py` | Liberty functions and side states, and the setup and hold bisection on synthetic boundaries |
+| `tests/test_logic.py`, `tests/test_constraint.py` | Liberty functions and side states, and the setup and hold search on synthetic boundaries |
+| `tests/test_flop_constraints.py` | settling time from the clock-to-Q tables, side states searched and checked over the table points, predicted values, the scan table and the sources set without a reset |
+| `tests/test_constraint_built.py` | one setup and one hold of the drawn flop at ss_n40C_0v45, as `make lib` wrote them, against a sweep of the data arrival in a batch deck of fixed fine step |
 | `tests/test_models.py` | the reduced model deck, and an inverter's delays equal with it and with the full library |
 | `tests/test_liberty_reader.py`, `tests/test_verilog.py`, `tests/test_datasheet.py` | the Liberty reader and its grid template, the table entry of every specify delay, the supply ports, and the datasheet figures |
-| `tests/test_session.py`, `tests/test_mismatch.py` | the libngspice session, and one mismatch draw kept across resets by `setseed` |
+| `tests/test_session.py`, `tests/test_mismatch.py` | the libngspice session and its bounded time step, and one mismatch draw kept across resets by `setseed` |
 | `tests/test_characterisation_built.py` | input capacitance, leakage and energy against second methods, and table points against a second deck |
 | `tests/test_sequential.py` | flop descriptions, side-state pairs, the flop's Liberty text, and one clock-to-Q point of the drawn flop's Liberty, as `make lib` wrote it, against a second deck on its extracted netlist |
 | `tests/test_liberty.py` | templates by table size, the template check on tables longer and shorter than their templates, and the committed Liberty |
@@ -203,7 +214,9 @@ The method, the run time and its projection to the whole library are given in
 multiplexer tree, with Yosys `synth` and `abc -liberty` on the committed Liberty of each corner. It
 requires at least 40 cells, all of them seam cells, and simulates the netlist against the RTL with
 `iverilog` and the committed Verilog views on 86 fixed vectors. It compiles once without and once
-with `USE_POWER_PINS`, the second time with the supplies connected to every cell. ABC's mapper
+with `USE_POWER_PINS`, the second time with the supplies connected to every cell. Icarus does not
+run timing checks and says so once for every `$setuphold` of a view, and the compile accepts that
+notice only on a line that holds one. ABC's mapper
 faults on a library without a buffer cell, and Yosys then reports `ABC failed with status B`. Until
 seam_buf_2 is drawn the test is therefore a listed miss at both corners, and it runs unmarked once
 the Liberty holds a buffer. A second test runs the same flow on a copy of the Liberty with a

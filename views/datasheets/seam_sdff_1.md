@@ -14,7 +14,7 @@ The signal pins and their capacitance at each corner are listed below. The suppl
 |---|---|---|---|
 | CLK | input, clock | 1.377 | 1.293 |
 | D | input | 1.422 | 1.327 |
-| SCD | input | 1.464 | 1.369 |
+| SCD | input | 1.465 | 1.369 |
 | SCE | input | 3.597 | 3.406 |
 | Q | output |  |  |
 
@@ -37,11 +37,27 @@ At tt_027C_0v50 every figure is the table entry at an input slew of 47 ns (point
 |---|---|---|---|---|---|
 | CLK rising to Q | 296.8 | 378.7 | 82.73 | 45.79 | 5.237 |
 
+Setup and hold at tt_027C_0v50 are each the larger of the rise and fall constraint at a clock slew of 5.3 ns (point 1 of 2) and a data slew of 5.3 ns (point 1 of 2).
+
+| Pin to clock edge | Setup (ns) | Hold (ns) |
+|---|---|---|
+| D to CLK rising | 270.5 | -14.88 |
+| SCD to CLK rising | 270.9 | -14.63 |
+| SCE to CLK rising | 314.8 | -16.49 |
+
 At ss_n40C_0v45 every figure is the table entry at an input slew of 15000 ns (point 3 of 5) and a load of 4.8 fF (point 3 of 5) of the delay_5x5 template.
 
 | Arc | Rise delay (ns) | Fall delay (ns) | Rise slew (ns) | Fall slew (ns) | Internal energy (fJ) |
 |---|---|---|---|---|---|
-| CLK rising to Q | 95850 | 126500 | 20100 | 17940 | 4.107 |
+| CLK rising to Q | 95850 | 126500 | 20100 | 17940 | 4.106 |
+
+Setup and hold at ss_n40C_0v45 are each the larger of the rise and fall constraint at a clock slew of 2300 ns (point 1 of 2) and a data slew of 2300 ns (point 1 of 2).
+
+| Pin to clock edge | Setup (ns) | Hold (ns) |
+|---|---|---|
+| D to CLK rising | 69400 | 16160 |
+| SCD to CLK rising | 68740 | 16190 |
+| SCE to CLK rising | 86090 | 15740 |
 
 ## 5. Leakage
 
@@ -53,10 +69,10 @@ Leakage is listed for each input state and stored value that the Liberty gives, 
 | !CLK&!D&!SCD&SCE&!Q | 14480 | 0.6980 |
 | !CLK&!D&SCD&!SCE&!Q | 11500 | 0.5669 |
 | !CLK&!D&SCD&SCE&!Q | 20780 | 0.9893 |
-| !CLK&D&!SCD&!SCE&!Q | 17750 | 0.8472 |
+| !CLK&D&!SCD&!SCE&!Q | 17750 | 0.8471 |
 | !CLK&D&!SCD&SCE&!Q | 14530 | 0.7090 |
-| !CLK&D&SCD&!SCE&!Q | 16200 | 0.7696 |
-| !CLK&D&SCD&SCE&!Q | 19230 | 0.9118 |
+| !CLK&D&SCD&!SCE&!Q | 16200 | 0.7697 |
+| !CLK&D&SCD&SCE&!Q | 19230 | 0.9119 |
 | !CLK&!D&!SCD&!SCE&Q | 13050 | 0.6881 |
 | !CLK&!D&!SCD&SCE&Q | 16080 | 0.8303 |
 | !CLK&!D&SCD&!SCE&Q | 13110 | 0.6991 |
@@ -64,7 +80,7 @@ Leakage is listed for each input state and stored value that the Liberty gives, 
 | !CLK&D&!SCD&!SCE&Q | 12920 | 0.6392 |
 | !CLK&D&!SCD&SCE&Q | 16140 | 0.8412 |
 | !CLK&D&SCD&!SCE&Q | 11370 | 0.5617 |
-| !CLK&D&SCD&SCE&Q | 14410 | 0.7039 |
+| !CLK&D&SCD&SCE&Q | 14410 | 0.7038 |
 | cell_leakage_power | 14930 | 0.7370 |
 
 ## 6. Source
