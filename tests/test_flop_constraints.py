@@ -375,3 +375,22 @@ def test_side_state_that_fails_its_check_is_searched_from_the_largest_value():
     guesses = [guess for key, _, _, guess in runner.guesses
                if key[:2] == ("SCE", logic.when(sides[1]))]
     assert guesses[0] > 50e-9
+
+
+# ----------------------------------------------------------------------------
+# Corners of the sources
+# ----------------------------------------------------------------------------
+from seam.characterise.sequential import source_corners  # noqa: E402
+
+
+def test_source_corners_of_clock_and_data():
+    parameters = {"first": 10e-9, "second": 50e-9, "ramp": 2e-9, "clock_delay": 3e-9,
+                  "clock_ramp": 1e-9, "clock_width": 7e-9, "clock_period": 30e-9}
+    assert source_corners(parameters, 40e-9) == pytest.approx(
+        [3e-9, 4e-9, 10e-9, 11e-9, 12e-9, 12e-9, 33e-9, 34e-9], rel=1e-12)
+
+
+def test_source_corners_without_a_clock():
+    assert source_corners({"first": 1e-9, "second": 5e-9, "ramp": 1e-9}, 5.5e-9) == \
+        pytest.approx([1e-9, 2e-9, 5e-9], rel=1e-12)
+    assert source_corners({}, 1e-6) == []

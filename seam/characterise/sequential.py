@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sequential.py  clock arcs, pin charge and leakage of flops
+# sequential.py  clock arcs, setup, hold, charge and leakage of flops
 # ----------------------------------------------------------------------------
 import contextlib
 import math
@@ -134,7 +134,7 @@ class Sequential(Runs):
         A span is (start, end) at step or (start, end, largest). ngspice lands
         on every corner of the sources, so a ramp is followed exactly with a
         step far longer than its twentieth, and its error control holds the
-        output's edges (seam characterisation, section 2). Outside the spans
+        output's edges (seam characterisation, section 2.1). Outside the spans
         the step is left to ngspice, up to a tenth of the run.
         """
         if spans is None:

@@ -21,16 +21,21 @@ CELL    = "seam_sdff_1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 POINTS  = ((0, 0), (0, 1), (1, 0), (1, 1))
 
-# The uniform runs take a step this many times finer than the bounded one,
+# The uniform runs take a step of the settling time over this count,
 # everywhere in the run.
-FINER = 2
+UNIFORM_STEPS = 300
 
 
 class Uniform(Corner):
     """The characteriser with one fine step throughout every flop run."""
 
-    def flop_transient(self, parameters, stop, step, spans=None):
-        super().flop_transient(parameters, stop, step / FINER)
+    def constraint_timing(self, kind, clock_slew, data_slew, settle):
+        timing = super().constraint_timing(kind, clock_slew, data_slew, settle)
+        timing["step"] = settle / UNIFORM_STEPS
+        return timing
+
+    def flop_transient(self, parameters, stop, step, spans=None, direct=True):
+        super().flop_transient(parameters, stop, step, direct=direct)
 
 
 # ----------------------------------------------------------------------------

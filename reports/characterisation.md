@@ -7,9 +7,11 @@ Liberty file per corner from the netlists that `signoff extract` writes to `buil
 corner runs in its own process with one libngspice session, and the two corners run side by side.
 A session loads a reduced model deck, built from `libs.tech/combined` at run time with only the
 corner's parameters and the subcircuits of nfet_01v8_lvt and pfet_01v8, and then sources one deck
-per cell after `remcirc`. Every point of a table is set with `alterparam` and `reset` and run with
-`tran`, and the vectors are read back through ctypes. The session takes the `[spice]` options of
-`signoff/seam.toml` and the kit's HSPICE compatibility mode (`ngbehavior=hsa`), as signoff does.
+per cell after `remcirc`. A point of a logic cell's table is set with `alterparam` and `reset`; a
+flop run whose stored value a clock edge sets has its sources and loads set with `alter` and needs
+no reset. Every point is run with `tran`, and the vectors are read back through ctypes. The session
+takes the `[spice]` options of `signoff/seam.toml` and the kit's HSPICE compatibility mode
+(`ngbehavior=hsa`), as signoff does.
 
 The definitions that the Liberty files state in their headers are given in the table below.
 
@@ -18,6 +20,7 @@ The definitions that the Liberty files state in their headers are given in the t
 | Delay | 50% of VDD on the input to 50% of VDD on the output |
 | Slew | 20% to 80% of VDD, driven by a straight ramp of slew / 0.6 from rail to rail |
 | Side state | each delay is that of the slowest side state its `when` allows, point by point |
+| Setup, hold | least offset, 50% to 50%, at which Q ends right with a clock-to-Q no more than 10% above its long-offset value, stored with no margin, the largest over every side state in which the pin decides the next state |
 | Pin capacitance | input charge over the swing, the larger over side states, at the middle table point |
 | Internal energy | supply energy of an edge less leakage over the window, less C_load VDD^2 where the supply charges the load |
 | Leakage | operating point of every input state, read where the current returns to VGND and VNB |
@@ -25,137 +28,174 @@ The definitions that the Liberty files state in their headers are given in the t
 The index values of each corner come from the reference cell seam_inv_1 in a first pass. Loads are
 its input capacitance times fanouts of 0.5, 1.5, 4, 10 and 24, and slews run geometrically from half
 its output slew at the lightest load to its output slew at the heaviest. Where an inner point of a
-delay or slew row lies more than 10% off the line through its neighbours, the two midpoints beside
-it are added once, so a table can hold more than five points on an axis.
+logic cell's delay or slew row lies more than 10% off the line through its neighbours, the two
+midpoints beside it are added once. A flop's clock-to-Q tables take every other point of the grid,
+3 x 3, and its setup and hold tables are 2 x 2, clock slew by data slew, at the least and greatest
+slews and the least load.
 
-## 2. Run time
+## 2. Flop runs
 
-The figures below come from one run of
-`OMP_NUM_THREADS=1 taskset -c 0,1 .venv/bin/python -m seam.characterise --out build/lib_timing`,
-with both corners side by side on two cores. The index pass, the delay tables and the leakage
-operating points of seam_inv_1, seam_nand2_1 and seam_mux2_1 are all counted. The pin capacitances
-come from the runs at the middle table point.
+### 2.1 Bounded time steps
 
-| Corner | Transients | Time (s) | Time per transient (s) | Tables (slew x load) |
+A flop run holds two to four clock periods, and most of its time is quiet. The session registers
+libngspice's step callback and bounds the step only in spans around each clock and data edge, where
+the flop moves, and leaves it to ngspice in between (`Session.bound_steps`). Each span opens ten of
+its steps early, because a span entered from a free step on a source's corner gave a clock edge's
+charge 1.1% low at tt_027C_0v50. Two faults of libngspice under the callback had to be worked
+round. A step that passes the final time by a rounding error is moved to end 1.1 least steps short
+of it, and the run then stops with "timestep too small", so the last step is aimed two units of the
+last place short of the final time. A bounded step that ends on or just short of a source's corner
+left ngspice a step of about 1e-14 s that could not converge, so the last two steps before a known
+corner share the span. `tests/test_session.py` holds both and the span rules.
+
+A clock-to-Q run keeps its step at a five-hundredth of the first guess of the clock's high time.
+Once a run at a slew has settled, the later ones at that slew take a high time of 1.6 times the
+output's settling time, carried to their load by the reference inverter's slope, so that the
+bounded spans shrink and the step does not. Against the earlier runs with the whole high time
+bounded, the flop's delay and slew tables moved by less than 0.001% and its energy tables by 0.5%
+at most (tt_027C_0v50, fall_energy at the least slew and middle load).
+
+A constraint run takes its step from the settling time S of the clock-to-Q tables at the point's
+clock slew, the time from the clock's mid-swing to a settled Q: S/150 for setup and S/200 for hold.
+A hold run's lead and the first capture, which only stores the old value, take steps three and six
+times longer. The step stays bounded from a hold run's first data edge to the end, because a free
+step in the lead moved a hold at tt_027C_0v50 by three resolutions, and at ss_n40C_0v45 a hold's
+push-out can rise by as little as 0.02% a nanosecond. A hold's long offset starts the data's return only after Q
+has settled (S plus the data ramp), since at the greatest slews of tt_027C_0v50 an earlier return
+moved the long-offset clock-to-Q by 0.46%.
+
+### 2.2 Accuracy against one fine step
+
+`studies/budget/constraints.py` runs every search of seam_sdff_1, 3 pins by 2 side states by setup
+and hold by both data edges at the four table points, once with the characteriser's bounded steps
+and once with one step of S/300 throughout, on the same timeline. It was run
+as `OMP_NUM_THREADS=1 taskset -c N .venv/bin/python studies/budget/constraints.py CORNER METHOD
+--out DIR` for each corner and method, each on a core of its own beside other runs, and compared
+with its `compare` method. The results are given in the table below.
+
+| Corner | Searches within one resolution | Largest difference | Transients, bounded | Transients, uniform |
 |---|---|---|---|---|
-| tt_027C_0v50 | 324 | 51.2 | 0.158 | inv_1 8 x 9, nand2_1 7 x 7 for A and B, mux2_1 5 x 5 for A0, A1 and S in each sense |
-| ss_n40C_0v45 | 316 | 56.4 | 0.178 | inv_1 8 x 8, nand2_1 7 x 7 for A and B, mux2_1 5 x 5 for A0, A1 and S in each sense |
+| tt_027C_0v50 | 95 of 96 | SCE setup rise at clock slew 430 ns, data slew 5.3 ns: 6.751 against 7.174 ns, 5.9 resolutions | 1057 in 249.7 s | 1024 in 1218.1 s |
+| ss_n40C_0v45 | 91 of 96 | SCE hold fall at the greatest slews: -6.25 against -2.77 ns, 70 resolutions of the 50 ps floor | 1133 in 251.5 s | 1014 in 1065.1 s |
 
-The wall time of the run was 57.0 s. A run of seam_mux2_1 alone
-(`... --out build/lib_timing_mux seam_mux2_1`) took 154 transients in 43.9 s at tt_027C_0v50 and
-45.5 s at ss_n40C_0v45, about 0.30 s a transient against 0.087 s for the two smaller cells.
+The other four misses at ss_n40C_0v45 lie between 1.03 and 1.43 resolutions, three of them setups
+near -8 us at the greatest clock slew and the least data slew. The misses are values small against
+the run's own time scale, where a resolution of 1% asks for a step far below the bounded one. Of
+the 48 entries of each corner's tables, the largest over side states as `make lib` stored them, 48
+at tt_027C_0v50 and 47 at ss_n40C_0v45 lie within one resolution of the uniform runs' largest; the
+miss is SCD setup fall at clock slew 100 us and data slew 2.3 us, -8.275 against -8.183 us (1.13
+resolutions). The misses are listed in `signoff/pending` (`view:constraint_fine_step_agreement`).
 
-ngspice keeps the plot of every run in a session, and a session slows as they pile up, which the
-flop study found first (seam scan flop latch study, section 2.1). The characteriser now destroys the
-earlier plots before each transient. The same run without that took 71.0 s, with 67.0 s at
-tt_027C_0v50 and 70.3 s at ss_n40C_0v45, and wrote the same Liberty files byte for byte.
+`tests/test_constraint_built.py` takes the stored D setup rise and D hold rise at ss_n40C_0v45 and
+the first table point, and sweeps the data arrival over four offsets from 1.5 resolutions below the
+stored value to one above it, each a transient of a batch deck of its own with a step of a tenth of
+the least ramp throughout. The 10% edge of the sweep must lie within one resolution of the stored
+value. signoff's arcs check runs every setup and hold at the first table point again and passes
+each at both corners.
 
-### 2.1 The flop's time step
+## 3. Setup and hold
 
-A flop run holds several clock periods, and its largest time step is a five-hundredth of the
-clock's high time. It used to be a twentieth of the input ramp as well, which at the lightest slew
-put tens of thousands of steps into each run. ngspice places a time point on every corner of the
-piecewise-linear and pulse sources, so a ramp is followed exactly with the longer step, and the
-truncation error control sets the steps along the output's edges. Two runs of
-`OMP_NUM_THREADS=1 taskset -c N .venv/bin/python -m seam.characterise --corner CORNER --out DIR
-seam_sdff_1` per corner, one with each rule and each on its own core beside other runs, gave the
-figures in the table below. Both made 128 transients for the flop.
+### 3.1 Search
 
-| Corner | Ramp-limited step (s) | High-time step (s) | Largest table difference |
-|---|---|---|---|
-| tt_027C_0v50 | 380.2 | 175.0 | 0.28%, fall_transition |
-| ss_n40C_0v45 | 316.0 | 187.4 | 0.16%, rise_transition |
+A constraint run has two rising clock edges. The first stores the level that the second must
+replace, and the constrained pin moves the offset before the second edge for setup, or holds the
+captured level until the offset after it for hold. The search (`seam/characterise/constraint.py`)
+runs the long offset for the reference clock-to-Q and then brackets the edge. Where both ends of
+the bracket carry a push-out, one each side of 10%, it takes the root of the straight line through
+them; otherwise it extrapolates the logarithm of the push-out from the two passing runs of least
+offset, and it bisects where it can draw no line. A root within a resolution of an end is stepped
+past by half a resolution, so that the next run can close the bracket. The bracket closes to 1% of
+the value or the corner's floor (2 ps at tt_027C_0v50, 50 ps at ss_n40C_0v45).
 
-The pin capacitances agreed to every digit and the leakage states within 0.01%, and the energy
-tables moved by 0.04% at most. The characteriser now uses the longer step for every flop run. A
-whole characterisation with it
-(`OMP_NUM_THREADS=1 taskset -c 2,3 .venv/bin/python -m seam.characterise --out build/lib`, beside
-other runs) took 325 s of wall time, with 472 transients in 323.8 s at tt_027C_0v50 and 462 in
-315.2 s at ss_n40C_0v45. The flop took 235.8 s and 254.0 s of that.
+At the first table point of a pin the search starts from the same point of the pin before it; at
+the second and third from the first point moved by what the data slew and the clock slew moved the
+pin's last table of the same kind; and at the last from the sum of its neighbours' moves. Each such
+search starts 0.03 S either side of the predicted value and widens an end that does not hold.
 
-## 3. Projection to the whole library
+At each point one side state is searched, and every other is run once at the largest value so far,
+judged against its own long-offset clock-to-Q, which setups and holds that capture the same level
+share. A state that fails there is searched from that value up. The first point searches the first
+side state, and each later point the side state that was largest at the first.
 
-The plan allows 15 minutes for 12 cells at both corners (seam-slice architecture, section 10).
-The projection counts transients per corner, and the corners run side by side, so the wall time
-is that of the slower corner.
+### 3.2 Values
 
-### 3.1 Setup and hold searches on seam_sdff_1
-
-The characteriser holds the setup and hold search of the flop (`Sequential.constraint_search`),
-which `make lib` does not run yet. A run has two rising clock edges. The first stores the level
-that the second must replace, and the constrained pin moves the offset before the second edge for
-setup, or holds the level to be captured until the offset after it for hold. The search is the
-bisection of finding R5: Q must end right with clock-to-Q no more than 10% above its value at the
-long offset, and the bracket closes to 1% of the value or the corner's floor. Each pin is searched
-in every side state in which it decides the stored value, which for SCE are both data pairs and
-for D and SCD both levels of the other data pin.
-
-`studies/budget/constraints.py` runs every search of the drawn flop, 3 pins by 2 side states by
-setup and hold by both data edges, at three table points of the corner's least load. The first
-point takes the least clock and data slews. The second moves the data slew and the third the
-clock slew to the greatest, and each of their searches starts from the first point's value with a
-bracket of eight resolutions either side of it, as the neighbouring points of a table would. It
-was run as
-`OMP_NUM_THREADS=1 taskset -c N .venv/bin/python studies/budget/constraints.py CORNER --out DIR`,
-one corner on each of two cores beside other runs, and gave the figures in the table below.
-
-| Corner | Point (clock slew, data slew) | Searches | Transients | Transients a search | Time (s) |
-|---|---|---|---|---|---|
-| tt_027C_0v50 | 5.3 ns, 5.3 ns | 24 | 316 | 11 to 16 | 240.3 |
-| tt_027C_0v50 | 5.3 ns, 430 ns, from the first | 24 | 257 | 10 to 13 | 211.6 |
-| tt_027C_0v50 | 430 ns, 5.3 ns, from the first | 24 | 338 | 12 to 18 | 258.0 |
-| ss_n40C_0v45 | 2.3 us, 2.3 us | 24 | 319 | 11 to 16 | 245.6 |
-| ss_n40C_0v45 | 2.3 us, 100 us, from the first | 24 | 265 | 10 to 13 | 202.3 |
-| ss_n40C_0v45 | 100 us, 2.3 us, from the first | 24 | 324 | 12 to 16 | 249.4 |
-
-A start from the neighbouring point saves little. Between the least and greatest slews a value
-moves by a median of about twice its size, so the bracket about the first point's value rarely
-holds it and the search widens from there. The data-slew neighbour took 17% to 19% fewer
-transients than the first point, and the clock-slew neighbour 2% to 7% more.
-
-The largest value over the two side states of each pin and edge, from the same runs, is given in
-the table below, at the first point. For SCE the two data pairs differ most. Its rising setup at tt_027C_0v50 is
-315.4 ns with D high and SCD low against 215.6 ns with the pair the other way round, and its
-rising hold at ss_n40C_0v45 is 15.78 us with D low and SCD high against -22.55 us. A search fixed
-to one data pair would store the smaller value for both (second review, case 1).
+The setup and hold of seam_sdff_1 at the first table point (least clock and data slews, least load)
+are given in the table below, from the committed Liberty files. Each is the largest over its side
+states; for SCE those are both data pairs.
 
 | Pin | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| D at tt_027C_0v50 | 222.5 ns | 270.8 ns | -14.8 ns | -30.9 ns |
-| SCD at tt_027C_0v50 | 219.8 ns | 270.8 ns | -14.6 ns | -31.2 ns |
-| SCE at tt_027C_0v50 | 315.4 ns | 293.5 ns | -16.5 ns | -44.1 ns |
-| D at ss_n40C_0v45 | 69.29 us | 66.47 us | 16.18 us | -3.47 us |
-| SCD at ss_n40C_0v45 | 68.52 us | 66.89 us | 16.18 us | -3.61 us |
-| SCE at ss_n40C_0v45 | 82.79 us | 86.32 us | 15.78 us | -3.28 us |
+| D at tt_027C_0v50 | 222.07 ns | 270.46 ns | -14.88 ns | -30.79 ns |
+| SCD at tt_027C_0v50 | 219.26 ns | 270.88 ns | -14.63 ns | -30.94 ns |
+| SCE at tt_027C_0v50 | 314.82 ns | 291.89 ns | -16.49 ns | -44.19 ns |
+| D at ss_n40C_0v45 | 69.40 us | 66.71 us | 16.16 us | -3.41 us |
+| SCD at ss_n40C_0v45 | 68.74 us | 66.89 us | 16.19 us | -3.56 us |
+| SCE at ss_n40C_0v45 | 83.04 us | 86.09 us | 15.74 us | -3.19 us |
 
-### 3.2 Projection
+The clock-to-Q at the same point is 223.8 ns rising and 324.9 ns falling at tt_027C_0v50, and
+76.18 us and 108.40 us at ss_n40C_0v45. The CLK pin capacitance is 1.377 fF and 1.293 fF.
 
-The counts per corner are given in the table below, at ss_n40C_0v45. The 13 constrained pins are
-those of the five flops (1 + 2 + 3 + 3 + 4), each with two side states, setup and hold and both
-data edges at the four points of a 2 x 2 table, which is 32 searches a pin. The clock-to-Q tables,
-pin capacitances and leakage of a flop are costed at what seam_sdff_1 took in the whole
-characterisation of section 2.1.
+## 4. Run time and projection
 
-| Part | Arithmetic | Time (min) |
-|---|---|---|
-| Combinational cells, 3 drawn | measured in section 2.1 at ss_n40C_0v45, 61 s | 1.0 |
-| Combinational cells, 4 to come | inv_4, buf_2 and nor2_1 as inv_1 and nand2_1, conb_1 without arcs | 0.5 |
-| Clock-to-Q, capacitance and leakage, 5 flops | 5 x 254.0 s | 21.2 |
-| Constraints, 13 pins | 13 x 32 searches x 9.7 s | 67.1 |
-| Total | | 89.8 |
+### 4.1 The drawn library
 
-The time a search is the mean of the three points at ss_n40C_0v45, 697.3 s for 72 searches. The
-projection misses the 15-minute budget by about 75 minutes a corner. The constraint searches are
-three quarters of it, and the clock-to-Q part alone is over the budget. The measures below are
-those of the plan that are not built yet, with the saving each would give if it holds on the flop.
+The figures in the table below come from one `make lib` on a clean `build/lib`, run as
+`OMP_NUM_THREADS=1 taskset -c 0,1 make lib` with nothing else on the machine, both corners side by
+side. The wall time was 250 s.
 
-| Measure | Effect on the projection |
-|---|---|
-| Rise and fall data edges tested in one run of three clock edges | half the constraint runs, each a third longer |
-| A lead of three times the expected setup, taken from clock-to-Q, instead of the corner's fixed long setup | about a third of each run |
-| Clock-to-Q tables of 3 x 3 points for the flops | about a third of the clock-to-Q runs |
+| Part | tt_027C_0v50 transients | tt_027C_0v50 time (s) | ss_n40C_0v45 transients | ss_n40C_0v45 time (s) |
+|---|---|---|---|---|
+| Index pass | 4 | 0.3 | 4 | 0.5 |
+| seam_inv_1 | 72 | 5.9 | 56 | 5.3 |
+| seam_nand2_1 | 98 | 14.5 | 84 | 8.8 |
+| seam_mux2_1 | 170 | 59.0 | 190 | 46.0 |
+| seam_sdff_1 clock-to-Q, 3 x 3 | 36 | 42.1 | 36 | 40.3 |
+| seam_sdff_1 capacitance | 12 | 2.6 | 12 | 2.8 |
+| seam_sdff_1 leakage | 16 | 14.0 | 16 | 12.8 |
+| seam_sdff_1 setup and hold | 478 | 110.5 | 490 | 108.8 |
+| Whole corner | 886 | 249.2 | 888 | 225.6 |
 
-## 4. Figures that differ from signoff
+The setup and hold took 56 searches of 418 transients at tt_027C_0v50 and 58 of 430 at
+ss_n40C_0v45, 7.5 and 7.4 a search, 48 and 50 of them from a predicted value, and 60 runs each of
+side states checked at one value and of their references. The same code, run the same way once
+before a change to the searches of failing side states, took 554 transients at tt_027C_0v50 in
+123.2 s in one run and 158.6 s in another, so the machine's time per transient varies by about 30%
+between runs. Before this issue the 72 searches of the flop at three table points took 908
+transients in 697.3 s at ss_n40C_0v45, 12.6 a search and 0.77 s a transient (`studies/budget/
+constraints.py` at f772fe0).
+
+### 4.2 The twelve cells
+
+The projection counts transients per corner at the times per transient of section 4.1, and the
+corners run side by side, so the stage takes as long as the slower corner. The five flops hold 13
+constrained pins, and a pin's side states set its cost: one for seam_dff_1's D, two for each pin of
+seam_sdff_1 and seam_sdff_2 and for D and DE of seam_edff_1, and for seam_sedff_1 four for D and
+DE and eight for SCD and SCE, once side states range over the stored value (finding L15). A pin
+with S side states costs, for each kind and edge, (4 + f) searches of 7.41 transients, the mean at
+ss_n40C_0v45, and 5 (S - 1) runs of checks and references, where f, the searches of side states that fail their check, is 0.83
+for S = 2 as measured and H(S) - 1 + 0.33 otherwise (H the harmonic number). Clock-to-Q runs count
+9 points times the pairs of data states (1, 4, 4, and an estimated 4 and 8 for the five flops), capacitance runs
+each data pin by the states of the others, and leakage runs both stored values by every data
+state.
+
+| Part | Arithmetic | tt_027C_0v50 (s) | ss_n40C_0v45 (s) |
+|---|---|---|---|
+| Logic cells, 3 drawn | measured | 79.7 | 60.6 |
+| Logic cells, 4 to come | inv_4 as inv_1, buf_2 as 1.5 inv_1, nor2_1 as nand2_1, conb_1 0.5 s | 29.8 | 22.6 |
+| Clock-to-Q, 5 flops | 189 transients at 1.17 and 1.12 s | 221 | 212 |
+| Capacitance, 5 flops | 61 transients at 0.22 and 0.23 s | 13 | 14 |
+| Leakage, 5 flops | 76 transients at 0.88 and 0.80 s | 67 | 61 |
+| Setup and hold, 13 pins | 2504 transients at 0.231 and 0.222 s | 579 | 556 |
+| Total | | 990 (16.5 min) | 926 (15.4 min) |
+
+The 2504 constraint transients are four kinds and edges times 626 a set: 29.6 for seam_dff_1, 40.8
+for each pin of two side states (eight pins), 55.2 for each of four and 79.8 for each of eight.
+The projection of 16.5 minutes lies within the 20 minutes that the plan allows the stage (seam-slice
+architecture, section 10), and 1.5 minutes above the 15 minutes that the issue on the flop's
+Liberty quotes from the plan before finding L16. With the 30% spread of the machine's time per
+transient, a run can take up to about 21 minutes.
+
+## 5. Figures that differ from signoff
 
 At ss_n40C_0v45 the nand2_1 leaks 1.72e-17 A with both inputs low, the drain current of its off
 nfet stack. signoff's operating point gives the VPB source 1.39e-17 A (2^-56 A) that no other
