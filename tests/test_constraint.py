@@ -408,3 +408,35 @@ def test_failing_end_already_run_below_a_guess():
 def test_failed_end_without_a_place_below_the_guess_fails(settings):
     with pytest.raises(ConstraintError, match=f"{LABEL}: a failing end that failed needs"):
         search(Flop(40 * PS), **settings)
+
+
+# ----------------------------------------------------------------------------
+# The next offset of the root search
+# ----------------------------------------------------------------------------
+def test_next_offset_interpolates_between_ends_either_side_of_ten_percent():
+    pushes = {100.0: 0.05, 80.0: 0.15}
+    assert constraint.next_offset(pushes, 100.0, 80.0, 1.0, 0) == pytest.approx(90.0 - 0.5)
+
+
+def test_next_offset_extrapolates_the_logarithm_from_two_passing_runs():
+    # log(push / 10%) falls by log(10) from 60 to 70, so 10% lies at 50.
+    pushes = {60.0: 0.01, 70.0: 0.001, 200.0: 0.0}
+    assert constraint.next_offset(pushes, 60.0, 0.0, 1.0, 0) == pytest.approx(50.0 - 0.5)
+
+
+@pytest.mark.parametrize("pushes, expected", [
+    ({100.0: 0.099, 80.0: 0.3},   99.0),
+    ({100.0: 0.01, 80.0: 0.1005}, 81.0),
+])
+def test_next_offset_steps_a_resolution_past_a_root_near_an_end(pushes, expected):
+    assert constraint.next_offset(pushes, 100.0, 80.0, 1.0, 0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("pushes, stalled", [
+    ({100.0: 0.05}, 0),
+    ({100.0: 0.05, 80.0: 0.15}, 2),
+    ({100.0: 0.05, 90.0: 0.05}, 0),
+    ({100.0: 0.05, 70.0: 0.01}, 0),
+])
+def test_next_offset_bisects_where_no_line_serves(pushes, stalled):
+    assert constraint.next_offset(pushes, 100.0, 80.0, 1.0, stalled) == 90.0

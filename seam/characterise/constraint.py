@@ -118,16 +118,14 @@ def next_offset(pushes, passing, failing, width, stalled):
     if f1 == f2:
         return middle
     root = x1 - f1 * (x2 - x1) / (f2 - f1)
-
-    if passing - root <= width:
-        root = max(passing - width, middle)
-    elif root - failing <= width:
-        root = min(failing + width, middle)
-    else:
-        root -= 0.5 * width
     if not failing < root < passing:
         return middle
-    return root
+
+    if passing - root <= width:
+        return max(passing - width, middle)
+    if root - failing <= width:
+        return min(failing + width, middle)
+    return root - 0.5 * width
 
 
 def search(simulate, label, long_offset, relative, floor, limit,
@@ -217,7 +215,7 @@ def search(simulate, label, long_offset, relative, floor, limit,
                                   f"{widened} widenings by {widening:g}")
         passing, failing = failing, failing - widening * (passing - failing)
 
-    # Root search on the logarithm of the push-out
+    # Root search on the push-out
     while passing - failing > allowed_width(passing, relative, floor):
         width = allowed_width(passing, relative, floor)
         middle = next_offset(pushes, passing, failing, width, stalled)

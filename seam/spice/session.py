@@ -179,10 +179,10 @@ class Session:
         """Largest time step of the next runs inside each (start, end, largest) span.
 
         Where spans overlap, the least of their steps holds. A step that
-        would cross the start of a span ends on it or one step past it, and
-        no bounded step ends just short of one of the sources' corners.
-        Outside the spans ngspice chooses the step up to the run's own
-        largest step, and no spans leave every step to ngspice.
+        would cross the start of a span ends at most one of its steps past
+        it, and no bounded step ends just short of one of the sources'
+        corners. Outside the spans ngspice chooses the step up to the run's
+        own largest step, and an empty list leaves every step to ngspice.
         """
         checked = []
         for span in spans:

@@ -30,6 +30,6 @@ module seam_sdff_1 (
         (posedge CLK => (Q +: D)) = (296.846, 378.71);  // cell_rise and cell_fall of CLK to Q
         $setuphold(posedge CLK, D, 270.458, -14.8768);  // fall_constraint of D setup_rising, rise_constraint of D hold_rising
         $setuphold(posedge CLK, SCD, 270.879, -14.6345);  // fall_constraint of SCD setup_rising, rise_constraint of SCD hold_rising
-        $setuphold(posedge CLK, SCE, 314.824, -16.4876);  // rise_constraint of SCE setup_rising, rise_constraint of SCE hold_rising
+        $setuphold(posedge CLK, SCE, 316.362, -16.4876);  // rise_constraint of SCE setup_rising, rise_constraint of SCE hold_rising
     endspecify
 endmodule

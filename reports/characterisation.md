@@ -90,8 +90,10 @@ resolutions). The misses are listed in `signoff/pending` (`view:constraint_fine_
 the first table point, and sweeps the data arrival over four offsets from 1.5 resolutions below the
 stored value to one above it, each a transient of a batch deck of its own with a step of a tenth of
 the least ramp throughout. The 10% edge of the sweep must lie within one resolution of the stored
-value. signoff's arcs check runs every setup and hold at the first table point again and passes
-each at both corners.
+value. In a run of `pytest -m built tests/test_constraint_built.py -s` on the committed tables the
+sweep put the edge of the setup at 69.016 us against the stored 69.395 us (a resolution of
+0.694 us) and of the hold at 16.117 us against 16.155 us (0.162 us). signoff's arcs check runs
+every setup and hold at the first table point again and passes each at both corners.
 
 ## 3. Setup and hold
 
@@ -125,12 +127,16 @@ states; for SCE those are both data pairs.
 
 | Pin | Setup rise | Setup fall | Hold rise | Hold fall |
 |---|---|---|---|---|
-| D at tt_027C_0v50 | 222.07 ns | 270.46 ns | -14.88 ns | -30.79 ns |
-| SCD at tt_027C_0v50 | 219.26 ns | 270.88 ns | -14.63 ns | -30.94 ns |
-| SCE at tt_027C_0v50 | 314.82 ns | 291.89 ns | -16.49 ns | -44.19 ns |
+| D at tt_027C_0v50 | 221.14 ns | 270.46 ns | -14.88 ns | -30.79 ns |
+| SCD at tt_027C_0v50 | 220.21 ns | 270.88 ns | -14.63 ns | -30.94 ns |
+| SCE at tt_027C_0v50 | 316.36 ns | 291.89 ns | -16.49 ns | -44.19 ns |
 | D at ss_n40C_0v45 | 69.40 us | 66.71 us | 16.16 us | -3.41 us |
 | SCD at ss_n40C_0v45 | 68.74 us | 66.89 us | 16.19 us | -3.56 us |
 | SCE at ss_n40C_0v45 | 83.04 us | 86.09 us | 15.74 us | -3.19 us |
+
+For SCE the two data pairs differ most. In the bounded runs of section 2.2 its setup rise at
+tt_027C_0v50 is 316.5 ns with D high and SCD low against 214.5 ns with the pair the other way
+round, and its hold rise at ss_n40C_0v45 is 15.71 us with D low and SCD high against -22.54 us.
 
 The clock-to-Q at the same point is 223.8 ns rising and 324.9 ns falling at tt_027C_0v50, and
 76.18 us and 108.40 us at ss_n40C_0v45. The CLK pin capacitance is 1.377 fF and 1.293 fF.
@@ -141,28 +147,27 @@ The clock-to-Q at the same point is 223.8 ns rising and 324.9 ns falling at tt_0
 
 The figures in the table below come from one `make lib` on a clean `build/lib`, run as
 `OMP_NUM_THREADS=1 taskset -c 0,1 make lib` with nothing else on the machine, both corners side by
-side. The wall time was 250 s.
+side. The wall time was 254 s.
 
 | Part | tt_027C_0v50 transients | tt_027C_0v50 time (s) | ss_n40C_0v45 transients | ss_n40C_0v45 time (s) |
 |---|---|---|---|---|
-| Index pass | 4 | 0.3 | 4 | 0.5 |
-| seam_inv_1 | 72 | 5.9 | 56 | 5.3 |
-| seam_nand2_1 | 98 | 14.5 | 84 | 8.8 |
-| seam_mux2_1 | 170 | 59.0 | 190 | 46.0 |
-| seam_sdff_1 clock-to-Q, 3 x 3 | 36 | 42.1 | 36 | 40.3 |
-| seam_sdff_1 capacitance | 12 | 2.6 | 12 | 2.8 |
-| seam_sdff_1 leakage | 16 | 14.0 | 16 | 12.8 |
-| seam_sdff_1 setup and hold | 478 | 110.5 | 490 | 108.8 |
-| Whole corner | 886 | 249.2 | 888 | 225.6 |
+| Index pass | 4 | 0.3 | 4 | 0.7 |
+| seam_inv_1 | 72 | 5.5 | 56 | 5.8 |
+| seam_nand2_1 | 98 | 14.9 | 84 | 7.9 |
+| seam_mux2_1 | 170 | 56.1 | 190 | 41.4 |
+| seam_sdff_1 clock-to-Q, 3 x 3 | 36 | 42.3 | 36 | 46.9 |
+| seam_sdff_1 capacitance | 12 | 2.8 | 12 | 2.5 |
+| seam_sdff_1 leakage | 16 | 12.4 | 16 | 13.2 |
+| seam_sdff_1 setup and hold | 473 | 118.3 | 491 | 112.0 |
+| Whole corner | 881 | 252.7 | 889 | 230.7 |
 
-The setup and hold took 56 searches of 418 transients at tt_027C_0v50 and 58 of 430 at
-ss_n40C_0v45, 7.5 and 7.4 a search, 48 and 50 of them from a predicted value, and 60 runs each of
-side states checked at one value and of their references. The same code, run the same way once
-before a change to the searches of failing side states, took 554 transients at tt_027C_0v50 in
-123.2 s in one run and 158.6 s in another, so the machine's time per transient varies by about 30%
-between runs. Before this issue the 72 searches of the flop at three table points took 908
-transients in 697.3 s at ss_n40C_0v45, 12.6 a search and 0.77 s a transient (`studies/budget/
-constraints.py` at f772fe0).
+The setup and hold took 56 searches of 413 transients at tt_027C_0v50 and 58 of 431 at
+ss_n40C_0v45, 7.4 a search, 48 and 50 of them from a predicted value, and 60 runs each of side
+states checked at one value and of their references. An earlier version of the search, run the
+same way twice with the same 554 transients at tt_027C_0v50, took 123.2 s once and 158.6 s the other
+time, so the machine's time per transient varies by about 30% between runs. Before this issue the
+72 searches of the flop at three table points took 908 transients in 697.3 s at ss_n40C_0v45, 12.6
+a search and 0.77 s a transient (`studies/budget/constraints.py` at f772fe0).
 
 ### 4.2 The twelve cells
 
@@ -171,29 +176,30 @@ corners run side by side, so the stage takes as long as the slower corner. The f
 constrained pins, and a pin's side states set its cost: one for seam_dff_1's D, two for each pin of
 seam_sdff_1 and seam_sdff_2 and for D and DE of seam_edff_1, and for seam_sedff_1 four for D and
 DE and eight for SCD and SCE, once side states range over the stored value (finding L15). A pin
-with S side states costs, for each kind and edge, (4 + f) searches of 7.41 transients, the mean at
-ss_n40C_0v45, and 5 (S - 1) runs of checks and references, where f, the searches of side states that fail their check, is 0.83
-for S = 2 as measured and H(S) - 1 + 0.33 otherwise (H the harmonic number). Clock-to-Q runs count
-9 points times the pairs of data states (1, 4, 4, and an estimated 4 and 8 for the five flops), capacitance runs
-each data pin by the states of the others, and leakage runs both stored values by every data
-state.
+with S side states costs, for each kind and edge, (4 + f) searches of 7.43 transients, the mean at
+ss_n40C_0v45, and 5 (S - 1) runs of checks and references. f, the searches of side states that
+fail their check, is 0.83 for S = 2 as measured and H(S) - 1 + 0.33 otherwise, H being the harmonic
+number. Clock-to-Q runs count 9 points times the pairs of data states (1, 4 and 4 for seam_dff_1,
+seam_sdff_1 and seam_sdff_2, and an estimated 4 and 8 for seam_edff_1 and seam_sedff_1),
+capacitance runs each data pin by the states of the others, and leakage runs both stored values by
+every data state.
 
 | Part | Arithmetic | tt_027C_0v50 (s) | ss_n40C_0v45 (s) |
 |---|---|---|---|
-| Logic cells, 3 drawn | measured | 79.7 | 60.6 |
-| Logic cells, 4 to come | inv_4 as inv_1, buf_2 as 1.5 inv_1, nor2_1 as nand2_1, conb_1 0.5 s | 29.8 | 22.6 |
-| Clock-to-Q, 5 flops | 189 transients at 1.17 and 1.12 s | 221 | 212 |
-| Capacitance, 5 flops | 61 transients at 0.22 and 0.23 s | 13 | 14 |
-| Leakage, 5 flops | 76 transients at 0.88 and 0.80 s | 67 | 61 |
-| Setup and hold, 13 pins | 2504 transients at 0.231 and 0.222 s | 579 | 556 |
-| Total | | 990 (16.5 min) | 926 (15.4 min) |
+| Logic cells, 3 drawn | measured | 76.8 | 55.8 |
+| Logic cells, 4 to come | inv_4 as inv_1, buf_2 as 1.5 inv_1, nor2_1 as nand2_1, conb_1 0.5 s | 29.2 | 22.9 |
+| Clock-to-Q, 5 flops | 189 transients at 1.18 and 1.30 s | 222 | 246 |
+| Capacitance, 5 flops | 61 transients at 0.23 and 0.21 s | 14 | 13 |
+| Leakage, 5 flops | 76 transients at 0.78 and 0.83 s | 59 | 63 |
+| Setup and hold, 13 pins | 2509 transients at 0.250 and 0.228 s | 628 | 572 |
+| Total | | 1029 (17.1 min) | 973 (16.2 min) |
 
-The 2504 constraint transients are four kinds and edges times 626 a set: 29.6 for seam_dff_1, 40.8
-for each pin of two side states (eight pins), 55.2 for each of four and 79.8 for each of eight.
-The projection of 16.5 minutes lies within the 20 minutes that the plan allows the stage (seam-slice
-architecture, section 10), and 1.5 minutes above the 15 minutes that the issue on the flop's
+The 2509 constraint transients are four kinds and edges times 627 a set: 29.7 for seam_dff_1, 40.9
+for each pin of two side states (eight pins), 55.2 for each of four and 80.0 for each of eight.
+The projection of 17.1 minutes lies within the 20 minutes that the plan allows the stage (seam-slice
+architecture, section 10), and 2.1 minutes above the 15 minutes that the issue on the flop's
 Liberty quotes from the plan before finding L16. With the 30% spread of the machine's time per
-transient, a run can take up to about 21 minutes.
+transient, a run can take up to about 22 minutes.
 
 ## 5. Figures that differ from signoff
 

@@ -43,7 +43,7 @@ Setup and hold at tt_027C_0v50 are each the larger of the rise and fall constrai
 |---|---|---|
 | D to CLK rising | 270.5 | -14.88 |
 | SCD to CLK rising | 270.9 | -14.63 |
-| SCE to CLK rising | 314.8 | -16.49 |
+| SCE to CLK rising | 316.4 | -16.49 |
 
 At ss_n40C_0v45 every figure is the table entry at an input slew of 15000 ns (point 3 of 5) and a load of 4.8 fF (point 3 of 5) of the delay_5x5 template.
 
