@@ -202,6 +202,7 @@ The method, the run time and its projection to the whole library are given in
 | `tests/test_logic.py`, `tests/test_constraint.py` | Liberty functions and side states, and the setup and hold search on synthetic boundaries |
 | `tests/test_flop_constraints.py` | settling time from the clock-to-Q tables, side states searched and checked over the table points, predicted values, the scan table and the sources set without a reset |
 | `tests/test_constraint_built.py` | one setup and one hold of the drawn flop at ss_n40C_0v45, as `make lib` wrote them, against a sweep of the data arrival in a batch deck of fixed fine step |
+| `tests/test_budget_study.py` | the constraint study's pairing of its bounded and uniform searches, in resolutions of the uniform value |
 | `tests/test_models.py` | the reduced model deck, and an inverter's delays equal with it and with the full library |
 | `tests/test_liberty_reader.py`, `tests/test_verilog.py`, `tests/test_datasheet.py` | the Liberty reader and its grid template, the table entry of every specify delay, the supply ports, and the datasheet figures |
 | `tests/test_session.py`, `tests/test_mismatch.py` | the libngspice session and its bounded time step, and one mismatch draw kept across resets by `setseed` |
