@@ -68,23 +68,25 @@ moved the long-offset clock-to-Q by 0.46%.
 
 `studies/budget/constraints.py` runs every search of seam_sdff_1, 3 pins by 2 side states by setup
 and hold by both data edges at the four table points, once with the characteriser's bounded steps
-and once with one step of S/300 throughout, on the same timeline. It was run
-as `OMP_NUM_THREADS=1 taskset -c N .venv/bin/python studies/budget/constraints.py CORNER METHOD
---out DIR` for each corner and method, each on a core of its own beside other runs, and compared
-with its `compare` method. The results are given in the table below.
+and once with one step of S/300 throughout, on the same timeline, from the clock-to-Q tables that
+`make lib` wrote. It was run as `OMP_NUM_THREADS=1 taskset -c N .venv/bin/python
+studies/budget/constraints.py CORNER METHOD --out DIR` for each corner and method, each on a core
+of its own beside the other three, and compared with its `compare` method. The results are given in
+the table below.
 
 | Corner | Searches within one resolution | Largest difference | Transients, bounded | Transients, uniform |
 |---|---|---|---|---|
-| tt_027C_0v50 | 95 of 96 | SCE setup rise at clock slew 430 ns, data slew 5.3 ns: 6.751 against 7.174 ns, 5.9 resolutions | 1057 in 249.7 s | 1024 in 1218.1 s |
-| ss_n40C_0v45 | 91 of 96 | SCE hold fall at the greatest slews: -6.25 against -2.77 ns, 70 resolutions of the 50 ps floor | 1133 in 251.5 s | 1014 in 1065.1 s |
+| tt_027C_0v50 | 95 of 96 | SCE setup rise at clock slew 430 ns, data slew 5.3 ns: 6.751 against 7.211 ns, 6.4 resolutions | 1046 in 261.3 s | 1052 in 918.5 s |
+| ss_n40C_0v45 | 93 of 96 | SCE hold fall at the greatest slews: -6.25 against -2.80 ns, 69 resolutions of the 50 ps floor | 1121 in 265.4 s | 1118 in 868.2 s |
 
-The other four misses at ss_n40C_0v45 lie between 1.03 and 1.43 resolutions, three of them setups
-near -8 us at the greatest clock slew and the least data slew. The misses are values small against
-the run's own time scale, where a resolution of 1% asks for a step far below the bounded one. Of
-the 48 entries of each corner's tables, the largest over side states as `make lib` stored them, 48
-at tt_027C_0v50 and 47 at ss_n40C_0v45 lie within one resolution of the uniform runs' largest; the
-miss is SCD setup fall at clock slew 100 us and data slew 2.3 us, -8.275 against -8.183 us (1.13
-resolutions). The misses are listed in `signoff/pending` (`view:constraint_fine_step_agreement`).
+The other two misses at ss_n40C_0v45 are setups at the greatest clock slew and the least data slew,
+SCE setup rise at 7.681 against 7.779 us (1.25 resolutions) and SCD setup fall at -10.54 against
+-10.42 us (1.18 resolutions). The misses are values small against the run's own time scale, where
+a resolution of 1% asks for a step far below the bounded one, and none of them is the largest over
+its side states. All 48 entries of each corner's tables, the largest over side states as `make lib`
+stored them, lie within one resolution of the uniform runs' largest; the greatest difference is
+0.85 resolutions (D hold rise at tt_027C_0v50, the first point). The single searches that miss are
+listed in `signoff/pending` (`view:constraint_fine_step_agreement`).
 
 `tests/test_constraint_built.py` takes the stored D setup rise and D hold rise at ss_n40C_0v45 and
 the first table point, and sweeps the data arrival over four offsets from 1.5 resolutions below the
