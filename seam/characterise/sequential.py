@@ -377,10 +377,11 @@ class Sequential(Runs):
                           clock_period=second_edge - first_edge)
 
         # The first capture only stores the old value, so it takes a longer
-        # step. From the data edge on, nodes that the edge leaves drifting set
-        # clock-to-Q to within 0.1%, and a step left free there moved a hold
-        # at tt_027C_0v50 by three resolutions; the step is therefore bounded
-        # throughout, and fine from shortly before the edges that decide.
+        # step. A hold run's step stays bounded from its first data edge on,
+        # because nodes that the edge leaves drifting set clock-to-Q to
+        # within 0.1%, and a step left free in the lead moved a hold at
+        # tt_027C_0v50 by three resolutions. The step is fine from shortly
+        # before the edges that decide until Q has settled.
         moving = settings["moving_settles"] * settle
         coarse = settings["coarse_steps"] * step
         spans = [(first_edge, first_edge + capture, settings["first_capture_steps"] * step),
