@@ -84,10 +84,15 @@ class Runs:
         self.values = deck_values(description)
         return description
 
-    def alter(self, parameters):
+    def remember(self, parameters):
+        """The deck's parameter values once parameters are set, all of them."""
         if self.values is None:
             self.values = deck_values(self.description)
         self.values.update(parameters)
+        return self.values
+
+    def alter(self, parameters):
+        self.remember(parameters)
         for name, value in parameters.items():
             self.session.command(f"alterparam {name} = {value:.9g}")
 
@@ -106,10 +111,8 @@ class Runs:
         value is set by a clock edge are set this way, and never runs that
         sample mismatch, which redraws at each reset.
         """
-        if self.values is None:
-            self.values = deck_values(self.description)
-        self.values.update(parameters)
-        for command in source_commands(self.description, self.values, self.vdd):
+        values = self.remember(parameters)
+        for command in source_commands(self.description, values, self.vdd):
             self.session.command(command)
 
     def transient(self, parameters, stop, step, largest, direct=False):

@@ -151,7 +151,10 @@ class Sequential(Runs):
             largest = span[2] if len(span) > 2 else step
             if span[0] < stop:
                 bounded.append((max(0.0, span[0] - lead_in * largest), min(span[1], stop), largest))
-        self.session.bound_steps(bounded, source_corners(parameters, stop))
+        # The corners follow every parameter of the deck, those this run
+        # leaves as the last one set them too.
+        values = dict(self.values or {}, **parameters)
+        self.session.bound_steps(bounded, source_corners(values, stop))
         try:
             self.transient(parameters, stop, step, stop / 10, direct)
         finally:
