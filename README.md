@@ -245,14 +245,16 @@ records them.
 | tt_027C_0v50 | 3.116 us | 97.4 ns | 0 | 0.180 V |
 | ss_n40C_0v45 | 800 us | 25 us | 0 | 0.115 V |
 
-The yield row gave 1, all 30 samples capturing every pattern. Before the cell was drawn the same
-benches ran on its hand schematic, through `signoff sim` on a copy of the configuration that listed
-the cell. They gave the same errors at both corners and the same vdd_min_v at tt_027C_0v50, and
-0.235 V at ss_n40C_0v45. The extracted netlist holds 17 fF of wiring that the schematic lacks; why the
-drawn cell works to a lower supply at ss was not studied. `tests/test_capture_bench.py` and
-`tests/test_minvdd_bench.py` run the decks on `build/extracted/seam_sdff_1.spice`, since
-`cells/seam_sdff_1/layout.py` exists, and fail if it is missing. A flop without a layout generator
-would run on its hand schematic (`tests/flop_netlist.py`).
+The yield row gave 1, all 30 samples capturing every pattern. Under mismatch at ss_n40C_0v45, a
+direct link from Q to the SCD of the next seam_sdff_1 on the same clock has been seen to shift
+wrongly, so a scan chain at that corner needs hold margin beyond the nominal Liberty tables. Before
+the cell was drawn the same benches ran on its hand schematic, through `signoff sim` on a copy of
+the configuration that listed the cell. They gave the same errors at both corners and the same
+vdd_min_v at tt_027C_0v50, and 0.235 V at ss_n40C_0v45. The extracted netlist holds 17 fF of
+wiring that the schematic lacks; why the drawn cell works to a lower supply at ss was not studied.
+`tests/test_capture_bench.py` and `tests/test_minvdd_bench.py` run the decks on
+`build/extracted/seam_sdff_1.spice`, since `cells/seam_sdff_1/layout.py` exists, and fail if it is
+missing. A flop without a layout generator would run on its hand schematic (`tests/flop_netlist.py`).
 
 ## 8. Platform and routed blocks
 
