@@ -435,8 +435,8 @@ below.
        four table points to a run of one fine step throughout
        (``reports/characterisation.md``, section 2.2).
    * - L18
-     - A direct link from Q to the SCD of the next seam_sdff_1 on one clock can shift
-       wrongly under mismatch at ss_n40C_0v45.
+     - A direct Q-to-SCD link between two seam_sdff_1 on one clock can shift wrongly under
+       mismatch at ss_n40C_0v45.
      - Costs quality
      - README, section 7, asks for hold margin beyond the nominal tables.
      - Issue 32. README, section 7.
